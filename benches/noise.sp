@@ -19,15 +19,17 @@ setplot noise1
 write noise_contributions.raw
 
 * NOISELESS SENSOR IN PLACE
+* Taken at the series resonance of 12.7 mH and 20 fF (9.986 MHz, the middle point), where the
+* motional branch is Rm alone; at 10 MHz it is still 300 + j2190 ohm.
 alterparam sensor_c0=5p
 alterparam sensor_rm=300
 reset
-noise v(OUT_P,OUT_N) itest lin 3 9e6 11e6
+noise v(OUT_P,OUT_N) itest lin 3 9.976269e6 9.996269e6
 let in_300_pa = noise3.inoise_spectrum[1]*1e12
 print in_300_pa
 alterparam sensor_rm=1k
 reset
-noise v(OUT_P,OUT_N) itest lin 3 9e6 11e6
+noise v(OUT_P,OUT_N) itest lin 3 9.976269e6 9.996269e6
 let in_1k_pa = noise5.inoise_spectrum[1]*1e12
 print in_1k_pa
 .endc

@@ -9,9 +9,10 @@ xsensor DRIVE SENSE sensor_dc c0={c0}
 .param en_start=0 en_end=1 t_en=1u
 
 .control
-save v(EN) v(OUT_P) v(OUT_N) v.xsensor.vmeter#branch v(xdut.xloops.in_p) v(xdut.xloops.in_n)
+save v(VDD) v(EN) v(OUT_P) v(OUT_N) v.xsensor.vmeter#branch v(xdut.xloops.in_p) v(xdut.xloops.in_n)
 tran 0.5n 9.2u 0 1n
 let en = v(EN)
+let vdd = v(VDD)
 let outp = v(OUT_P)
 let outn = v(OUT_N)
 let irm = v.xsensor.vmeter#branch
@@ -19,6 +20,6 @@ let inp = v(xdut.xloops.in_p)
 let inn = v(xdut.xloops.in_n)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt en outp outn irm inp inn
+wrdata wake.txt en outp outn irm inp inn vdd
 .endc
 .end

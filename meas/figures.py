@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from meas import MeasureError, report, run_folder
-from meas.fit import fit_harmonics, fit_tone, in_phase
+from meas.fit import fit_fundamental, fit_harmonics, fit_tone, in_phase
 from meas.settle import settle_time
 from meas.wave import read_table, uniform
 
@@ -30,8 +30,8 @@ def cancellation(folder, frequency, start, stop):
     """Output with only EXC_P driven over output with both phases, in dB."""
     single = read_table(folder / "single.txt", ["outp", "outn"])
     both = read_table(folder / "both.txt", ["outp", "outn"])
-    reference = fit_tone(single["time"], single["outp"] - single["outn"], frequency, start, stop)
-    residual = fit_tone(both["time"], both["outp"] - both["outn"], frequency, start, stop)
+    reference = fit_fundamental(single["time"], single["outp"] - single["outn"], frequency, start, stop)
+    residual = fit_fundamental(both["time"], both["outp"] - both["outn"], frequency, start, stop)
     if not reference.amplitude > 100 * reference.residual:
         raise MeasureError("the single-phase output is lost in its own fit residual")
     if not residual.amplitude > 0:

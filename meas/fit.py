@@ -8,6 +8,7 @@ from meas import MeasureError
 from meas.wave import uniform, whole_periods
 
 POINTS_PER_PERIOD = 64
+GUARD_HARMONICS = 3
 
 
 @dataclass
@@ -49,6 +50,15 @@ def fit_harmonics(time, value, frequency, start, stop, count):
 def fit_tone(time, value, frequency, start, stop):
     """Least-squares tone, offset and slope over the last whole periods between start and stop."""
     return fit_harmonics(time, value, frequency, start, stop, 1)[0]
+
+
+def fit_fundamental(time, value, frequency, start, stop):
+    """Fundamental fitted together with the first harmonics, whose power stays out of the residual.
+
+    The residual then holds noise and drift alone, so a tone with a few percent of distortion is
+    not taken for a missing one.
+    """
+    return fit_harmonics(time, value, frequency, start, stop, GUARD_HARMONICS)[0]
 
 
 def in_phase(tone, reference):

@@ -27,7 +27,7 @@ def loop_gain(vx, vy, ip, injected=1.0):
 
 
 def phase_margin(frequency, gain):
-    """Degrees of phase left at the first fall of |gain| through 1 (180 where it never exceeds 1)."""
+    """Degrees of phase left at the first fall of |gain| through 1."""
     frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=complex)
     if frequency.size < 2 or np.any(np.diff(frequency) <= 0):
         raise MeasureError("the sweep needs two or more rising frequencies")
@@ -36,8 +36,9 @@ def phase_margin(frequency, gain):
         raise MeasureError("the loop gain is not finite")
     phase = np.degrees(np.unwrap(np.angle(gain)))
     phase -= 360 * np.round(phase[0] / 360)
+    # A loop that never reaches unity gain has lost its operating point, not gained margin.
     if np.all(magnitude < 1):
-        return 180.0
+        raise MeasureError(f"the loop gain never reaches 1 (at most {np.max(magnitude):.3g})")
     if magnitude[-1] >= 1:
         raise MeasureError(f"the loop gain is still {magnitude[-1]:.3g} at {frequency[-1]:g} Hz, past the sweep")
     index = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0][0]
@@ -48,14 +49,14 @@ def phase_margin(frequency, gain):
 
 
 def probe_files(stem, injected):
-    """Phase margin from the voltage run's stem.v.txt and the current run's stem.i.txt."""
+    """Loop gain from the voltage run's stem.v.txt and the current run's stem.i.txt."""
     voltage = read_table(f"{stem}.v.txt", ["vx_re", "vx_im", "vy_re", "vy_im"])
     current = read_table(f"{stem}.i.txt", ["ip_re", "ip_im"])
     if voltage["time"].shape != current["time"].shape or np.any(voltage["time"] != current["time"]):
         raise MeasureError(f"{stem}: the two probe runs have different sweeps")
     gain = loop_gain(voltage["vx_re"] + 1j * voltage["vx_im"], voltage["vy_re"] + 1j * voltage["vy_im"],
                      current["ip_re"] + 1j * current["ip_im"], injected)
-    return phase_margin(voltage["time"], gain)
+    return voltage["time"], gain
 
 
 GROUPS = {
@@ -72,20 +73,30 @@ def main(argv=None):
     parser.add_argument("--conditions", type=int, default=2)
     options = parser.parse_args(argv)
     folder = run_folder()
-    try:
-        for figure, loops in GROUPS.items():
-            margins = {}
-            for loop in loops:
-                for condition in range(1, options.conditions + 1):
-                    stem = folder / f"stab_{loop}_{condition}"
-                    margins[f"{loop}{condition}"] = probe_files(stem, 2.0 if loop in DIFFERENTIAL else 1.0)
-            worst = min(margins, key=margins.get)
-            print(f"{figure} = {margins[worst]:.4g}")
-            print("  " + " ".join(f"{name}:{value:.1f}" for name, value in margins.items()))
-    except MeasureError as error:
-        print(f"stab: {error}", file=sys.stderr)
-        return 1
-    return 0
+    status = 0
+    for figure, loops in GROUPS.items():
+        margins = {}
+        failed = False
+        for loop in loops:
+            for condition in range(1, options.conditions + 1):
+                name = f"{loop}{condition}"
+                try:
+                    frequency, gain = probe_files(folder / f"stab_{loop}_{condition}",
+                                                  2.0 if loop in DIFFERENTIAL else 1.0)
+                    print(f"lf_gain_{name} = {np.real(gain[0]):.4g}")
+                    margins[name] = phase_margin(frequency, gain)
+                except MeasureError as error:
+                    print(f"stab: {name}: {error}", file=sys.stderr)
+                    failed = True
+
+        # A group with a failed loop prints no margin, so its row fails.
+        if failed:
+            status = 1
+            continue
+        worst = min(margins, key=margins.get)
+        print(f"{figure} = {margins[worst]:.4g}")
+        print("  " + " ".join(f"{name}:{value:.1f}" for name, value in margins.items()))
+    return status
 
 
 if __name__ == "__main__":

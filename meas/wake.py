@@ -10,7 +10,7 @@ from meas.fit import fit_tone, in_phase
 from meas.settle import final_value, rising_edge, running, settle_time
 from meas.wave import read_table
 
-COLUMNS = ["en", "outp", "outn", "irm", "inp", "inn"]
+COLUMNS = ["en", "outp", "outn", "irm", "inp", "inn", "vdd"]
 FINAL_FROM, FINAL_TO = 6e-6, 8e-6    # after enable
 CM_TOLERANCE = 10e-3
 AMPLITUDE_TOLERANCE = 0.01
@@ -37,12 +37,14 @@ def wake_figures(table, frequency):
         raise MeasureError("no current in the motional stand-in")
     tia_cm = 0.5 * (table["inp"] + table["inn"])
     inside = (time >= window[0]) & (time <= window[1])
+    half_supply = 0.5 * float(np.mean(table["vdd"][inside]))
     return {
         "t_cm_us": settle_time(ends, cm_mean, cm_final, CM_TOLERANCE, enable) * 1e6,
         "t_amp_us": settle_time(ends_amp, amplitude, amplitude_final,
                                 AMPLITUDE_TOLERANCE * amplitude_final, enable) * 1e6,
         "tz_res_ohm": in_phase(output, current) / current.amplitude,
         "idc_ua": abs(current.offset) * 1e6,
+        "cm_offset_mv": abs(cm_final - half_supply) * 1e3,
         "tia_cm_excursion_mv": float(np.max(np.abs(tia_cm[inside] - np.mean(tia_cm[inside])))) * 1e3,
         "amp_final_mv": amplitude_final * 1e3,
     }

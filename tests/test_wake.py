@@ -10,12 +10,12 @@ ENABLE = 1e-6
 
 
 def wake_run(tau_cm=0.3e-6, tau_amp=0.4e-6, amplitude=0.3, current=150e-6, stop=9.2e-6, step=0.5e-9,
-             sign=1.0, dead=False):
+             sign=1.0, dead=False, final_cm=0.9):
     """A macro whose common mode and tone settle exponentially after EN, with known answers."""
     time = np.arange(0, stop, step)
     after = np.clip(time - ENABLE, 0, None)
     on = time >= ENABLE
-    common = np.where(on, 0.9 - 0.2 * np.exp(-after / tau_cm), 0.0)
+    common = np.where(on, final_cm - 0.2 * np.exp(-after / tau_cm), 0.0)
     envelope = np.where(on, amplitude * (1 - np.exp(-after / tau_amp)), 0.0)
     carrier = np.cos(2 * np.pi * FREQUENCY * time)
     differential = 0.0 * time if dead else sign * envelope * carrier
@@ -27,6 +27,7 @@ def wake_run(tau_cm=0.3e-6, tau_amp=0.4e-6, amplitude=0.3, current=150e-6, stop=
         "irm": current * carrier + 20e-6,
         "inp": 0.9 + 0.01 * carrier,
         "inn": 0.9 - 0.01 * carrier,
+        "vdd": 1.8 + 0.0 * time,
     }
 
 
@@ -40,6 +41,13 @@ def test_known_settling():
     assert figures["t_amp_us"] == pytest.approx(expected_time(0.4, 1.0, 0.01), abs=0.12)
     assert figures["tz_res_ohm"] == pytest.approx(0.3 / 150e-6, rel=1e-3)
     assert figures["idc_ua"] == pytest.approx(20, rel=1e-3)
+    assert figures["cm_offset_mv"] < 0.1
+
+
+@pytest.mark.parametrize("final_cm", [0.925, 0.875])
+def test_output_common_mode_offset_either_side(final_cm):
+    figures = wake_figures(wake_run(final_cm=final_cm), FREQUENCY)
+    assert figures["cm_offset_mv"] == pytest.approx(25, abs=0.1)
 
 
 def test_slower_settling_is_seen_in_both_orders():

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import MeasureError
-from meas.fit import fit_tone
+from meas.fit import fit_fundamental
 from meas.wave import read_table
 from trim.search import Search, TrimError
 
@@ -20,6 +20,8 @@ CHECK_FREQUENCY = 10e6
 RUN_TIME = 1.5e-6
 FIT_FROM = 0.7e-6
 UPPER_LEVELS = ["cells/soarelle_core.spice", "cells/soarelle.spice"]
+SENSOR_DEFAULTS = {"c0": "5p", "rm": "300", "lm": "12.7m", "cm": "20f"}
+SPICE_NUMBER = re.compile(r"[+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkgt])?", re.IGNORECASE)
 
 DECK = """Soarelle trim step {name}
 .include "{header}"
@@ -71,11 +73,23 @@ class Bench:
         if result.returncode != 0 or re.search(r"(?m)^\s*Error", text):
             raise MeasureError(f"{name}: ngspice failed (exit {result.returncode}); see {log}")
         table = read_table(self.folder / f"{name}.txt", ["outp", "outn"])
-        return fit_tone(table["time"], table["outp"] - table["outn"], frequency, FIT_FROM, RUN_TIME)
+        return fit_fundamental(table["time"], table["outp"] - table["outn"], frequency, FIT_FROM, RUN_TIME)
 
 
-def trim_and_check(bench, c0="5p"):
-    trim_sensor = f"sensor c0={c0} rm=300"
+def sensor_values(environment):
+    """The sensor's C0, Rm, Lm and Cm from signoff's SIGNOFF_<PARAMETER> variables, or the nominal model."""
+    values = {}
+    for name, default in SENSOR_DEFAULTS.items():
+        text = environment.get(f"SIGNOFF_{name.upper()}", default).strip()
+        if not SPICE_NUMBER.fullmatch(text):
+            raise MeasureError(f"SIGNOFF_{name.upper()}={text!r} is not a SPICE number")
+        values[name] = text
+    return values
+
+
+def trim_and_check(bench, sensor):
+    c0 = sensor["c0"]
+    trim_sensor = f"sensor c0={c0} rm={sensor['rm']} lm={sensor['lm']} cm={sensor['cm']}"
     search = Search(lambda: bench.output("trim_reference", 0, TRIM_FREQUENCY, trim_sensor, False),
                     lambda code: bench.output(f"trim_code{code}", code, TRIM_FREQUENCY, trim_sensor, True))
     code = search.run()
@@ -92,12 +106,11 @@ def trim_and_check(bench, c0="5p"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--c0", default="5p")
-    options = parser.parse_args(argv)
+    parser.parse_args(argv)
     try:
         bench = Bench(os.environ.get("SIGNOFF_DIR", "."), os.environ["SIGNOFF_HEADER"],
                       os.environ["SIGNOFF_NETLIST"])
-        figures = trim_and_check(bench, options.c0)
+        figures = trim_and_check(bench, sensor_values(os.environ))
     except KeyError as missing:
         print(f"cancel: {missing} is not set; run this through signoff", file=sys.stderr)
         return 2
