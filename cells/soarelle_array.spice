@@ -448,8 +448,4 @@ XCDS_106 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCDS_107 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCDS_108 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 
-* ESTIMATED WIRE LOADS
-CWA A VSS 40f
-CWB B VSS 40f
-CWD drive_n VSS 30f
 .ends soarelle_array

@@ -99,11 +99,4 @@ XPCY cmy cmy VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 
 XPCZ cm_o cmy VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCCM VDD cm_o VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.4 pF, dominant pole of the input common-mode loop
 
-* ESTIMATED WIRE LOADS
-CWA A VSS 30f
-CWB B VSS 30f
-CWP in_p VSS 20f
-CWN in_n VSS 20f
-CWRA ra_o VSS 20f
-CWRB rb_o VSS 20f
 .ends soarelle_conveyor

@@ -1,0 +1,593 @@
+# GEOMETRY HELPERS
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pad {layer x y width height} {
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+# A via1 gets its metal1 end enclosure from the stripe under it and its metal2 one from the
+# strap that always leaves it, so its pads stay narrow enough for the 0.44 um finger pitch.
+proc via1 {x y} {
+    pad via1 $x $y 0.26 0.26
+    pad m1 $x $y 0.26 0.36
+}
+
+proc via2 {x y} {
+    pad via2 $x $y 0.28 0.28
+    pad m2 $x $y 0.38 0.38
+    pad m3 $x $y 0.38 0.38
+}
+
+proc via3 {x y} {
+    pad via3 $x $y 0.32 0.32
+    pad m3 $x $y 0.42 0.42
+    pad m4 $x $y 0.42 0.42
+}
+
+proc hwire {layer x1 x2 y width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# DEVICE PLACEMENT
+# A generated device is centred on its own origin, so the centre of its bounding box is the
+# origin whatever the generator draws around it.
+proc place {type name x y params} {
+    set p [sky130::${type}_defaults]
+    foreach {key value} $params { dict set p $key $value }
+    box 0 0 0 0
+    magic::gencell sky130::$type $name {*}$p
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set half_width [expr {[magic::i2u [expr {$x2 - $x1}]] / 2.0}]
+    set half_height [expr {[magic::i2u [expr {$y2 - $y1}]] / 2.0}]
+    move to [um [expr {$x - $half_width}]] [um [expr {$y - $half_height}]]
+    select clear
+    return [list $half_width $half_height]
+}
+
+set device_types {
+    nfet sky130_fd_pr__nfet_01v8
+    nlvt sky130_fd_pr__nfet_01v8_lvt
+    pfet sky130_fd_pr__pfet_01v8
+    plvt sky130_fd_pr__pfet_01v8_lvt
+    r035 sky130_fd_pr__res_high_po_0p35
+    r141 sky130_fd_pr__res_high_po_1p41
+}
+
+proc generator_params {kind w l nf} {
+    if {[string match r* $kind]} {
+        return [list l $l viagl 100]
+    }
+    return [list w [expr {$w / double($nf)}] l $l nf $nf viagl 100]
+}
+
+# Size of a device as the generator draws it, from a throwaway instance.
+proc device_size {kind w l nf} {
+    global device_types size_cache
+    set key [list $kind $w $l $nf]
+    if {![info exists size_cache($key)]} {
+        set type [dict get $device_types $kind]
+        set size_cache($key) [place $type probe 0 0 [generator_params $kind $w $l $nf]]
+        select cell probe
+        delete
+    }
+    return $size_cache($key)
+}
+
+# MOS WIRING
+# Gate pads are joined by a metal1 strap above and below the fingers and brought out through
+# the guard ring at the centre line. Sources are strapped on metal2 at a quarter of the finger
+# height and leave on the left, drains at minus a quarter and leave on the right. A single
+# finger keeps both straps on its centre line. The body is taken from the left guard ring.
+proc mos_wires {kind w l nf nets x y half_width half_height} {
+    lassign $nets drain gate source body
+    set finger [expr {$w / double($nf)}]
+    set interleaved [expr {$nf > 1 && $l < 0.26}]
+    set pitch [expr {$l + ($interleaved ? 0.33 : 0.29)}]
+    set gate_offset [expr {[string match p* $kind] ? 0.32 : 0.275}]
+    set pad_half [expr {max(0.145, ($l - 0.04) / 2.0)}]
+    set gate_y [expr {$finger / 2.0 + $gate_offset}]
+    set riser_y [expr {$half_height + 0.25}]
+    set left_pin [expr {$x - $half_width - 0.5}]
+    set right_pin [expr {$x + $half_width + 0.5}]
+    set guard_x [expr {$x - $half_width + 0.265}]
+
+    foreach side {1 -1} {
+        set xs {}
+        for {set i 0} {$i < $nf} {incr i} {
+            if {$interleaved && ($i % 2 == 1) != ($side == 1)} { continue }
+            lappend xs [expr {$x + ($i - ($nf - 1) / 2.0) * $pitch}]
+        }
+        set low [expr {min([tcl::mathfunc::min {*}$xs] - $pad_half, $x - 0.115)}]
+        set high [expr {max([tcl::mathfunc::max {*}$xs] + $pad_half, $x + 0.115)}]
+        hwire m1 $low $high [expr {$y + $side * $gate_y}] 0.23
+        vwire m1 $x [expr {$y + $side * $gate_y}] [expr {$y + $side * $riser_y}] 0.23
+        via1 $x [expr {$y + $side * $riser_y}]
+    }
+
+    if {$nf == 1} {
+        set source_y $y
+        set drain_y $y
+    } else {
+        set source_y [expr {$y + $finger / 4.0}]
+        set drain_y [expr {$y - $finger / 4.0}]
+    }
+    set first_source [expr {$x - $nf / 2.0 * $pitch}]
+    set last_source $first_source
+    set first_drain {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        set stripe [expr {$x + ($j - $nf / 2.0) * $pitch}]
+        if {$j % 2 == 0} {
+            via1 $stripe $source_y
+            set last_source $stripe
+        } else {
+            via1 $stripe $drain_y
+            if {$first_drain eq ""} { set first_drain $stripe }
+            set last_drain $stripe
+        }
+    }
+    hwire m2 $left_pin [expr {$last_source + 0.13}] $source_y 0.32
+    hwire m2 [expr {$first_drain - 0.13}] $right_pin $drain_y 0.32
+
+    set body_y [expr {$y - $finger / 2.0 - 0.35}]
+    via1 $guard_x $body_y
+
+    return [list \
+        [list $source $left_pin $source_y] \
+        [list $drain $right_pin $drain_y] \
+        [list $gate $x [expr {$y + $riser_y}]] \
+        [list $gate $x [expr {$y - $riser_y}]] \
+        [list $body $guard_x $body_y]]
+}
+
+# RESISTOR WIRING
+# The upper head leaves on the left and the lower head on the right, both on metal2.
+proc res_wires {kind l nets x y half_width half_height} {
+    lassign $nets upper lower body
+    set head_y [expr {$l / 2.0 + 1.0}]
+    set left_pin [expr {$x - $half_width - 0.5}]
+    set right_pin [expr {$x + $half_width + 0.5}]
+    set guard_x [expr {$x - $half_width + 0.265}]
+    via1 $x [expr {$y + $head_y}]
+    hwire m2 $left_pin [expr {$x + 0.13}] [expr {$y + $head_y}] 0.32
+    via1 $x [expr {$y - $head_y}]
+    hwire m2 [expr {$x - 0.13}] $right_pin [expr {$y - $head_y}] 0.32
+    via1 $guard_x $y
+    return [list \
+        [list $upper $left_pin [expr {$y + $head_y}]] \
+        [list $lower $right_pin [expr {$y - $head_y}]] \
+        [list $body $guard_x $y]]
+}
+
+# ROWS AND CHANNELS
+# A row of devices has one routing channel, below it (down) or above it (up). Every net of the
+# row owns one metal2 track in the channel, and every pin drops a metal3 stub onto its track.
+# Tracks of nets that leave the row run west to a metal3 trunk in the spine.
+set track_pitch 0.6
+set device_gap 2.0
+
+proc row_nets {devices} {
+    set nets {}
+    foreach device $devices {
+        foreach net [lindex $device 5] {
+            if {$net ni $nets} { lappend nets $net }
+        }
+    }
+    return $nets
+}
+
+proc row_span {devices} {
+    global track_pitch
+    set height 0
+    foreach device $devices {
+        lassign $device name kind w l nf
+        set height [expr {max($height, 2 * [lindex [device_size $kind $w $l $nf] 1] + 0.9)}]
+    }
+    return [expr {$height + [llength [row_nets $devices]] * $track_pitch + 1.6}]
+}
+
+proc draw_row {devices x0 top direction} {
+    global device_types track_pitch device_gap trunk_x
+    set nets [row_nets $devices]
+    set sizes {}
+    set height 0
+    foreach device $devices {
+        lassign $device name kind w l nf
+        set size [device_size $kind $w $l $nf]
+        lappend sizes $size
+        set height [expr {max($height, 2 * [lindex $size 1] + 0.9)}]
+    }
+    set channel [expr {[llength $nets] * $track_pitch + 0.4}]
+
+    if {$direction eq "down"} {
+        set row_top $top
+        set row_bottom [expr {$top - $height}]
+        set first_track [expr {$row_bottom - 0.5}]
+        set step [expr {-$track_pitch}]
+        set bottom [expr {$row_bottom - $channel}]
+    } else {
+        set first_track [expr {$top - 0.5}]
+        set step [expr {-$track_pitch}]
+        set row_top [expr {$top - $channel}]
+        set row_bottom [expr {$row_top - $height}]
+        set bottom $row_bottom
+    }
+
+    set pins {}
+    set x $x0
+    foreach device $devices size $sizes {
+        lassign $device name kind w l nf nets_of_device
+        lassign $size half_width half_height
+        set x [expr {$x + $half_width + 1.0}]
+        if {$direction eq "down"} {
+            set y [expr {$row_bottom + 0.45 + $half_height}]
+        } else {
+            set y [expr {$row_top - 0.45 - $half_height}]
+        }
+        set type [dict get $device_types $kind]
+        place $type $name $x $y [generator_params $kind $w $l $nf]
+        if {[string match r* $kind]} {
+            lappend pins {*}[res_wires $kind $l $nets_of_device $x $y $half_width $half_height]
+        } else {
+            lappend pins {*}[mos_wires $kind $w $l $nf $nets_of_device $x $y $half_width $half_height]
+        }
+        set x [expr {$x + $half_width + $device_gap - 1.0}]
+    }
+
+    set index 0
+    foreach net $nets {
+        set track_y [expr {$first_track + $index * $step}]
+        set xs {}
+        foreach pin $pins {
+            lassign $pin pin_net pin_x pin_y
+            if {$pin_net ne $net} { continue }
+            via2 $pin_x $pin_y
+            vwire m3 $pin_x $pin_y $track_y 0.3
+            via2 $pin_x $track_y
+            lappend xs $pin_x
+        }
+        if {[info exists trunk_x($net)]} {
+            lappend xs $trunk_x($net)
+            via2 $trunk_x($net) $track_y
+            trunk_reach $net $track_y
+        }
+        hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track_y 0.3
+        incr index
+    }
+    return [expr {$bottom - 1.2}]
+}
+
+proc trunk_reach {net y} {
+    global trunk_low trunk_high
+    if {![info exists trunk_low($net)]} {
+        set trunk_low($net) $y
+        set trunk_high($net) $y
+    }
+    set trunk_low($net) [expr {min($trunk_low($net), $y)}]
+    set trunk_high($net) [expr {max($trunk_high($net), $y)}]
+}
+
+proc draw_trunks {} {
+    global trunk_x trunk_low trunk_high
+    foreach net [array names trunk_x] {
+        if {![info exists trunk_low($net)]} { continue }
+        vwire m3 $trunk_x($net) [expr {$trunk_low($net) - 0.3}] [expr {$trunk_high($net) + 0.3}] 0.5
+    }
+}
+
+# CAPACITOR ARRAY
+# Seventeen rows of 23 units hold the fixed part, the six bits and the B dummy, with a ring of
+# dummy units around them. Every group is point-symmetric about the centre unit, which is bit 0,
+# and the pairs are dealt out by weight so that each group spreads over the whole grid.
+set unit_pitch_x 7.7
+set unit_pitch_y 6.8
+set grid_rows 19
+set grid_columns 25
+set bottom_nets {VSS drive_n bot0 bot1 bot2 bot3 bot4 bot5}
+set group_weights {dummy 125 fixed 39 bit5 16 bit4 8 bit3 4 bit2 2 bit1 1}
+
+proc deal_groups {} {
+    global group_weights
+    set total 0
+    foreach {group weight} $group_weights { incr total $weight; set dealt($group) 0 }
+    set order {}
+    for {set step 1} {$step <= $total} {incr step} {
+        set best ""
+        foreach {group weight} $group_weights {
+            set lag [expr {$weight * $step / double($total) - $dealt($group)}]
+            if {$best eq "" || $lag > $best_lag} { set best $group; set best_lag $lag }
+        }
+        incr dealt($best)
+        lappend order $best
+    }
+    return $order
+}
+
+proc unit_role {row column order} {
+    global grid_rows grid_columns
+    set inner_columns [expr {$grid_columns - 2}]
+    if {$row == 0 || $column == 0 || $row == $grid_rows - 1 || $column == $grid_columns - 1} {
+        return {ring VSS}
+    }
+    set index [expr {($row - 1) * $inner_columns + $column - 1}]
+    set last [expr {($grid_rows - 2) * $inner_columns - 1}]
+    set centre [expr {$last / 2}]
+    if {$index == $centre} { return {A bot0} }
+    set group [lindex $order [expr {min($index, $last - $index)}]]
+    switch $group {
+        dummy { return {B VSS} }
+        fixed { return {A drive_n} }
+        default { return [list A bot[string index $group end]] }
+    }
+}
+
+proc draw_array {spine_x} {
+    global unit_pitch_x unit_pitch_y grid_rows grid_columns bottom_nets array_trunk_x
+    set order [deal_groups]
+    set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
+    dict set p w 4.65
+    dict set p l 4.65
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit_probe {*}$p
+    select cell unit_probe
+    set unit [instance list celldef]
+    delete
+
+    set index 0
+    foreach net [concat $bottom_nets {A B}] {
+        set array_trunk_x($net) [expr {$spine_x + $index * 1.0}]
+        incr index
+    }
+
+    for {set row 0} {$row < $grid_rows} {incr row} {
+        set y [expr {$row * $unit_pitch_y}]
+        foreach net [concat $bottom_nets {A B}] { set first($net) {} }
+        for {set column 0} {$column < $grid_columns} {incr column} {
+            set x [expr {$column * $unit_pitch_x}]
+            box [um [expr {$x - 3.255}]] [um [expr {$y - 2.525}]] [um [expr {$x - 3.255}]] [um [expr {$y - 2.525}]]
+            getcell $unit
+            lassign [unit_role $row $column $order] top bottom
+            switch $top {
+                A { vwire m4 [expr {$x - 0.7}] [expr {$y + 2.0}] [expr {$y + 3.2}] 1.0 }
+                B { vwire m4 [expr {$x - 0.7}] [expr {$y - 2.0}] [expr {$y - 3.2}] 1.0 }
+                ring { rect m4 [expr {$x + 1.3}] [expr {$y - 1.0}] [expr {$x + 2.85}] [expr {$y + 1.0}] }
+            }
+            set line_y [expr {$y + ([lsearch $bottom_nets $bottom] - 3.5) * 0.58}]
+            via2 [expr {$x + 2.2}] $line_y
+            if {$first($bottom) eq ""} { set first($bottom) [expr {$x + 2.2}] }
+            if {$top ne "ring" && $first($top) eq ""} { set first($top) [expr {$x - 1.2}] }
+        }
+        foreach net $bottom_nets {
+            if {$first($net) eq ""} { continue }
+            set line_y [expr {$y + ([lsearch $bottom_nets $net] - 3.5) * 0.58}]
+            hwire m2 $first($net) $array_trunk_x($net) $line_y 0.3
+            via2 $array_trunk_x($net) $line_y
+        }
+        if {$first(A) ne ""} {
+            hwire m4 $first(A) $array_trunk_x(A) [expr {$y + 3.0}] 0.4
+            via3 $array_trunk_x(A) [expr {$y + 3.0}]
+        }
+        if {$first(B) ne ""} {
+            hwire m4 $first(B) $array_trunk_x(B) [expr {$y - 3.0}] 0.4
+            via3 $array_trunk_x(B) [expr {$y - 3.0}]
+        }
+    }
+}
+
+# SWITCH DRIVERS AND BIT SWITCHES
+# One row per bit, each with its inverter pair and its two switches.
+proc bit_row {k} {
+    set switch_width [expr {0.75 * (1 << $k)}]
+    set fingers [expr {$k < 4 ? 1 : (1 << ($k - 3))}]
+    return [list \
+        [list XNI$k nfet 1 0.5 1 [list trim_b$k TRIM$k VSS VSS]] \
+        [list XPI$k pfet 2 0.5 1 [list trim_b$k TRIM$k VDD VDD]] \
+        [list XNS$k nfet 1 0.5 1 [list sel$k trim_b$k VSS VSS]] \
+        [list XPS$k pfet 2 0.5 1 [list sel$k trim_b$k VDD VDD]] \
+        [list XND$k nfet $switch_width 0.15 $fingers [list bot$k sel$k drive_n VSS]] \
+        [list XNG$k nfet $switch_width 0.15 $fingers [list bot$k trim_b$k VSS VSS]]]
+}
+
+# TOP CELL
+# The array sits west of its own spine. The device rows sit east of a second spine, and the
+# nets that they share with the array cross between the spines on metal4 above the array.
+proc draw_core {cell ports rows rows_above gds} {
+    global trunk_x trunk_low trunk_high array_trunk_x shared_nets
+    global unit_pitch_x unit_pitch_y grid_rows grid_columns
+    load $cell
+    box 0 0 0 0
+
+    set array_spine_x [expr {($grid_columns - 1) * $unit_pitch_x + 5.3}]
+    set block_spine_x [expr {$array_spine_x + [llength $shared_nets] + 3.0}]
+    foreach row $rows {
+        foreach net [row_nets [lindex $row 1]] { incr uses($net) }
+    }
+    set index 0
+    foreach net [lsort [array names uses]] {
+        if {$uses($net) > 1 || $net in $ports || $net in $shared_nets} {
+            set trunk_x($net) [expr {$block_spine_x + $index * 1.0}]
+            incr index
+        }
+    }
+    foreach net $shared_nets {
+        if {![info exists trunk_x($net)]} {
+            set trunk_x($net) [expr {$block_spine_x + $index * 1.0}]
+            incr index
+        }
+    }
+    set block_x [expr {$block_spine_x + $index * 1.0 + 2.0}]
+
+    draw_array $array_spine_x
+
+    set array_top [expr {($grid_rows - 1) * $unit_pitch_y + 3.5}]
+    set y [expr {($grid_rows - 1) / 2.0 * $unit_pitch_y - 0.6}]
+    foreach row [lrange $rows 0 [expr {$rows_above - 1}]] {
+        set y [expr {$y + [row_span [lindex $row 1]]}]
+    }
+    foreach row $rows {
+        lassign $row direction devices
+        set y [draw_row $devices $block_x $y $direction]
+    }
+
+    set index 0
+    foreach net $shared_nets {
+        set bridge_y [expr {$array_top + 1.5 + $index * 1.0}]
+        vwire m3 $array_trunk_x($net) -3.5 [expr {$bridge_y + 0.3}] 0.5
+        hwire m4 $array_trunk_x($net) $trunk_x($net) $bridge_y 0.5
+        via3 $array_trunk_x($net) $bridge_y
+        via3 $trunk_x($net) $bridge_y
+        trunk_reach $net $bridge_y
+        incr index
+    }
+    draw_trunks
+
+    foreach net $ports {
+        set x $trunk_x($net)
+        set y [expr {($trunk_low($net) + $trunk_high($net)) / 2.0}]
+        box [um $x] [um $y] [um $x] [um $y]
+        label $net c metal3
+    }
+
+    file mkdir [file dirname $gds]
+    select top cell
+    gds write $gds
+}
+
+# CONVEYOR
+# Sizes follow cells/soarelle_conveyor.spice: name, kind, total width, length, fingers and nets
+# (drain gate source body, or upper lower body for a resistor, whose width is in its kind).
+set conveyor_bias {
+    {XNB nfet 4 1 1 {ib_cnv ib_cnv VSS VSS}}
+    {XRIF r035 0.35 40 1 {ib_cnv ibf VSS}}
+    {XCIF nfet 25 10 1 {VSS ibf VSS VSS}}
+    {XNBP nfet 16 1 1 {pb ibf VSS VSS}}
+    {XRB r141 1.41 26.5 1 {VDD sbp VSS}}
+    {XPB pfet 16 1 1 {pb pb sbp VDD}}
+    {XRPF r035 0.35 40 1 {pb pbf VSS}}
+    {XCPF pfet 25 10 1 {VDD pbf VDD VDD}}
+    {XRLF r035 0.35 40 1 {ld ldf VSS}}
+    {XCLF nfet 25 10 1 {VSS ldf VSS VSS}}
+}
+
+set conveyor_replica {
+    {XNRD nfet 80 1 10 {rd rd VSS VSS}}
+    {XNRC nfet 20 1 2 {rc rd VSS VSS}}
+    {XPRC pfet 8 1 1 {rc rc VDD VDD}}
+    {XPRD pfet 8 1 1 {ld rc VDD VDD}}
+    {XNLD nfet 12.5 1 1 {ld ld ldd VSS}}
+    {XRLDD r141 1.41 25.4 1 {ldd VSS VSS}}
+    {XNT1 nfet 8 1 1 {ct1 ibf VSS VSS}}
+    {XNT2 nfet 8 1 1 {ct2 ibf VSS VSS}}
+    {XNC1 nlvt 8 0.5 1 {cmy in_p ct1 VSS}}
+    {XNC2 nlvt 8 0.5 1 {cm_o vocm ct1 VSS}}
+    {XNC3 nlvt 8 0.5 1 {cmy in_n ct2 VSS}}
+    {XNC4 nlvt 8 0.5 1 {cm_o vocm ct2 VSS}}
+    {XPCY pfet 8 0.5 1 {cmy cmy VDD VDD}}
+    {XPCZ pfet 8 0.5 1 {cm_o cmy VDD VDD}}
+    {XCCM pfet 10 5 1 {VDD cm_o VDD VDD}}
+}
+
+set conveyor_tail {
+    {XRT1 r141 1.41 5.64 1 {VDD st1 VSS}}
+    {XPT1 pfet 64 1 16 {sp pbf st1 VDD}}
+    {XRT2 r141 1.41 5.64 1 {VDD st2 VSS}}
+    {XPT2 pfet 64 1 16 {sp pbf st2 VDD}}
+    {XRT3 r141 1.41 5.64 1 {VDD st3 VSS}}
+    {XPT3 pfet 64 1 16 {sp pbf st3 VDD}}
+    {XPR1 plvt 80 0.5 8 {rd vq sp sp}}
+    {XPR2 plvt 80 0.5 8 {rd vq sp sp}}
+}
+
+set conveyor_clamps {
+    {XNOFF1 nfet 1 0.15 1 {ib_cnv en_b VSS VSS}}
+    {XNOFF2 nfet 1 0.15 1 {ibf en_b VSS VSS}}
+    {XNOFF3 nfet 1 0.15 1 {rd en_b VSS VSS}}
+    {XNOFF4 nfet 1 0.15 1 {ld en_b VSS VSS}}
+    {XNOFF5 nfet 1 0.15 1 {ldf en_b VSS VSS}}
+    {XNOFF6 nfet 1 0.15 1 {oa en_b VSS VSS}}
+    {XNOFF7 nfet 1 0.15 1 {ob en_b VSS VSS}}
+    {XNOFF8 nfet 1 0.15 1 {ra_o en_b VSS VSS}}
+    {XNOFF9 nfet 1 0.15 1 {rb_o en_b VSS VSS}}
+    {XPOFF1 pfet 1 0.15 1 {pb en VDD VDD}}
+    {XPOFF2 pfet 1 0.15 1 {pbf en VDD VDD}}
+    {XPOFF3 pfet 1 0.15 1 {rc en VDD VDD}}
+    {XPOFF4 pfet 1 0.15 1 {cmy en VDD VDD}}
+    {XPOFF5 pfet 1 0.15 1 {cm_o en VDD VDD}}
+}
+
+# Half B mirrors half A about the array's axis, row for row and in the same order.
+set conveyor_a_inner {
+    {XRSA r141 1.41 5.5 1 {A sa VSS}}
+    {XNSA nfet 20 0.15 4 {sa en VSS VSS}}
+    {XCGA nlvt 60 0.15 6 {in_p ra_i A VSS}}
+    {XPSWA pfet 20 0.15 2 {ea en_b VDD VDD}}
+    {XRDA r141 1.41 17.4 1 {ea da VSS}}
+    {XPDA plvt 60 0.35 12 {in_p cm_i da VDD}}
+    {XPFX pfet 20 0.5 2 {fs en_b VDD VDD}}
+    {XRFA r141 1.41 28.4 1 {fs in_p VSS}}
+}
+
+set conveyor_a_outer {
+    {XPAA1 plvt 80 0.5 8 {oa A sp sp}}
+    {XPAA2 plvt 80 0.5 8 {oa A sp sp}}
+    {XNLA nfet 50 1 5 {oa ldf la VSS}}
+    {XRLDA r141 1.41 5.1 1 {la VSS VSS}}
+    {XRLA r141 1.41 34 1 {oa na VSS}}
+    {XCNA pfet 10 10 1 {VDD na VDD VDD}}
+    {XPFA plvt 20 0.35 1 {VSS oa ra_o ra_o}}
+    {XRSFA r141 1.41 26.5 1 {VDD sfa VSS}}
+    {XPSA pfet 16 1 2 {ra_o pbf sfa VDD}}
+}
+
+set conveyor_b_inner {
+    {XRSB r141 1.41 12.5 1 {B sb VSS}}
+    {XNSB nfet 10 0.15 2 {sb en VSS VSS}}
+    {XCGB nlvt 60 0.15 6 {in_n rb_i B VSS}}
+    {XPSWB pfet 20 0.15 2 {eb en_b VDD VDD}}
+    {XRDB r141 1.41 17.4 1 {eb db VSS}}
+    {XPDB plvt 60 0.35 12 {in_n cm_i db VDD}}
+}
+
+set conveyor_b_outer {
+    {XPAB1 plvt 80 0.5 8 {ob B sp sp}}
+    {XPAB2 plvt 80 0.5 8 {ob B sp sp}}
+    {XNLB nfet 50 1 5 {ob ldf lb VSS}}
+    {XRLDB r141 1.41 5.1 1 {lb VSS VSS}}
+    {XRLB r141 1.41 34 1 {ob nb VSS}}
+    {XCNB pfet 10 10 1 {VDD nb VDD VDD}}
+    {XPFB plvt 20 0.35 1 {VSS ob rb_o rb_o}}
+    {XRSFB r141 1.41 26.5 1 {VDD sfb VSS}}
+    {XPSB pfet 16 1 2 {rb_o pbf sfb VDD}}
+}
+
+set core_ports {
+    VDD VSS en en_b ib_cnv vq vocm drive_n A in_p in_n
+    TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 ra_o ra_i rb_o rb_i cm_o cm_i
+}
+set shared_nets {VSS drive_n bot0 bot1 bot2 bot3 bot4 bot5 A B}
+set core_rows [list \
+    [list down $conveyor_bias] \
+    [list down $conveyor_tail] \
+    [list down $conveyor_a_outer] \
+    [list down $conveyor_a_inner] \
+    [list up $conveyor_b_inner] \
+    [list up $conveyor_b_outer] \
+    [list up $conveyor_replica] \
+    [list up $conveyor_clamps]]
+for {set k 0} {$k < 6} {incr k} { lappend core_rows [list up [bit_row $k]] }
+
+draw_core soarelle_core $core_ports $core_rows 4 build/layout/soarelle_core.gds
+quit -noprompt
