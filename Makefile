@@ -3,8 +3,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := tz zin noise wake pd power readout pretrim stab startup swing cancel
 CORNER ?= tt
 JOBS ?= $(shell nproc)
+PYTHON_EXE ?= python3
 
-.PHONY: all test trim unit plots
+.PHONY: all test trim unit plots layout
 
 # whole circuit at typical, every bench once, no mismatch samples
 # signoff sim exits 1 for any missed row, the noise stretch row too, so its verdict is printed
@@ -17,7 +18,7 @@ all:
 unit:
 	python3 -m pytest -q tests
 
-test: unit
+test: unit layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -30,3 +31,8 @@ trim:
 plots:
 	signoff sim $(CONFIG) wake readout --corner tt --samples 0 --out build/plots
 	python3 doc/plots.py
+
+# drawn core, its GDS in build/layout/ and its picture in doc/
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/soarelle_core.tcl
+	$(PYTHON_EXE) layout/picture.py build/layout/soarelle_core.gds doc/core_layout.png
