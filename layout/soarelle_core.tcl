@@ -88,7 +88,8 @@ proc device_size {kind w l nf} {
 }
 
 # MOS WIRING
-# Gate pads are joined by a metal1 strap above and below the fingers and brought out through
+# Finger pitch, gate contact offset and guard ring offset are the generator's own, as it draws
+# them for these sizes. Gate pads are joined by a metal1 strap above and below the fingers and brought out through
 # the guard ring at the centre line. Sources are strapped on metal2 at a quarter of the finger
 # height and leave on the left, drains at minus a quarter and leave on the right. A single
 # finger keeps both straps on its centre line. The body is taken from the left guard ring.
@@ -125,8 +126,6 @@ proc mos_wires {kind w l nf nets x y half_width half_height} {
         set source_y [expr {$y + $finger / 4.0}]
         set drain_y [expr {$y - $finger / 4.0}]
     }
-    set first_source [expr {$x - $nf / 2.0 * $pitch}]
-    set last_source $first_source
     set first_drain {}
     for {set j 0} {$j <= $nf} {incr j} {
         set stripe [expr {$x + ($j - $nf / 2.0) * $pitch}]
@@ -136,7 +135,6 @@ proc mos_wires {kind w l nf nets x y half_width half_height} {
         } else {
             via1 $stripe $drain_y
             if {$first_drain eq ""} { set first_drain $stripe }
-            set last_drain $stripe
         }
     }
     hwire m2 $left_pin [expr {$last_source + 0.13}] $source_y 0.32
@@ -155,7 +153,7 @@ proc mos_wires {kind w l nf nets x y half_width half_height} {
 
 # RESISTOR WIRING
 # The upper head leaves on the left and the lower head on the right, both on metal2.
-proc res_wires {kind l nets x y half_width half_height} {
+proc res_wires {l nets x y half_width} {
     lassign $nets upper lower body
     set head_y [expr {$l / 2.0 + 1.0}]
     set left_pin [expr {$x - $half_width - 0.5}]
@@ -189,67 +187,60 @@ proc row_nets {devices} {
     return $nets
 }
 
-proc row_span {devices} {
-    global track_pitch
+proc row_height {devices} {
     set height 0
     foreach device $devices {
         lassign $device name kind w l nf
         set height [expr {max($height, 2 * [lindex [device_size $kind $w $l $nf] 1] + 0.9)}]
     }
-    return [expr {$height + [llength [row_nets $devices]] * $track_pitch + 1.6}]
+    return $height
+}
+
+proc row_span {devices} {
+    global track_pitch
+    return [expr {[row_height $devices] + [llength [row_nets $devices]] * $track_pitch + 1.6}]
 }
 
 proc draw_row {devices x0 top direction} {
     global device_types track_pitch device_gap trunk_x
     set nets [row_nets $devices]
-    set sizes {}
-    set height 0
-    foreach device $devices {
-        lassign $device name kind w l nf
-        set size [device_size $kind $w $l $nf]
-        lappend sizes $size
-        set height [expr {max($height, 2 * [lindex $size 1] + 0.9)}]
-    }
+    set height [row_height $devices]
     set channel [expr {[llength $nets] * $track_pitch + 0.4}]
-
     if {$direction eq "down"} {
-        set row_top $top
         set row_bottom [expr {$top - $height}]
         set first_track [expr {$row_bottom - 0.5}]
-        set step [expr {-$track_pitch}]
         set bottom [expr {$row_bottom - $channel}]
     } else {
         set first_track [expr {$top - 0.5}]
-        set step [expr {-$track_pitch}]
         set row_top [expr {$top - $channel}]
-        set row_bottom [expr {$row_top - $height}]
-        set bottom $row_bottom
+        set bottom [expr {$row_top - $height}]
     }
 
+    # DEVICES
     set pins {}
-    set x $x0
-    foreach device $devices size $sizes {
+    set x [expr {$x0 - $device_gap / 2.0}]
+    foreach device $devices {
         lassign $device name kind w l nf nets_of_device
-        lassign $size half_width half_height
-        set x [expr {$x + $half_width + 1.0}]
+        lassign [device_size $kind $w $l $nf] half_width half_height
+        set x [expr {$x + $device_gap / 2.0 + $half_width}]
         if {$direction eq "down"} {
             set y [expr {$row_bottom + 0.45 + $half_height}]
         } else {
             set y [expr {$row_top - 0.45 - $half_height}]
         }
-        set type [dict get $device_types $kind]
-        place $type $name $x $y [generator_params $kind $w $l $nf]
+        place [dict get $device_types $kind] $name $x $y [generator_params $kind $w $l $nf]
         if {[string match r* $kind]} {
-            lappend pins {*}[res_wires $kind $l $nets_of_device $x $y $half_width $half_height]
+            lappend pins {*}[res_wires $l $nets_of_device $x $y $half_width]
         } else {
             lappend pins {*}[mos_wires $kind $w $l $nf $nets_of_device $x $y $half_width $half_height]
         }
-        set x [expr {$x + $half_width + $device_gap - 1.0}]
+        set x [expr {$x + $half_width + $device_gap / 2.0}]
     }
 
+    # TRACKS AND STUBS
     set index 0
     foreach net $nets {
-        set track_y [expr {$first_track + $index * $step}]
+        set track_y [expr {$first_track - $index * $track_pitch}]
         set xs {}
         foreach pin $pins {
             lassign $pin pin_net pin_x pin_y
@@ -292,8 +283,10 @@ proc draw_trunks {} {
 # Seventeen rows of 23 units hold the fixed part, the six bits and the B dummy, with a ring of
 # dummy units around them. Every group is point-symmetric about the centre unit, which is bit 0,
 # and the pairs are dealt out by weight so that each group spreads over the whole grid.
+# Each channel between unit rows carries the A line of the row below and the B line of the row
+# above on metal4, with a VSS line between them that keeps A and B from coupling.
 set unit_pitch_x 7.7
-set unit_pitch_y 6.8
+set unit_pitch_y 7.4
 set grid_rows 19
 set grid_columns 25
 set bottom_nets {VSS drive_n bot0 bot1 bot2 bot3 bot4 bot5}
@@ -361,8 +354,8 @@ proc draw_array {spine_x} {
             getcell $unit
             lassign [unit_role $row $column $order] top bottom
             switch $top {
-                A { vwire m4 [expr {$x - 0.7}] [expr {$y + 2.0}] [expr {$y + 3.2}] 1.0 }
-                B { vwire m4 [expr {$x - 0.7}] [expr {$y - 2.0}] [expr {$y - 3.2}] 1.0 }
+                A { vwire m4 [expr {$x - 0.7}] [expr {$y + 2.0}] [expr {$y + 3.165}] 1.0 }
+                B { vwire m4 [expr {$x - 0.7}] [expr {$y - 2.0}] [expr {$y - 3.165}] 1.0 }
                 ring { rect m4 [expr {$x + 1.3}] [expr {$y - 1.0}] [expr {$x + 2.85}] [expr {$y + 1.0}] }
             }
             set line_y [expr {$y + ([lsearch $bottom_nets $bottom] - 3.5) * 0.58}]
@@ -377,12 +370,16 @@ proc draw_array {spine_x} {
             via2 $array_trunk_x($net) $line_y
         }
         if {$first(A) ne ""} {
-            hwire m4 $first(A) $array_trunk_x(A) [expr {$y + 3.0}] 0.4
-            via3 $array_trunk_x(A) [expr {$y + 3.0}]
+            hwire m4 $first(A) $array_trunk_x(A) [expr {$y + 2.965}] 0.4
+            via3 $array_trunk_x(A) [expr {$y + 2.965}]
         }
         if {$first(B) ne ""} {
-            hwire m4 $first(B) $array_trunk_x(B) [expr {$y - 3.0}] 0.4
-            via3 $array_trunk_x(B) [expr {$y - 3.0}]
+            hwire m4 $first(B) $array_trunk_x(B) [expr {$y - 2.965}] 0.4
+            via3 $array_trunk_x(B) [expr {$y - 2.965}]
+        }
+        if {$row < $grid_rows - 1} {
+            hwire m4 -3.255 $array_trunk_x(VSS) [expr {$y + 3.7}] 0.3
+            via3 $array_trunk_x(VSS) [expr {$y + 3.7}]
         }
     }
 }
