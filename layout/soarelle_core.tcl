@@ -576,15 +576,14 @@ set core_ports {
 }
 set shared_nets {VSS drive_n bot0 bot1 bot2 bot3 bot4 bot5 A B}
 set core_rows [list \
-    [list down $conveyor_bias] \
-    [list down $conveyor_tail] \
+    [list down [concat $conveyor_bias $conveyor_tail]] \
     [list down $conveyor_a_outer] \
     [list down $conveyor_a_inner] \
     [list up $conveyor_b_inner] \
     [list up $conveyor_b_outer] \
-    [list up $conveyor_replica] \
-    [list up $conveyor_clamps]]
-for {set k 0} {$k < 6} {incr k} { lappend core_rows [list up [bit_row $k]] }
+    [list up [concat $conveyor_replica $conveyor_clamps]] \
+    [list up [concat [bit_row 0] [bit_row 1] [bit_row 2]]] \
+    [list up [concat [bit_row 3] [bit_row 4] [bit_row 5]]]]
 
-draw_core soarelle_core $core_ports $core_rows 4 build/layout/soarelle_core.gds
+draw_core soarelle_core $core_ports $core_rows 3 build/layout/soarelle_core.gds
 quit -noprompt
