@@ -385,8 +385,8 @@ proc draw_array {spine_x} {
 }
 
 # SWITCH DRIVERS AND BIT SWITCHES
-# One row per bit, each with its inverter pair and its two switches.
-proc bit_row {k} {
+# Each bit places its two inverters and then its two switches, whose width doubles with the bit.
+proc bit_devices {k} {
     set switch_width [expr {0.75 * (1 << $k)}]
     set fingers [expr {$k < 4 ? 1 : (1 << ($k - 3))}]
     return [list \
@@ -582,8 +582,8 @@ set core_rows [list \
     [list up $conveyor_b_inner] \
     [list up $conveyor_b_outer] \
     [list up [concat $conveyor_replica $conveyor_clamps]] \
-    [list up [concat [bit_row 0] [bit_row 1] [bit_row 2]]] \
-    [list up [concat [bit_row 3] [bit_row 4] [bit_row 5]]]]
+    [list up [concat [bit_devices 0] [bit_devices 1] [bit_devices 2]]] \
+    [list up [concat [bit_devices 3] [bit_devices 4] [bit_devices 5]]]]
 
 draw_core soarelle_core $core_ports $core_rows 3 build/layout/soarelle_core.gds
 quit -noprompt
