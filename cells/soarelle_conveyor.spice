@@ -6,10 +6,12 @@ XNB ib_cnv ib_cnv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 XRIF ib_cnv ibf VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 80 ns filter for the mirror gates
 XCIF VSS ibf VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XNBP pb ibf VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA, a low mirror ratio keeps the tail quiet
-XRB VDD sbp VSS sky130_fd_pr__res_high_po w=1.41 l=26.5 $ same drop as the tail resistors
-XPB pb pb sbp VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRPF pb pbf VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 80 ns filter, bias noise would reach A and B unequally
+XRB VDD sbp VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ 0.12 V, leaves tail headroom at ss_cold with VQ 0.47 V
+XPB pb pb sbp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRPF pb pbf VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 0.2 us filter, bias noise would reach A and B unequally
 XCPF VDD pbf VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XCPF2 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XCPF3 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * POWER-DOWN CLAMPS
 XNOFF1 ib_cnv en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,7 +30,7 @@ XPOFF4 cmy en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XPOFF5 cm_o en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT SINKS
-XRSA A sa VSS sky130_fd_pr__res_high_po w=1.41 l=5.5 $ 260 uA at vq, room for 237 uA peak into A
+XRSA A sa VSS sky130_fd_pr__res_high_po w=1.41 l=5.0 $ 280 uA at vq, room for 237 uA peak into A
 XNSA sa en VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
 XRSB B sb VSS sky130_fd_pr__res_high_po w=1.41 l=12.5 $ 128 uA, B source swings by i/2 around it
 XNSB sb en VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
@@ -39,64 +41,82 @@ XCGB in_n rb_i B VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=10.15 as=10
 
 * REGULATION AMPLIFIERS
 * The vq device is shared by both amplifiers, so its noise moves A and B together and cancels.
-XRT1 VDD st1 VSS sky130_fd_pr__res_high_po w=1.41 l=5.64 $ 0.25 V drop, cuts tail noise
-XPT1 sp pbf st1 VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.86 as=9.86 pd=72.5 ps=72.5 $ 550 uA shared tail
-XRT2 VDD st2 VSS sky130_fd_pr__res_high_po w=1.41 l=5.64
-XPT2 sp pbf st2 VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.86 as=9.86 pd=72.5 ps=72.5
-XRT3 VDD st3 VSS sky130_fd_pr__res_high_po w=1.41 l=5.64
-XPT3 sp pbf st3 VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=16 ad=9.86 as=9.86 pd=72.5 ps=72.5
-XPR1 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
-XPR2 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
-XPAA1 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
-XPAA2 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
-XPAB1 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
-XPAB2 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
-XNLA oa ldf la VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XRT1 VDD st1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.7
+XPT1 sp pbf st1 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ 480 uA shared tail
+XRT2 VDD st2 VSS sky130_fd_pr__res_high_po w=1.41 l=2.7
+XPT2 sp pbf st2 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
+XRT3 VDD st3 VSS sky130_fd_pr__res_high_po w=1.41 l=2.7
+XPT3 sp pbf st3 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
+XPR1 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
+XPR2 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
+XPAA1 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
+XPAA2 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
+XPAB1 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
+XPAB2 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
+XNLA oa ldf la VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 XRLDA la VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.1
-XNLB ob ldf lb VSS sky130_fd_pr__nfet_01v8 w=50 l=1 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+XNLB ob ldf lb VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
 XRLDB lb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.1
-XRLA oa na VSS sky130_fd_pr__res_high_po w=1.41 l=34 $ lead zero
-XRLB ob nb VSS sky130_fd_pr__res_high_po w=1.41 l=34
+XRLA oa na VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ lead zero, a longer one left 26 deg at ss_cold
+XRLB ob nb VSS sky130_fd_pr__res_high_po w=1.41 l=8
 XCNA VDD na VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCNB VDD nb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * LOAD REPLICA
-XNRD rd rd VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=10 ad=12.76 as=12.76 pd=91.19 ps=91.19
-XNRC rc rd VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-XPRC rc rc VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPRD ld rc VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNLD ld ld ldd VSS sky130_fd_pr__nfet_01v8 w=12.5 l=1 ad=3.625 as=3.625 pd=25.58 ps=25.58
+XNRD1 rd rd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XNRD2 rd rd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XNRC rc rd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03
+XPRC rc rc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPRD ld rc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNLD ld ld ldd VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
 XRLDD ldd VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.4
 XRLF ld ldf VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 80 ns filter on the load bias
 XCLF VSS ldf VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * GATE FOLLOWERS
-XPFA VSS oa ra_o ra_o sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPFB VSS ob rb_o rb_o sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRSFA VDD sfa VSS sky130_fd_pr__res_high_po w=1.41 l=26.5
-XPSA ra_o pbf sfa VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
-XRSFB VDD sfb VSS sky130_fd_pr__res_high_po w=1.41 l=26.5
-XPSB rb_o pbf sfb VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XPFA VSS oa fa fa sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPFB VSS ob fb fb sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRLSA ra_o fa VSS sky130_fd_pr__res_high_po w=1.41 l=6 $ extra shift keeps XPAA saturated at ff_hot
+XRLSB rb_o fb VSS sky130_fd_pr__res_high_po w=1.41 l=6
+XRSFA VDD sfa VSS sky130_fd_pr__res_high_po w=1.41 l=6
+XPSA ra_o pbf sfa VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+XRSFB VDD sfb VSS sky130_fd_pr__res_high_po w=1.41 l=6
+XPSB rb_o pbf sfb VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
 
 * OUTPUT SOURCES
-XPFX fs en_b VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ long channel, a short one leaks 0.9 uA at ff 85 C
-XRFA fs in_p VSS sky130_fd_pr__res_high_po w=1.41 l=28.4 $ sink A minus sink B, keeps the output offset near zero
+* The fixed source mirrors IBIAS, because a resistor to VDD moved the output offset by 70 mV over supply.
+XNBF pf ibf VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRBF VDD sbf VSS sky130_fd_pr__res_high_po w=1.41 l=100 $ 0.45 V drop, as large as ss_cold allows
+XPBF pf pf sbf VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XRPFF pf pff VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XCPFF VDD pff VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XCPFF2 VDD pff VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XCPFF3 VDD pff VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRFA VDD fs VSS sky130_fd_pr__res_high_po w=1.41 l=13.4
+XPFX1 in_p pff fs VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=10.15 as=10.15 pd=71.1 ps=71.1
+XPFX2 in_p pff fs VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=10.15 as=10.15 pd=71.1 ps=71.1
+XPOFF6 pf en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPOFF7 pff en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPSWA ea en_b VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87 $ keeps the lvt source off in power-down
 XPSWB eb en_b VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-XRDA ea da VSS sky130_fd_pr__res_high_po w=1.41 l=17.4
-XRDB eb db VSS sky130_fd_pr__res_high_po w=1.41 l=17.4
-XPDA in_p cm_i da VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=9.425 as=9.425 pd=68.77 ps=68.77
-XPDB in_n cm_i db VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=9.425 as=9.425 pd=68.77 ps=68.77
+XRDA ea da VSS sky130_fd_pr__res_high_po w=1.41 l=14
+XRDB eb db VSS sky130_fd_pr__res_high_po w=1.41 l=14
+XPDA1 in_p cm_i da VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPDA2 in_p cm_i da VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPDB1 in_n cm_i db VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPDB2 in_n cm_i db VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 
 * INPUT COMMON-MODE AMPLIFIER
 XNT1 ct1 ibf VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, sets the loop noise
 XNT2 ct2 ibf VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNC1 cmy in_p ct1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNC2 cm_o vocm ct1 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNC3 cmy in_n ct2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNC4 cm_o vocm ct2 VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPCY cmy cmy VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPCZ cm_o cmy VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCCM VDD cm_o VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.4 pF, dominant pole of the input common-mode loop
+XNC1 cmy in_p ct1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XNC2 cm_o vocm ct1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XNC3 cmy in_n ct2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XNC4 cm_o vocm ct2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XPCY cmy cmy VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPCZ cm_o cmy VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCCM VDD ccm VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.8 pF, dominant pole of the input common-mode loop
+XRCM cm_o ccm VSS sky130_fd_pr__res_high_po w=1.41 l=160 $ lead zero
+
 
 .ends soarelle_conveyor

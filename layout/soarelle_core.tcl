@@ -44,12 +44,16 @@ proc vwire {layer x y1 y2 width} {
 # DEVICE PLACEMENT
 # A generated device is centred on its own origin, so the centre of its bounding box is the
 # origin whatever the generator draws around it.
-proc place {type name x y params} {
+proc place {type name x y params {turned 0}} {
     set p [sky130::${type}_defaults]
     foreach {key value} $params { dict set p $key $value }
     box 0 0 0 0
     magic::gencell sky130::$type $name {*}$p
     select cell $name
+    if {$turned} {
+        rotate 90
+        select cell $name
+    }
     lassign [box values] x1 y1 x2 y2
     set half_width [expr {[magic::i2u [expr {$x2 - $x1}]] / 2.0}]
     set half_height [expr {[magic::i2u [expr {$y2 - $y1}]] / 2.0}]
@@ -65,6 +69,8 @@ set device_types {
     plvt sky130_fd_pr__pfet_01v8_lvt
     r035 sky130_fd_pr__res_high_po_0p35
     r141 sky130_fd_pr__res_high_po_1p41
+    r035h sky130_fd_pr__res_high_po_0p35
+    r141h sky130_fd_pr__res_high_po_1p41
 }
 
 proc generator_params {kind w l nf} {
@@ -80,7 +86,8 @@ proc device_size {kind w l nf} {
     set key [list $kind $w $l $nf]
     if {![info exists size_cache($key)]} {
         set type [dict get $device_types $kind]
-        set size_cache($key) [place $type probe 0 0 [generator_params $kind $w $l $nf]]
+        set size_cache($key) [place $type probe 0 0 [generator_params $kind $w $l $nf] \
+            [string match *h $kind]]
         select cell probe
         delete
     }
@@ -170,6 +177,20 @@ proc res_wires {l nets x y half_width} {
         [list $body $guard_x $y]]
 }
 
+# A resistor turned clockwise has its upper head on the right and its left guard on top.
+proc turned_res_wires {l nets x y half_height} {
+    lassign $nets upper lower body
+    set head_x [expr {$l / 2.0 + 1.0}]
+    set guard_y [expr {$y + $half_height - 0.265}]
+    via1 [expr {$x + $head_x}] $y
+    via1 [expr {$x - $head_x}] $y
+    via1 $x $guard_y
+    return [list \
+        [list $upper [expr {$x + $head_x}] $y] \
+        [list $lower [expr {$x - $head_x}] $y] \
+        [list $body $x $guard_y]]
+}
+
 # ROWS AND CHANNELS
 # A row of devices has one routing channel, below it (down) or above it (up). Every net of the
 # row owns one metal2 track in the channel, and every pin drops a metal3 stub onto its track.
@@ -228,8 +249,11 @@ proc draw_row {devices x0 top direction} {
         } else {
             set y [expr {$row_top - 0.45 - $half_height}]
         }
-        place [dict get $device_types $kind] $name $x $y [generator_params $kind $w $l $nf]
-        if {[string match r* $kind]} {
+        place [dict get $device_types $kind] $name $x $y [generator_params $kind $w $l $nf] \
+            [string match *h $kind]
+        if {[string match r*h $kind]} {
+            lappend pins {*}[turned_res_wires $l $nets_of_device $x $y $half_height]
+        } elseif {[string match r* $kind]} {
             lappend pins {*}[res_wires $l $nets_of_device $x $y $half_width]
         } else {
             lappend pins {*}[mos_wires $kind $w $l $nf $nets_of_device $x $y $half_width $half_height]
@@ -466,46 +490,66 @@ proc draw_core {cell ports rows rows_above gds} {
 # CONVEYOR
 # Sizes follow cells/soarelle_conveyor.spice: name, kind, total width, length, fingers and nets
 # (drain gate source body, or upper lower body for a resistor, whose width is in its kind).
+# Resistors of kind r035h and r141h lie on their side, so a long one sets no row height.
 set conveyor_bias {
     {XNB nfet 4 1 1 {ib_cnv ib_cnv VSS VSS}}
-    {XRIF r035 0.35 40 1 {ib_cnv ibf VSS}}
+    {XRIF r035h 0.35 40 1 {ib_cnv ibf VSS}}
     {XCIF nfet 25 10 1 {VSS ibf VSS VSS}}
     {XNBP nfet 16 1 1 {pb ibf VSS VSS}}
-    {XRB r141 1.41 26.5 1 {VDD sbp VSS}}
-    {XPB pfet 16 1 1 {pb pb sbp VDD}}
-    {XRPF r035 0.35 40 1 {pb pbf VSS}}
+    {XRB r141 1.41 12 1 {VDD sbp VSS}}
+    {XPB plvt 16 1 1 {pb pb sbp VDD}}
+    {XRPF r035h 0.35 40 1 {pb pbf VSS}}
     {XCPF pfet 25 10 1 {VDD pbf VDD VDD}}
-    {XRLF r035 0.35 40 1 {ld ldf VSS}}
+    {XCPF2 pfet 25 10 1 {VDD pbf VDD VDD}}
+    {XCPF3 pfet 25 10 1 {VDD pbf VDD VDD}}
+    {XRLF r035h 0.35 40 1 {ld ldf VSS}}
     {XCLF nfet 25 10 1 {VSS ldf VSS VSS}}
 }
 
+set conveyor_tail {
+    {XRT1 r141 1.41 2.7 1 {VDD st1 VSS}}
+    {XPT1 plvt 64 1 8 {sp pbf st1 VDD}}
+    {XRT2 r141 1.41 2.7 1 {VDD st2 VSS}}
+    {XPT2 plvt 64 1 8 {sp pbf st2 VDD}}
+    {XRT3 r141 1.41 2.7 1 {VDD st3 VSS}}
+    {XPT3 plvt 64 1 8 {sp pbf st3 VDD}}
+    {XPR1 plvt 80 1 8 {rd vq sp sp}}
+    {XPR2 plvt 80 1 8 {rd vq sp sp}}
+}
+
+set conveyor_fixed_source {
+    {XNBF nfet 8 1 1 {pf ibf VSS VSS}}
+    {XRBF r141h 1.41 100 1 {VDD sbf VSS}}
+    {XPBF plvt 16 1 2 {pf pf sbf VDD}}
+    {XRPFF r035h 0.35 40 1 {pf pff VSS}}
+    {XCPFF pfet 25 10 1 {VDD pff VDD VDD}}
+    {XCPFF2 pfet 25 10 1 {VDD pff VDD VDD}}
+    {XCPFF3 pfet 25 10 1 {VDD pff VDD VDD}}
+    {XRFA r141 1.41 13.4 1 {VDD fs VSS}}
+    {XPFX1 plvt 60 1 6 {in_p pff fs VDD}}
+    {XPFX2 plvt 60 1 6 {in_p pff fs VDD}}
+    {XPOFF6 pfet 1 0.15 1 {pf en VDD VDD}}
+    {XPOFF7 pfet 1 0.15 1 {pff en VDD VDD}}
+}
+
 set conveyor_replica {
-    {XNRD nfet 80 1 10 {rd rd VSS VSS}}
-    {XNRC nfet 20 1 2 {rc rd VSS VSS}}
-    {XPRC pfet 8 1 1 {rc rc VDD VDD}}
-    {XPRD pfet 8 1 1 {ld rc VDD VDD}}
-    {XNLD nfet 12.5 1 1 {ld ld ldd VSS}}
+    {XNRD1 nlvt 96 1 12 {rd rd VSS VSS}}
+    {XNRD2 nlvt 96 1 12 {rd rd VSS VSS}}
+    {XNRC nlvt 48 1 6 {rc rd VSS VSS}}
+    {XPRC plvt 8 1 1 {rc rc VDD VDD}}
+    {XPRD plvt 8 1 1 {ld rc VDD VDD}}
+    {XNLD nlvt 24 1 2 {ld ld ldd VSS}}
     {XRLDD r141 1.41 25.4 1 {ldd VSS VSS}}
     {XNT1 nfet 8 1 1 {ct1 ibf VSS VSS}}
     {XNT2 nfet 8 1 1 {ct2 ibf VSS VSS}}
-    {XNC1 nlvt 8 0.5 1 {cmy in_p ct1 VSS}}
-    {XNC2 nlvt 8 0.5 1 {cm_o vocm ct1 VSS}}
-    {XNC3 nlvt 8 0.5 1 {cmy in_n ct2 VSS}}
-    {XNC4 nlvt 8 0.5 1 {cm_o vocm ct2 VSS}}
-    {XPCY pfet 8 0.5 1 {cmy cmy VDD VDD}}
-    {XPCZ pfet 8 0.5 1 {cm_o cmy VDD VDD}}
-    {XCCM pfet 10 5 1 {VDD cm_o VDD VDD}}
-}
-
-set conveyor_tail {
-    {XRT1 r141 1.41 5.64 1 {VDD st1 VSS}}
-    {XPT1 pfet 64 1 16 {sp pbf st1 VDD}}
-    {XRT2 r141 1.41 5.64 1 {VDD st2 VSS}}
-    {XPT2 pfet 64 1 16 {sp pbf st2 VDD}}
-    {XRT3 r141 1.41 5.64 1 {VDD st3 VSS}}
-    {XPT3 pfet 64 1 16 {sp pbf st3 VDD}}
-    {XPR1 plvt 80 0.5 8 {rd vq sp sp}}
-    {XPR2 plvt 80 0.5 8 {rd vq sp sp}}
+    {XNC1 nlvt 16 0.5 2 {cmy in_p ct1 VSS}}
+    {XNC2 nlvt 16 0.5 2 {cm_o vocm ct1 VSS}}
+    {XNC3 nlvt 16 0.5 2 {cmy in_n ct2 VSS}}
+    {XNC4 nlvt 16 0.5 2 {cm_o vocm ct2 VSS}}
+    {XPCY plvt 8 0.5 1 {cmy cmy VDD VDD}}
+    {XPCZ plvt 8 0.5 1 {cm_o cmy VDD VDD}}
+    {XCCM pfet 20 5 1 {VDD ccm VDD VDD}}
+    {XRCM r141h 1.41 160 1 {cm_o ccm VSS}}
 }
 
 set conveyor_clamps {
@@ -527,26 +571,26 @@ set conveyor_clamps {
 
 # Half B mirrors half A about the array's axis, row for row and in the same order.
 set conveyor_a_inner {
-    {XRSA r141 1.41 5.5 1 {A sa VSS}}
+    {XRSA r141 1.41 5.0 1 {A sa VSS}}
     {XNSA nfet 20 0.15 4 {sa en VSS VSS}}
     {XCGA nlvt 60 0.15 6 {in_p ra_i A VSS}}
     {XPSWA pfet 20 0.15 2 {ea en_b VDD VDD}}
-    {XRDA r141 1.41 17.4 1 {ea da VSS}}
-    {XPDA plvt 60 0.35 12 {in_p cm_i da VDD}}
-    {XPFX pfet 20 0.5 2 {fs en_b VDD VDD}}
-    {XRFA r141 1.41 28.4 1 {fs in_p VSS}}
+    {XRDA r141 1.41 14 1 {ea da VSS}}
+    {XPDA1 plvt 96 0.5 12 {in_p cm_i da VDD}}
+    {XPDA2 plvt 96 0.5 12 {in_p cm_i da VDD}}
 }
 
 set conveyor_a_outer {
-    {XPAA1 plvt 80 0.5 8 {oa A sp sp}}
-    {XPAA2 plvt 80 0.5 8 {oa A sp sp}}
-    {XNLA nfet 50 1 5 {oa ldf la VSS}}
+    {XPAA1 plvt 80 1 8 {oa A sp sp}}
+    {XPAA2 plvt 80 1 8 {oa A sp sp}}
+    {XNLA nlvt 96 1 8 {oa ldf la VSS}}
     {XRLDA r141 1.41 5.1 1 {la VSS VSS}}
-    {XRLA r141 1.41 34 1 {oa na VSS}}
+    {XRLA r141 1.41 8 1 {oa na VSS}}
     {XCNA pfet 10 10 1 {VDD na VDD VDD}}
-    {XPFA plvt 20 0.35 1 {VSS oa ra_o ra_o}}
-    {XRSFA r141 1.41 26.5 1 {VDD sfa VSS}}
-    {XPSA pfet 16 1 2 {ra_o pbf sfa VDD}}
+    {XPFA plvt 20 0.35 1 {VSS oa fa fa}}
+    {XRLSA r141 1.41 6 1 {ra_o fa VSS}}
+    {XRSFA r141 1.41 6 1 {VDD sfa VSS}}
+    {XPSA plvt 32 1 4 {ra_o pbf sfa VDD}}
 }
 
 set conveyor_b_inner {
@@ -554,20 +598,22 @@ set conveyor_b_inner {
     {XNSB nfet 10 0.15 2 {sb en VSS VSS}}
     {XCGB nlvt 60 0.15 6 {in_n rb_i B VSS}}
     {XPSWB pfet 20 0.15 2 {eb en_b VDD VDD}}
-    {XRDB r141 1.41 17.4 1 {eb db VSS}}
-    {XPDB plvt 60 0.35 12 {in_n cm_i db VDD}}
+    {XRDB r141 1.41 14 1 {eb db VSS}}
+    {XPDB1 plvt 96 0.5 12 {in_n cm_i db VDD}}
+    {XPDB2 plvt 96 0.5 12 {in_n cm_i db VDD}}
 }
 
 set conveyor_b_outer {
-    {XPAB1 plvt 80 0.5 8 {ob B sp sp}}
-    {XPAB2 plvt 80 0.5 8 {ob B sp sp}}
-    {XNLB nfet 50 1 5 {ob ldf lb VSS}}
+    {XPAB1 plvt 80 1 8 {ob B sp sp}}
+    {XPAB2 plvt 80 1 8 {ob B sp sp}}
+    {XNLB nlvt 96 1 8 {ob ldf lb VSS}}
     {XRLDB r141 1.41 5.1 1 {lb VSS VSS}}
-    {XRLB r141 1.41 34 1 {ob nb VSS}}
+    {XRLB r141 1.41 8 1 {ob nb VSS}}
     {XCNB pfet 10 10 1 {VDD nb VDD VDD}}
-    {XPFB plvt 20 0.35 1 {VSS ob rb_o rb_o}}
-    {XRSFB r141 1.41 26.5 1 {VDD sfb VSS}}
-    {XPSB pfet 16 1 2 {rb_o pbf sfb VDD}}
+    {XPFB plvt 20 0.35 1 {VSS ob fb fb}}
+    {XRLSB r141 1.41 6 1 {rb_o fb VSS}}
+    {XRSFB r141 1.41 6 1 {VDD sfb VSS}}
+    {XPSB plvt 32 1 4 {rb_o pbf sfb VDD}}
 }
 
 set core_ports {
@@ -576,14 +622,17 @@ set core_ports {
 }
 set shared_nets {VSS drive_n bot0 bot1 bot2 bot3 bot4 bot5 A B}
 set core_rows [list \
-    [list down [concat $conveyor_bias $conveyor_tail]] \
+    [list down $conveyor_bias] \
+    [list down $conveyor_tail] \
+    [list down $conveyor_fixed_source] \
     [list down $conveyor_a_outer] \
     [list down $conveyor_a_inner] \
     [list up $conveyor_b_inner] \
     [list up $conveyor_b_outer] \
-    [list up [concat $conveyor_replica $conveyor_clamps]] \
+    [list up $conveyor_replica] \
+    [list up $conveyor_clamps] \
     [list up [concat [bit_devices 0] [bit_devices 1] [bit_devices 2]]] \
     [list up [concat [bit_devices 3] [bit_devices 4] [bit_devices 5]]]]
 
-draw_core soarelle_core $core_ports $core_rows 3 build/layout/soarelle_core.gds
+draw_core soarelle_core $core_ports $core_rows 5 build/layout/soarelle_core.gds
 quit -noprompt
