@@ -96,10 +96,11 @@ proc device_size {kind w l nf} {
 
 # MOS WIRING
 # Finger pitch, gate contact offset and guard ring offset are the generator's own, as it draws
-# them for these sizes. Gate pads are joined by a metal1 strap above and below the fingers and brought out through
-# the guard ring at the centre line. Sources are strapped on metal2 at a quarter of the finger
-# height and leave on the left, drains at minus a quarter and leave on the right. A single
-# finger keeps both straps on its centre line. The body is taken from the left guard ring.
+# them for these sizes. Gate pads are joined by a metal1 strap above and below the fingers and
+# brought out through the guard ring at the centre line. Sources are strapped on metal2 at a
+# quarter of the finger height and leave on the left, drains at minus a quarter and leave on the
+# right. A single finger keeps both straps on its centre line. The body is taken from the left
+# guard ring.
 proc mos_wires {kind w l nf nets x y half_width half_height} {
     lassign $nets drain gate source body
     set finger [expr {$w / double($nf)}]
@@ -256,7 +257,8 @@ proc draw_row {devices x0 top direction} {
         } elseif {[string match r* $kind]} {
             lappend pins {*}[res_wires $l $nets_of_device $x $y $half_width]
         } else {
-            lappend pins {*}[mos_wires $kind $w $l $nf $nets_of_device $x $y $half_width $half_height]
+            lappend pins {*}[mos_wires $kind $w $l $nf $nets_of_device $x $y \
+                $half_width $half_height]
         }
         set x [expr {$x + $half_width + $device_gap / 2.0}]
     }
@@ -374,13 +376,18 @@ proc draw_array {spine_x} {
         foreach net [concat $bottom_nets {A B}] { set first($net) {} }
         for {set column 0} {$column < $grid_columns} {incr column} {
             set x [expr {$column * $unit_pitch_x}]
-            box [um [expr {$x - 3.255}]] [um [expr {$y - 2.525}]] [um [expr {$x - 3.255}]] [um [expr {$y - 2.525}]]
+            set corner_x [um [expr {$x - 3.255}]]
+            set corner_y [um [expr {$y - 2.525}]]
+            box $corner_x $corner_y $corner_x $corner_y
             getcell $unit
             lassign [unit_role $row $column $order] top bottom
             switch $top {
                 A { vwire m4 [expr {$x - 0.7}] [expr {$y + 2.0}] [expr {$y + 3.165}] 1.0 }
                 B { vwire m4 [expr {$x - 0.7}] [expr {$y - 2.0}] [expr {$y - 3.165}] 1.0 }
-                ring { rect m4 [expr {$x + 1.3}] [expr {$y - 1.0}] [expr {$x + 2.85}] [expr {$y + 1.0}] }
+                ring {
+                    # top plate strapped to the bottom plate's metal4 tab
+                    rect m4 [expr {$x + 1.3}] [expr {$y - 1.0}] [expr {$x + 2.85}] [expr {$y + 1.0}]
+                }
             }
             set line_y [expr {$y + ([lsearch $bottom_nets $bottom] - 3.5) * 0.58}]
             via2 [expr {$x + 2.2}] $line_y
