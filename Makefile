@@ -5,7 +5,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all test trim unit plots layout
+.PHONY: all test trim unit plots layout gds
 
 # whole circuit at typical, every bench once, no mismatch samples
 # signoff sim exits 1 for any missed row, the noise stretch row too, so its verdict is printed
@@ -18,7 +18,7 @@ all:
 unit:
 	python3 -m pytest -q tests
 
-test: unit layout
+test: unit gds
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
@@ -33,6 +33,8 @@ plots:
 	python3 doc/plots.py
 
 # drawn core, its GDS in build/layout/ and its picture in doc/
-layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/soarelle_core.tcl
+layout: gds
 	$(PYTHON_EXE) layout/picture.py build/layout/soarelle_core.gds doc/core_layout.png
+
+gds:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/soarelle_core.tcl
