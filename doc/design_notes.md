@@ -112,3 +112,57 @@ feeds in_p for the rest of A's 260 µA sink. The own row swing_b compares the tr
 167 µA peak on 70 µA of DC with that for 10 µA and reads 0.8% at tt. A copy of the conveyor with
 B's sink and source cut to a quarter read 13.9% there, with tz down to 899 ohm because those
 sizes also unbalance the DC at in_n, so the row sees such a half.
+
+## Conveyor and TIA for the designed VQ
+
+The notes below come from block testbenches of the conveyor and TIA with VQ made the way the
+driver now makes it (a reference current into a chain of the A sink's resistor units), the real
+bias block and array, and an ideal driver.
+
+- The conveyor's PMOS bias line was starved at ss_cold and 1.62 V. A standard PMOS diode with
+  0.25 V of degeneration needed more than the supply, and the NMOS mirror below it was left with
+  0.06 V. The diode is now wider, with 0.12 V of degeneration.
+- The regulation loop of input A died at ff_hot (loop gain 0.7, zin 109 ohm). With VQ at 0.35 V
+  the input pair kept only 0.11 V of headroom. A 0.12 V resistor level shift in each gate
+  follower and longer, wider input devices fixed it.
+- The input common-mode amplifier ran in triode at ss_cold, where the steered sources' gates must
+  sit near 0.25 V. The steered sources now have a lower source-gate voltage and a smaller resistor
+  drop, and the pair is low-threshold. An NMOS follower level shifter was tried first and dropped,
+  because body effect ran it out of range at ff_hot and it compressed the swing by 14 %.
+- Low-threshold PMOS sources with their gates at VDD leaked 0.47 µA at ff_hot. They are now
+  standard devices, and the low-threshold fixed source has a standard switch in series.
+- The output CMFB had a loop gain of about 2, because Rf ties the output to the input common
+  mode that the conveyor holds. A single stage cannot reach 20, so the CMFB is now a two-stage
+  amplifier. Its first version sat 12 mV low, because its mirror and the sources it drove ran at
+  different drain voltages. The mirror load now runs at the same current density.
+- The input common-mode loop kept only 33° at ff_hot once the CMFB was made slow, and a larger
+  dominant capacitor made it worse, which showed two poles under the crossover. A lead zero and
+  more amplifier current restored it.
+- The regulation loops fell to 15 to 26° at ss_cold once their gain was raised. A shorter
+  lead-zero resistor and a larger capacitor restored them.
+- The vq and A devices of the regulation amplifier sit at different drain voltages, so
+  channel-length modulation leaves A up to 13 mV off vq. A small extra vq device centres it, to
+  +10 and −5 mV over the corners.
+- Tripling the bias filter capacitors saved 0.3 pA/√Hz but stretched wake-up from 1.0 to 1.67 µs,
+  because the input impedance settles with the tail bias. Only the fixed source's line keeps the
+  slow filter.
+
+## Drawing the core
+
+- The Magic generator takes the width of one finger, so the script passes w/nf.
+- gencell places an instance by a fixed corner, not its origin, so each instance is centred on
+  its bounding box after placement.
+- Below l = 0.26 µm with several fingers, the generator alternates the gate contacts top and
+  bottom at a wider finger pitch. The gates are strapped on both sides.
+- A MIM capacitor must stand 1.34 µm from unrelated metal3 (capm.11), so the unit pitch went from
+  7.2 to 7.7 µm.
+- Symmetric via1 pads at a 0.44 µm finger pitch broke metal2 spacing. Via1 now takes its metal2
+  overlap from the strap.
+- Adjacent A and B lines in the array coupled 446 fF between the two inputs. A VSS line between
+  them brought it to 172 fF.
+- The generator's folded resistor repeats l in every segment and leaves the ends without metal,
+  and series segments would add 3.6 % of end resistance. The long resistors are drawn straight and
+  turned on their side.
+- The first conveyor drawn, the first cut's, read 107 ohm for zin_core at ff_hot, on the schematic
+  too, because the input device of A's regulation amplifier left saturation. The resized conveyor
+  reads 30.7 ohm there.
