@@ -5,7 +5,7 @@ Soarelle loop stability by Tian's method, every loop opened in turn
 .include ../cells/soarelle.spice
 
 xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 EXC_P EXC_N IBIAS DRIVE SENSE OUT_P OUT_N
-+ fp_o fp_i fn_o fn_i fq_o fq_i ra_o ra_i rb_o rb_i cm_o cm_i dp_o dp_i dn_o dn_i cmfb_o cmfb_i soarelle_loops
++ fp_o fp_i fn_o fn_i fq_o fq_i sv_o sv_i ra_o ra_i rb_o rb_i cm_o cm_i dp_o dp_i dn_o dn_i cmfb_o cmfb_i soarelle_loops
 xsensor DRIVE SENSE sensor_dc c0={c0}
 
 * PROBES
@@ -17,6 +17,8 @@ vprobe_fn fn_i fn_o dc 0 ac 0
 iprobe_fn 0 fn_o dc 0 ac 0
 vprobe_fq fq_i fq_o dc 0 ac 0
 iprobe_fq 0 fq_o dc 0 ac 0
+vprobe_sv sv_i sv_o dc 0 ac 0
+iprobe_sv 0 sv_o dc 0 ac 0
 vprobe_ra ra_i ra_o dc 0 ac 0
 iprobe_ra 0 ra_o dc 0 ac 0
 vprobe_rb rb_i rb_o dc 0 ac 0
@@ -32,7 +34,7 @@ iprobe_dn 0 dn_o dc 0 ac 0
 .param c0=3.75p code=0
 
 .control
-save v(fp_o) v(fp_i) i(vprobe_fp) v(fn_o) v(fn_i) i(vprobe_fn) v(fq_o) v(fq_i) i(vprobe_fq) v(ra_o) v(ra_i) i(vprobe_ra) v(rb_o) v(rb_i) i(vprobe_rb)
+save v(fp_o) v(fp_i) i(vprobe_fp) v(fn_o) v(fn_i) i(vprobe_fn) v(fq_o) v(fq_i) i(vprobe_fq) v(sv_o) v(sv_i) i(vprobe_sv) v(ra_o) v(ra_i) i(vprobe_ra) v(rb_o) v(rb_i) i(vprobe_rb)
 save v(cm_o) v(cm_i) i(vprobe_cm) v(cmfb_o) v(cmfb_i) i(vprobe_cmfb) v(dp_o) v(dp_i) i(vprobe_dp) v(dn_o) v(dn_i) i(vprobe_dn)
 set wr_singlescale
 set wr_vecnames
@@ -45,7 +47,7 @@ foreach condition 1 2
   end
 
   * SINGLE-ENDED LOOPS
-  foreach loop fp fn fq ra rb cm cmfb
+  foreach loop fp fn fq sv ra rb cm cmfb
     alter @vprobe_{$loop}[acmag] = 1
     ac dec 20 1e3 10e9
     let vx_re = real(v({$loop}_o))

@@ -1,4 +1,4 @@
-.subckt soarelle_driver VDD VSS en en_b ib_drv EXC_P EXC_N DRIVE drive_n vq fp_o fp_i fn_o fn_i fq_o fq_i
+.subckt soarelle_driver VDD VSS en en_b ib_drv EXC_P EXC_N DRIVE drive_n vq fp_o fp_i fn_o fn_i fq_o fq_i sv_o sv_i
 
 * BIAS MIRROR
 XNB ib_drv ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the bias tree diode
@@ -7,7 +7,10 @@ XNM1 pbd ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XNM2 pbd ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNM3 pbd ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNM4 pbd ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPB pbd pbd VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+* The diode drain sits 0.7 V above its gate, so its Vsd is near the followers' sources and
+* their currents hold over corners.
+XPB pbt pbd VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
+XRPB pbt pbd VSS sky130_fd_pr__res_high_po w=0.69 l=30
 
 * GATE LINE FILTERS
 * The mirror gain of 30 from ib_drv would put the reference noise on DRIVE and drive_n alike,
@@ -20,11 +23,104 @@ XCFN pbn VDD sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XRFQ pbd pbq VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ same time constant with a smaller gate load
 XCFQ pbq VDD sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
+* VQ REFERENCE
+* 20 uA into thirteen units of the conveyor's A sink, so the A sink carries 260 uA at every corner.
+* The series switch runs at the A switch's current density and matches its drop.
+XNR0 pr ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNR1 pr ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPRD pr pr VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPRO vrr pr VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRR0 vrr rr1 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRR1 rr1 rr2 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRR2 rr2 rr3 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRR3 rr3 rr4 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRR4 rr4 rr5 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRR5 rr5 rr6 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRR6 rr6 rr7 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRR7 rr7 rr8 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRR8 rr8 rr9 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRR9 rr9 rr10 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRR10 rr10 rr11 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRR11 rr11 rr12 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
+XRR12 rr12 rrs VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
+XNSR rrs en VSS VSS sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 ad=0.4466 as=0.4466 pd=3.66 ps=3.66 $ one thirteenth of XNSA
+* The reference noise would reach A and B unequally, so vq is filtered at about 200 kHz.
+* The filter is bypassed while the precharge runs.
+XRFV vrr vq VSS sky130_fd_pr__res_high_po w=0.35 l=220
+XNBV vrr pre vq VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCV0 vq VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCV1 vq VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+* PRECHARGE TIMER
+* An RC from en, so the boost and the bias lines' settling do not move it. It also runs after a
+* supply ramp with EN tied high, because the capacitor lags the ramp. pre_b is low while it runs.
+XRTM0 en tm1 VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XRTM1 tm1 tmr VSS sky130_fd_pr__res_high_po w=0.35 l=180
+XCTM0 tmr VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCTM1 tmr VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XNTM tmr en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNTI tl tmr VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPTI tl tmr VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPNA pre_b en VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPNB pre_b tl VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNNA pre_b en nna VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNNB nna tl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNPI pre pre_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPPI pre pre_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The gate switches open over about 40 ns, so they leave little of the tone on the coupling
+* capacitors. The class-AB gates are released first, on pre itself.
+XRSN pre swn VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XCSN swn VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRSP pre_b swp VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XCSP swp VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* FAST BIAS
+* pbf is pbd while the precharge runs and VDD afterwards.
+XNFS pbd pre pbf VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPFU pbf pre VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* GATE SERVO
+* Holds the replica output sv_o at vq. The tail runs four times harder while the precharge runs,
+* then drops back to keep the line quiet.
+XPST0 st pbd VDD VDD sky130_fd_pr__pfet_01v8 w=5.12 l=1 ad=1.485 as=1.485 pd=10.82 ps=10.82 $ 4 uA
+XPST1 st pbf VDD VDD sky130_fd_pr__pfet_01v8 w=15.36 l=1 ad=4.454 as=4.454 pd=31.3 ps=31.3 $ 12 uA more while precharging
+XPIA sd vq st st sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XPIB so sv_i st st sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XNLD sd sd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, leaves the pair 0.2 V at ff_hot
+XNLO so sd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCSO so VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ dominant pole of the servo
+XCS1 so VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XPFL VSS so line line sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
+XPFB line pbd VDD VDD sky130_fd_pr__pfet_01v8 w=76.8 l=1 nf=8 ad=12.53 as=12.53 pd=89.01 ps=89.01 $ 60 uA, charges the coupling capacitors at enable
+
+* GATE BIAS AND COUPLING
+* Corner near 500 kHz (tau 0.32 us) at typical, so a frozen tone error has decayed by 2 us.
+XRGP line gp VSS sky130_fd_pr__res_high_po w=0.69 l=64
+XRGN line gn VSS sky130_fd_pr__res_high_po w=0.69 l=64
+XNGP line swn pgp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, the line reaches 1.08 V at ss_cold
+XPGP line swp pgp line sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPP pgp gp VSS sky130_fd_pr__res_high_po w=0.69 l=21 $ precharge through 10 kohm keeps most of the tone off the capacitor
+XNGN line swn pgn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPGN line swp pgn line sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRPN pgn gn VSS sky130_fd_pr__res_high_po w=0.69 l=21
+XCCP0 gp EXC_P sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCCP1 gp EXC_P sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCCP2 gp EXC_P sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCCP3 gp EXC_P sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCCP4 gp EXC_P sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCCN0 gn EXC_N sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCCN1 gn EXC_N sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCCN2 gn EXC_N sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCCN3 gn EXC_N sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCCN4 gn EXC_N sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
 * POWER-DOWN CLAMPS
 XPOFF0 pbd en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPOFF1 pbp en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPOFF2 pbn en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPOFF3 pbq en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPOFF4 pr en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPOFF5 gap en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPOFF6 gan en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNOFF0 ib_drv en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNOFF1 xp en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNOFF2 fp_o en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -35,65 +131,92 @@ XNOFF6 fn_i en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 XNOFF7 xq en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNOFF8 fq_o en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNOFF9 fq_i en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOFF10 gp en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOFF11 gn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOFF12 line en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOFF13 so en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOFF14 sd en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOFF15 vrr en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOFF16 vq en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOFF17 sv_o en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * P FOLLOWER
 * Each follower runs on about 280 uA. The input device is a wide low-threshold device at about
-* 0.4 uA/um, so VQ sits near 0.39 V with a gm of about 6.4 mS.
-XPSPA xp pbp VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XPSPB xp pbp VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNIPA xp EXC_P DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNIPB xp EXC_P DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNIPC xp EXC_P DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNIPD xp EXC_P DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNIPE xp EXC_P DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNIPF xp EXC_P DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNIPG xp EXC_P DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNIPH xp EXC_P DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+* 0.4 uA/um with a gm of about 6.4 mS.
+XPSPA xp pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XPSPB xp pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XPSPC xp pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XPSPD xp pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XNIPA xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIPB xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIPC xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIPD xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIPE xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIPF xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIPG xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIPH xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
 XRZP xp zp VSS sky130_fd_pr__res_high_po w=2.85 l=3 $ zero near 150 MHz
 XCP zp VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* The level shifter holds xp near 1.45 V, because the short input device loses about 60 mV of
-* Vgs per volt of lost drain voltage. It also lets the shunt device run at a low overdrive.
-XNLP0 VDD xp fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The level shifter runs at 40 uA, since the class-AB coupling loads its output. It lets the
+* shunt device run at a low overdrive. The shunt is a low-threshold
+* device, so the source keeps 0.15 V at ss_cold and 1.62 V.
+XNLP0 VDD xp fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTP0 fp_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNLP1 VDD xp fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNLP1 VDD xp fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTP1 fp_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNSP DRIVE fp_i VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03
+XNLP2 VDD xp fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNTP2 fp_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNLP3 VDD xp fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNTP3 fp_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSP DRIVE fp_i VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
+* The class-AB source sits beside the loop, so the current it adds bypasses the input device.
+* Its quasi-floating gate follows fp_i above about 600 kHz and rests on pbp below.
+XPAP DRIVE gap VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03 $ about 35 uA at rest
+XCAP fp_i gap sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRAP pbp gap VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XNPA pbp pre gap VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * N FOLLOWER
 * Exact copy of the P follower, so the two gains match.
-XPSNA xn pbn VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XPSNB xn pbn VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNINA xn EXC_N drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNINB xn EXC_N drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNINC xn EXC_N drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNIND xn EXC_N drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNINE xn EXC_N drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNINF xn EXC_N drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNING xn EXC_N drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XNINH xn EXC_N drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPSNA xn pbn VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XPSNB xn pbn VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XPSNC xn pbn VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XPSND xn pbn VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XNINA xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNINB xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNINC xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIND xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNINE xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNINF xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNING xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNINH xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
 XRZN xn zn VSS sky130_fd_pr__res_high_po w=2.85 l=3
 XCN zn VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XNLN0 VDD xn fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNLN0 VDD xn fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTN0 fn_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNLN1 VDD xn fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNLN1 VDD xn fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTN1 fn_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNSN drive_n fn_i VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03
+XNLN2 VDD xn fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNTN2 fn_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNLN3 VDD xn fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNTN3 fn_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSN drive_n fn_i VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
+XPAN drive_n gan VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03
+XCAN fn_i gan sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRAN pbn gan VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XNPN pbn pre gan VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VQ REPLICA
-XRMP EXC_P mid VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm each side
-XRMN EXC_N mid VSS sky130_fd_pr__res_high_po w=0.35 l=50
-XCM1 mid VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 7.7 pF with the next three, the midpoint resistors' noise would reach A
-XCM2 mid VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCM3 mid VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCM4 mid VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XPSQ xq pbq VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45 $ one sixth of a follower
-XNIQA xq mid vq VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
-XNIQB xq mid vq VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
+* REPLICA FOLLOWER
+* One sixth of a follower with its gate on the line, its class-AB source included at rest.
+XPSQ xq pbq VDD VDD sky130_fd_pr__pfet_01v8 w=58.67 l=1 nf=8 ad=9.571 as=9.571 pd=68.61 ps=68.61
+XNIQA xq line sv_o VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
+XNIQB xq line sv_o VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
 XRZQ xq zq VSS sky130_fd_pr__res_high_po w=2.85 l=12 $ zero near 200 MHz
 XCQ zq VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XNLQ0 VDD xq fq_o VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNLQ0 VDD xq fq_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTQ0 fq_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNSQ vq fq_i VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNSQ sv_o fq_i VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10.67 l=0.5 ad=3.094 as=3.094 pd=21.92 ps=21.92
+XPAQ sv_o pbq VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ESTIMATED WIRE LOADS
 CW0 DRIVE VSS 50f
@@ -107,5 +230,12 @@ CW7 fn_o VSS 20f
 CW8 fq_o VSS 20f
 CW9 pbd VSS 20f
 CW10 ib_drv VSS 20f
-CW11 mid VSS 20f
+CW11 line VSS 50f
+CW12 gp VSS 20f
+CW13 gn VSS 20f
+CW14 sv_o VSS 20f
+CW15 so VSS 20f
+CW16 vrr VSS 20f
+CW17 gap VSS 20f
+CW18 gan VSS 20f
 .ends soarelle_driver

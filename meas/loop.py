@@ -63,7 +63,7 @@ GROUPS = {
     "pm_tia_deg": ["tia"],
     "pm_cmfb_deg": ["cmfb", "cm"],
     "pm_rgc_deg": ["ra", "rb"],
-    "pm_drv_deg": ["fp", "fn", "fq"],
+    "pm_drv_deg": ["fp", "fn", "fq", "sv"],
 }
 DIFFERENTIAL = {"tia"}
 
