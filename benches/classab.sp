@@ -24,8 +24,8 @@ set wr_vecnames
 * QUIESCENT SUPPLY OF EACH FOLLOWER
 * Its current source and its class-AB source, at the operating point.
 op
-let iqp = @m.xdriver.xpspa.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspb.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspc.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspd.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpap.msky130_fd_pr__pfet_01v8[id]
-let iqn = @m.xdriver.xpsna.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnb.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnc.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnd.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpan.msky130_fd_pr__pfet_01v8[id]
+let iqp = @m.xdriver.xpspa.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspb.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspc.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspd.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpap0.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpap1.msky130_fd_pr__pfet_01v8[id]
+let iqn = @m.xdriver.xpsna.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnb.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnc.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnd.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpan0.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpan1.msky130_fd_pr__pfet_01v8[id]
 wrdata classab_quiescent.txt iqp iqn
 
 * SMALL AND LARGE TONE

@@ -22,7 +22,7 @@ XRFN pbd pbn VSS sky130_fd_pr__res_high_po w=0.35 l=25
 XCFN pbn VDD sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * The class-AB sources are wide and sit near weak inversion, for a large gm at a small idle current.
 XNA pba ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPBA pba pba VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ 10 uA, each class-AB source idles at 40 uA
+XPBA pba pba VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03 $ 10 uA, each class-AB source idles at 40 uA
 XRFQ pbd pbq VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ same time constant with a smaller gate load
 XCFQ pbq VDD sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
@@ -175,9 +175,11 @@ XNTP3 fp_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 XNSP DRIVE fp_i VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
 * The class-AB source sits beside the loop, so the current it adds bypasses the input device.
 * Its quasi-floating gate follows fp_i above about 450 kHz and rests on pba below.
-XPAP DRIVE gap VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XCAP fp_i gap sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XRAP pba gap VSS sky130_fd_pr__res_high_po w=0.35 l=150
+XPAP0 DRIVE gap VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XPAP1 DRIVE gap VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XCAP0 fp_i gap sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCAP1 fp_i gap sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XRAP pba gap VSS sky130_fd_pr__res_high_po w=0.35 l=80
 XNPA pba pre gap VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * N FOLLOWER
@@ -205,9 +207,11 @@ XNTN2 fn_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 XNLN3 VDD xn fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTN3 fn_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNSN drive_n fn_i VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
-XPAN drive_n gan VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XCAN fn_i gan sky130_fd_pr__cap_mim_m3_1 w=31 l=31
-XRAN pba gan VSS sky130_fd_pr__res_high_po w=0.35 l=150
+XPAN0 drive_n gan VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XPAN1 drive_n gan VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XCAN0 fn_i gan sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCAN1 fn_i gan sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XRAN pba gan VSS sky130_fd_pr__res_high_po w=0.35 l=80
 XNPN pba pre gan VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REPLICA FOLLOWER
@@ -220,7 +224,7 @@ XCQ zq VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XNLQ0 VDD xq fq_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTQ0 fq_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNSQ sv_o fq_i VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10.67 l=0.5 ad=3.094 as=3.094 pd=21.92 ps=21.92
-XPAQ sv_o pba VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XPAQ sv_o pba VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
 
 * ESTIMATED WIRE LOADS
 CW0 DRIVE VSS 50f
