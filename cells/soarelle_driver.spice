@@ -21,8 +21,13 @@ XCFP pbp VDD sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XRFN pbd pbn VSS sky130_fd_pr__res_high_po w=0.35 l=25
 XCFN pbn VDD sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * The class-AB sources are wide and sit near weak inversion, for a large gm at a small idle current.
-XNA pba ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPBA pba pba VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03 $ 10 uA, each class-AB source idles at 40 uA
+* The line carries 40 uA, because at enable it charges both class-AB gates through their switches.
+XNA0 pba ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNA1 pba ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNA2 pba ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNA3 pba ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPBA0 pba pba VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8 $ each class-AB source idles at 40 uA
+XPBA1 pba pba VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
 XRFQ pbd pbq VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ same time constant with a smaller gate load
 XCFQ pbq VDD sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 
@@ -47,9 +52,9 @@ XRR10 rr10 rr11 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
 XRR11 rr11 rr12 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
 XRR12 rr12 rrs VSS sky130_fd_pr__res_high_po w=1.41 l=5.5
 XNSR rrs en VSS VSS sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 ad=0.4466 as=0.4466 pd=3.66 ps=3.66 $ one thirteenth of XNSA
-* The reference noise would reach A and B unequally, so vq is filtered at about 200 kHz.
+* The reference noise would reach A and B unequally, so vq is filtered at about 400 kHz.
 * The filter is bypassed while the precharge runs.
-XRFV vrr vq VSS sky130_fd_pr__res_high_po w=0.35 l=220
+XRFV vrr vq VSS sky130_fd_pr__res_high_po w=0.35 l=110
 XNBV vrr pre vq VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCV0 vq VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCV1 vq VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
@@ -180,7 +185,8 @@ XPAP1 DRIVE gap VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.
 XCAP0 fp_i gap sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCAP1 fp_i gap sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XRAP pba gap VSS sky130_fd_pr__res_high_po w=0.35 l=80
-XNPA pba pre gap VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPA pba pre pap VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRAPP pap gap VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm leaves little of the ripple on fp_i frozen at release
 
 * N FOLLOWER
 * Exact copy of the P follower, so the two gains match.
@@ -212,7 +218,8 @@ XPAN1 drive_n gan VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=1
 XCAN0 fn_i gan sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCAN1 fn_i gan sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XRAN pba gan VSS sky130_fd_pr__res_high_po w=0.35 l=80
-XNPN pba pre gan VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNPN pba pre pan VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRAPN pan gan VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * REPLICA FOLLOWER
 * One sixth of a follower with its gate on the line, its class-AB source included at rest.
