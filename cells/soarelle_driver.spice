@@ -91,10 +91,10 @@ XPFU pbf pre VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * then drops back to keep the line quiet.
 XPST0 st pbd VDD VDD sky130_fd_pr__pfet_01v8 w=5.12 l=1 ad=1.485 as=1.485 pd=10.82 ps=10.82 $ 4 uA
 XPST1 st pbf VDD VDD sky130_fd_pr__pfet_01v8 w=15.36 l=1 ad=4.454 as=4.454 pd=31.3 ps=31.3 $ 12 uA more while precharging
-XPIA sd vq st st sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
-XPIB so sv_i st st sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
-XNLD sd sd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, leaves the pair 0.2 V at ff_hot
-XNLO so sd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPIA sd vq st st sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
+XPIB so sv_i st st sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
+XNLD sd sd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold, leaves the pair 0.2 V at ff_hot
+XNLO so sd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCSO so VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ dominant pole of the servo
 XCS1 so VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XPFL VSS so line line sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
