@@ -91,10 +91,10 @@ XPFU pbf pre VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 * then drops back to keep the line quiet.
 XPST0 st pbd VDD VDD sky130_fd_pr__pfet_01v8 w=5.12 l=1 ad=1.485 as=1.485 pd=10.82 ps=10.82 $ 4 uA
 XPST1 st pbf VDD VDD sky130_fd_pr__pfet_01v8 w=15.36 l=1 ad=4.454 as=4.454 pd=31.3 ps=31.3 $ 12 uA more while precharging
-XPIA sd vq st st sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
-XPIB so sv_i st st sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
-XNLD sd sd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold, leaves the pair 0.2 V at ff_hot
-XNLO so sd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPIA sd vq st st sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+XPIB so sv_i st st sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+XNLD sd sd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, leaves the pair 0.2 V at ff_hot
+XNLO so sd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCSO so VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ dominant pole of the servo
 XCS1 so VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XPFL VSS so line line sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
@@ -150,8 +150,8 @@ XNOFF16 vq en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XNOFF17 sv_o en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * P FOLLOWER
-* Each follower runs on about 280 uA. The input device is a wide low-threshold device at about
-* 0.4 uA/um with a gm of about 6.4 mS.
+* Each follower runs on about 270 uA. The input device is a wide low-threshold device at about
+* 0.35 uA/um with a gm of about 6 mS.
 XPSPA xp pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
 XPSPB xp pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
 XPSPC xp pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
@@ -166,9 +166,8 @@ XNIPG xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=
 XNIPH xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
 XRZP xp zp VSS sky130_fd_pr__res_high_po w=2.85 l=3 $ zero near 150 MHz
 XCP zp VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* The level shifter runs at 40 uA, since the class-AB coupling loads its output. It lets the
-* shunt device run at a low overdrive. The shunt is a low-threshold
-* device, so the source keeps 0.15 V at ss_cold and 1.62 V.
+* The level shifter runs at 40 uA, since the class-AB coupling loads its output. The shunt is a
+* low-threshold device, so the source keeps 0.2 V at ss_cold and 1.62 V.
 XNLP0 VDD xp fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTP0 fp_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNLP1 VDD xp fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -179,7 +178,7 @@ XNLP3 VDD xp fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=1
 XNTP3 fp_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNSP DRIVE fp_i VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
 * The class-AB source sits beside the loop, so the current it adds bypasses the input device.
-* Its quasi-floating gate follows fp_i above about 450 kHz and rests on pba below.
+* Its quasi-floating gate follows fp_i above about 400 kHz and rests on pba below.
 XPAP0 DRIVE gap VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
 XPAP1 DRIVE gap VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
 XCAP0 fp_i gap sky130_fd_pr__cap_mim_m3_1 w=31 l=31
