@@ -7,11 +7,9 @@ XRIF ib_cnv ibf VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 80 ns filter for the
 XCIF VSS ibf VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XNBP pb ibf VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA, a low mirror ratio keeps the tail quiet
 XRB VDD sbp VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ 0.12 V, leaves tail headroom at ss_cold with VQ 0.47 V
-XPB pb pb sbp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XRPF pb pbf VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 0.2 us filter, bias noise would reach A and B unequally
+XPB pb pb sbp VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03
+XRPF pb pbf VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 80 ns filter, bias noise would reach A and B unequally
 XCPF VDD pbf VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XCPF2 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XCPF3 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * POWER-DOWN CLAMPS
 XNOFF1 ib_cnv en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -30,9 +28,9 @@ XPOFF4 cmy en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XPOFF5 cm_o en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT SINKS
-XRSA A sa VSS sky130_fd_pr__res_high_po w=1.41 l=5.0 $ 280 uA at vq, room for 237 uA peak into A
+XRSA A sa VSS sky130_fd_pr__res_high_po w=1.41 l=4.6 $ 300 uA at vq, room for 237 uA peak into A
 XNSA sa en VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-XRSB B sb VSS sky130_fd_pr__res_high_po w=1.41 l=12.5 $ 128 uA, B source swings by i/2 around it
+XRSB B sb VSS sky130_fd_pr__res_high_po w=1.41 l=10.3 $ 155 uA, B source swings by i/2 around it
 XNSB sb en VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
 
 * COMMON-GATE DEVICES
@@ -41,26 +39,42 @@ XCGB in_n rb_i B VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=10.15 as=10
 
 * REGULATION AMPLIFIERS
 * The vq device is shared by both amplifiers, so its noise moves A and B together and cancels.
-XRT1 VDD st1 VSS sky130_fd_pr__res_high_po w=1.41 l=2.7
-XPT1 sp pbf st1 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ 480 uA shared tail
-XRT2 VDD st2 VSS sky130_fd_pr__res_high_po w=1.41 l=2.7
-XPT2 sp pbf st2 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
-XRT3 VDD st3 VSS sky130_fd_pr__res_high_po w=1.41 l=2.7
-XPT3 sp pbf st3 VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
-XPR1 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
-XPR2 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
-XPAA1 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
-XPAA2 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
-XPAB1 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
-XPAB2 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=80 l=1 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
-XNLA oa ldf la VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
-XRLDA la VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.1
-XNLB ob ldf lb VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=8 ad=15.66 as=15.66 pd=110.61 ps=110.61
-XRLDB lb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.1
-XRLA oa na VSS sky130_fd_pr__res_high_po w=1.41 l=8 $ lead zero, a longer one left 26 deg at ss_cold
-XRLB ob nb VSS sky130_fd_pr__res_high_po w=1.41 l=8
-XCNA VDD na VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCNB VDD nb VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRT1 VDD st1 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT1 sp pbf st1 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77 $ 640 uA shared tail
+XRT2 VDD st2 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT2 sp pbf st2 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRT3 VDD st3 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT3 sp pbf st3 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRT4 VDD st4 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT4 sp pbf st4 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRT5 VDD st5 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT5 sp pbf st5 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRT6 VDD st6 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT6 sp pbf st6 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRT7 VDD st7 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT7 sp pbf st7 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRT8 VDD st8 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT8 sp pbf st8 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPR1 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPR2 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPR3 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPR4 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87 $ centres the offset of A against vq over corners
+XPAA1 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPAA2 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPAA3 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPAB1 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPAB2 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPAB3 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XNLA1 oa ldf la VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XNLA2 oa ldf la VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRLDA la VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.8
+XNLB1 ob ldf lb VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XNLB2 ob ldf lb VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRLDB lb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.8
+XRLA oa na VSS sky130_fd_pr__res_high_po w=1.41 l=4 $ lead zero, a longer one left 26 deg at ss_cold
+XRLB ob nb VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XCNA VDD na VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=10 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XCNB VDD nb VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=10 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * LOAD REPLICA
 XNRD1 rd rd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
@@ -68,8 +82,8 @@ XNRD2 rd rd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08
 XNRC rc rd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03
 XPRC rc rc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPRD ld rc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNLD ld ld ldd VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=2 ad=5.22 as=5.22 pd=36.87 ps=36.87
-XRLDD ldd VSS VSS sky130_fd_pr__res_high_po w=1.41 l=25.4
+XNLD ld ld ldd VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03
+XRLDD ldd VSS VSS sky130_fd_pr__res_high_po w=1.41 l=19
 XRLF ld ldf VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 80 ns filter on the load bias
 XCLF VSS ldf VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
@@ -78,37 +92,38 @@ XPFA VSS oa fa fa sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58
 XPFB VSS ob fb fb sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRLSA ra_o fa VSS sky130_fd_pr__res_high_po w=1.41 l=6 $ extra shift keeps XPAA saturated at ff_hot
 XRLSB rb_o fb VSS sky130_fd_pr__res_high_po w=1.41 l=6
-XRSFA VDD sfa VSS sky130_fd_pr__res_high_po w=1.41 l=6
-XPSA ra_o pbf sfa VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
-XRSFB VDD sfb VSS sky130_fd_pr__res_high_po w=1.41 l=6
-XPSB rb_o pbf sfb VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
+XRSFA VDD sfa VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPSA ra_o pbf sfa VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRSFB VDD sfb VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPSB rb_o pbf sfb VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 
 * OUTPUT SOURCES
 * The fixed source mirrors IBIAS, because a resistor to VDD moved the output offset by 70 mV over supply.
 XNBF pf ibf VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRBF VDD sbf VSS sky130_fd_pr__res_high_po w=1.41 l=100 $ 0.45 V drop, as large as ss_cold allows
 XPBF pf pf sbf VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
-XRPFF pf pff VSS sky130_fd_pr__res_high_po w=0.35 l=40
+XRPFF pf pff VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 0.2 us filter, slower than the tail line because the wake-up does not wait on it
 XCPFF VDD pff VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XCPFF2 VDD pff VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XCPFF3 VDD pff VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRFA VDD fs VSS sky130_fd_pr__res_high_po w=1.41 l=13.4
-XPFX1 in_p pff fs VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=10.15 as=10.15 pd=71.1 ps=71.1
-XPFX2 in_p pff fs VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6 ad=10.15 as=10.15 pd=71.1 ps=71.1
+XPFS vf en_b VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45 $ keeps the lvt source off in power-down
+XRFA vf fs VSS sky130_fd_pr__res_high_po w=1.41 l=14
+XPFX1 in_p pff fs VDD sky130_fd_pr__pfet_01v8_lvt w=57 l=1 nf=6 ad=9.6425 as=9.6425 pd=68.53 ps=68.53
+XPFX2 in_p pff fs VDD sky130_fd_pr__pfet_01v8_lvt w=57 l=1 nf=6 ad=9.6425 as=9.6425 pd=68.53 ps=68.53
 XPOFF6 pf en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPOFF7 pff en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPSWA ea en_b VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87 $ keeps the lvt source off in power-down
 XPSWB eb en_b VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-XRDA ea da VSS sky130_fd_pr__res_high_po w=1.41 l=14
-XRDB eb db VSS sky130_fd_pr__res_high_po w=1.41 l=14
-XPDA1 in_p cm_i da VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XPDA2 in_p cm_i da VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XPDB1 in_n cm_i db VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XPDB2 in_n cm_i db VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRDA ea da VSS sky130_fd_pr__res_high_po w=1.41 l=11.6
+XRDB eb db VSS sky130_fd_pr__res_high_po w=1.41 l=11.6
+XPDA1 in_p cm_i da VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPDA2 in_p cm_i da VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPDB1 in_n cm_i db VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPDB2 in_n cm_i db VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 
 * INPUT COMMON-MODE AMPLIFIER
-XNT1 ct1 ibf VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, sets the loop noise
-XNT2 ct2 ibf VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNT1 ct1 ibf VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 30 uA, sets the loop's crossover at ss_hot
+XNT2 ct2 ibf VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XNC1 cmy in_p ct1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
 XNC2 cm_o vocm ct1 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
 XNC3 cmy in_n ct2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
@@ -116,7 +131,6 @@ XNC4 cm_o vocm ct2 VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=3.48 as=3.
 XPCY cmy cmy VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPCZ cm_o cmy VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCCM VDD ccm VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 0.8 pF, dominant pole of the input common-mode loop
-XRCM cm_o ccm VSS sky130_fd_pr__res_high_po w=1.41 l=160 $ lead zero
-
+XRCM cm_o ccm VSS sky130_fd_pr__res_high_po w=1.41 l=60 $ lead zero
 
 .ends soarelle_conveyor

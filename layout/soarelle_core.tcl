@@ -504,24 +504,34 @@ set conveyor_bias {
     {XCIF nfet 25 10 1 {VSS ibf VSS VSS}}
     {XNBP nfet 16 1 1 {pb ibf VSS VSS}}
     {XRB r141 1.41 12 1 {VDD sbp VSS}}
-    {XPB plvt 16 1 1 {pb pb sbp VDD}}
+    {XPB pfet 48 0.5 6 {pb pb sbp VDD}}
     {XRPF r035h 0.35 40 1 {pb pbf VSS}}
     {XCPF pfet 25 10 1 {VDD pbf VDD VDD}}
-    {XCPF2 pfet 25 10 1 {VDD pbf VDD VDD}}
-    {XCPF3 pfet 25 10 1 {VDD pbf VDD VDD}}
     {XRLF r035h 0.35 40 1 {ld ldf VSS}}
     {XCLF nfet 25 10 1 {VSS ldf VSS VSS}}
 }
 
 set conveyor_tail {
-    {XRT1 r141 1.41 2.7 1 {VDD st1 VSS}}
-    {XPT1 plvt 64 1 8 {sp pbf st1 VDD}}
-    {XRT2 r141 1.41 2.7 1 {VDD st2 VSS}}
-    {XPT2 plvt 64 1 8 {sp pbf st2 VDD}}
-    {XRT3 r141 1.41 2.7 1 {VDD st3 VSS}}
-    {XPT3 plvt 64 1 8 {sp pbf st3 VDD}}
-    {XPR1 plvt 80 1 8 {rd vq sp sp}}
-    {XPR2 plvt 80 1 8 {rd vq sp sp}}
+    {XRT1 r141 1.41 5.4 1 {VDD st1 VSS}}
+    {XPT1 pfet 96 0.5 12 {sp pbf st1 VDD}}
+    {XRT2 r141 1.41 5.4 1 {VDD st2 VSS}}
+    {XPT2 pfet 96 0.5 12 {sp pbf st2 VDD}}
+    {XRT3 r141 1.41 5.4 1 {VDD st3 VSS}}
+    {XPT3 pfet 96 0.5 12 {sp pbf st3 VDD}}
+    {XRT4 r141 1.41 5.4 1 {VDD st4 VSS}}
+    {XPT4 pfet 96 0.5 12 {sp pbf st4 VDD}}
+    {XRT5 r141 1.41 5.4 1 {VDD st5 VSS}}
+    {XPT5 pfet 96 0.5 12 {sp pbf st5 VDD}}
+    {XRT6 r141 1.41 5.4 1 {VDD st6 VSS}}
+    {XPT6 pfet 96 0.5 12 {sp pbf st6 VDD}}
+    {XRT7 r141 1.41 5.4 1 {VDD st7 VSS}}
+    {XPT7 pfet 96 0.5 12 {sp pbf st7 VDD}}
+    {XRT8 r141 1.41 5.4 1 {VDD st8 VSS}}
+    {XPT8 pfet 96 0.5 12 {sp pbf st8 VDD}}
+    {XPR1 plvt 96 0.5 12 {rd vq sp sp}}
+    {XPR2 plvt 96 0.5 12 {rd vq sp sp}}
+    {XPR3 plvt 96 0.5 12 {rd vq sp sp}}
+    {XPR4 plvt 14 0.5 2 {rd vq sp sp}}
 }
 
 set conveyor_fixed_source {
@@ -532,9 +542,10 @@ set conveyor_fixed_source {
     {XCPFF pfet 25 10 1 {VDD pff VDD VDD}}
     {XCPFF2 pfet 25 10 1 {VDD pff VDD VDD}}
     {XCPFF3 pfet 25 10 1 {VDD pff VDD VDD}}
-    {XRFA r141 1.41 13.4 1 {VDD fs VSS}}
-    {XPFX1 plvt 60 1 6 {in_p pff fs VDD}}
-    {XPFX2 plvt 60 1 6 {in_p pff fs VDD}}
+    {XPFS pfet 40 0.15 4 {vf en_b VDD VDD}}
+    {XRFA r141 1.41 14 1 {vf fs VSS}}
+    {XPFX1 plvt 57 1 6 {in_p pff fs VDD}}
+    {XPFX2 plvt 57 1 6 {in_p pff fs VDD}}
     {XPOFF6 pfet 1 0.15 1 {pf en VDD VDD}}
     {XPOFF7 pfet 1 0.15 1 {pff en VDD VDD}}
 }
@@ -545,10 +556,10 @@ set conveyor_replica {
     {XNRC nlvt 48 1 6 {rc rd VSS VSS}}
     {XPRC plvt 8 1 1 {rc rc VDD VDD}}
     {XPRD plvt 8 1 1 {ld rc VDD VDD}}
-    {XNLD nlvt 24 1 2 {ld ld ldd VSS}}
-    {XRLDD r141 1.41 25.4 1 {ldd VSS VSS}}
-    {XNT1 nfet 8 1 1 {ct1 ibf VSS VSS}}
-    {XNT2 nfet 8 1 1 {ct2 ibf VSS VSS}}
+    {XNLD nlvt 48 1 6 {ld ld ldd VSS}}
+    {XRLDD r141 1.41 19 1 {ldd VSS VSS}}
+    {XNT1 nfet 12 1 1 {ct1 ibf VSS VSS}}
+    {XNT2 nfet 12 1 1 {ct2 ibf VSS VSS}}
     {XNC1 nlvt 16 0.5 2 {cmy in_p ct1 VSS}}
     {XNC2 nlvt 16 0.5 2 {cm_o vocm ct1 VSS}}
     {XNC3 nlvt 16 0.5 2 {cmy in_n ct2 VSS}}
@@ -556,7 +567,7 @@ set conveyor_replica {
     {XPCY plvt 8 0.5 1 {cmy cmy VDD VDD}}
     {XPCZ plvt 8 0.5 1 {cm_o cmy VDD VDD}}
     {XCCM pfet 20 5 1 {VDD ccm VDD VDD}}
-    {XRCM r141h 1.41 160 1 {cm_o ccm VSS}}
+    {XRCM r141h 1.41 60 1 {cm_o ccm VSS}}
 }
 
 set conveyor_clamps {
@@ -578,49 +589,53 @@ set conveyor_clamps {
 
 # Half B mirrors half A about the array's axis, row for row and in the same order.
 set conveyor_a_inner {
-    {XRSA r141 1.41 5.0 1 {A sa VSS}}
+    {XRSA r141 1.41 4.6 1 {A sa VSS}}
     {XNSA nfet 20 0.15 4 {sa en VSS VSS}}
     {XCGA nlvt 60 0.15 6 {in_p ra_i A VSS}}
     {XPSWA pfet 20 0.15 2 {ea en_b VDD VDD}}
-    {XRDA r141 1.41 14 1 {ea da VSS}}
-    {XPDA1 plvt 96 0.5 12 {in_p cm_i da VDD}}
-    {XPDA2 plvt 96 0.5 12 {in_p cm_i da VDD}}
+    {XRDA r141 1.41 11.6 1 {ea da VSS}}
+    {XPDA1 plvt 96 0.35 12 {in_p cm_i da VDD}}
+    {XPDA2 plvt 96 0.35 12 {in_p cm_i da VDD}}
 }
 
 set conveyor_a_outer {
-    {XPAA1 plvt 80 1 8 {oa A sp sp}}
-    {XPAA2 plvt 80 1 8 {oa A sp sp}}
-    {XNLA nlvt 96 1 8 {oa ldf la VSS}}
-    {XRLDA r141 1.41 5.1 1 {la VSS VSS}}
-    {XRLA r141 1.41 8 1 {oa na VSS}}
-    {XCNA pfet 10 10 1 {VDD na VDD VDD}}
+    {XPAA1 plvt 96 0.5 12 {oa A sp sp}}
+    {XPAA2 plvt 96 0.5 12 {oa A sp sp}}
+    {XPAA3 plvt 96 0.5 12 {oa A sp sp}}
+    {XNLA1 nlvt 96 1 12 {oa ldf la VSS}}
+    {XNLA2 nlvt 96 1 12 {oa ldf la VSS}}
+    {XRLDA r141 1.41 3.8 1 {la VSS VSS}}
+    {XRLA r141 1.41 4 1 {oa na VSS}}
+    {XCNA pfet 18 10 1 {VDD na VDD VDD}}
     {XPFA plvt 20 0.35 1 {VSS oa fa fa}}
     {XRLSA r141 1.41 6 1 {ra_o fa VSS}}
-    {XRSFA r141 1.41 6 1 {VDD sfa VSS}}
-    {XPSA plvt 32 1 4 {ra_o pbf sfa VDD}}
+    {XRSFA r141 1.41 5.4 1 {VDD sfa VSS}}
+    {XPSA pfet 96 0.5 12 {ra_o pbf sfa VDD}}
 }
 
 set conveyor_b_inner {
-    {XRSB r141 1.41 12.5 1 {B sb VSS}}
+    {XRSB r141 1.41 10.3 1 {B sb VSS}}
     {XNSB nfet 10 0.15 2 {sb en VSS VSS}}
     {XCGB nlvt 60 0.15 6 {in_n rb_i B VSS}}
     {XPSWB pfet 20 0.15 2 {eb en_b VDD VDD}}
-    {XRDB r141 1.41 14 1 {eb db VSS}}
-    {XPDB1 plvt 96 0.5 12 {in_n cm_i db VDD}}
-    {XPDB2 plvt 96 0.5 12 {in_n cm_i db VDD}}
+    {XRDB r141 1.41 11.6 1 {eb db VSS}}
+    {XPDB1 plvt 96 0.35 12 {in_n cm_i db VDD}}
+    {XPDB2 plvt 96 0.35 12 {in_n cm_i db VDD}}
 }
 
 set conveyor_b_outer {
-    {XPAB1 plvt 80 1 8 {ob B sp sp}}
-    {XPAB2 plvt 80 1 8 {ob B sp sp}}
-    {XNLB nlvt 96 1 8 {ob ldf lb VSS}}
-    {XRLDB r141 1.41 5.1 1 {lb VSS VSS}}
-    {XRLB r141 1.41 8 1 {ob nb VSS}}
-    {XCNB pfet 10 10 1 {VDD nb VDD VDD}}
+    {XPAB1 plvt 96 0.5 12 {ob B sp sp}}
+    {XPAB2 plvt 96 0.5 12 {ob B sp sp}}
+    {XPAB3 plvt 96 0.5 12 {ob B sp sp}}
+    {XNLB1 nlvt 96 1 12 {ob ldf lb VSS}}
+    {XNLB2 nlvt 96 1 12 {ob ldf lb VSS}}
+    {XRLDB r141 1.41 3.8 1 {lb VSS VSS}}
+    {XRLB r141 1.41 4 1 {ob nb VSS}}
+    {XCNB pfet 18 10 1 {VDD nb VDD VDD}}
     {XPFB plvt 20 0.35 1 {VSS ob fb fb}}
     {XRLSB r141 1.41 6 1 {rb_o fb VSS}}
-    {XRSFB r141 1.41 6 1 {VDD sfb VSS}}
-    {XPSB plvt 32 1 4 {rb_o pbf sfb VDD}}
+    {XRSFB r141 1.41 5.4 1 {VDD sfb VSS}}
+    {XPSB pfet 96 0.5 12 {rb_o pbf sfb VDD}}
 }
 
 set core_ports {
