@@ -5,13 +5,32 @@ vdd VDD 0 {vdd}
 ibias 0 ib_cnv dc 10u
 ven en 0 {vdd}
 ven_b en_b 0 0
-vvq vq 0 0.4
 vvocm vocm 0 {vdd/2}
 
+* VQ REPLICA
+* The driver's 20 uA into thirteen res_high_po units sets vq, so vq follows the resistor corner
+* as it does in the macro. An ideal buffer carries it to the core.
+ivq VDD q0 dc 20u
+xrq1 q0 q1 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
+xrq2 q1 q2 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
+xrq3 q2 q3 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
+xrq4 q3 q4 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
+xrq5 q4 q5 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
+xrq6 q5 q6 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
+xrq7 q6 q7 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
+xrq8 q7 q8 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
+xrq9 q8 q9 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
+xrq10 q9 q10 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
+xrq11 q10 q11 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
+xrq12 q11 q12 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
+xrq13 q12 q13 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
+xsq q13 en 0 0 sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
+evq vq 0 q0 0 1
+
 * ARRAY DRIVE AND C0
-* The driver's outputs are ideal sources at VQ, which leaves only the conveyor in the figure.
-vdrive_n drive_n 0 0.4
-vdrive drive 0 0.4
+* The driver's outputs are ideal copies of vq, which leaves only the conveyor in the figure.
+edrive_n drive_n 0 q0 0 1
+edrive drive 0 q0 0 1
 c0 drive A 5p
 
 * TRIM CODE 30
