@@ -35,10 +35,11 @@ XNSN sink_n ib_tia VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=10.15 as=10.
 XNSP sink_p ib_tia VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=10.15 as=10.15 pd=72.03 ps=72.03
 
 * FEEDBACK NETWORK
-* Rf is 2.06 kohm rather than 1.94 kohm, because the loop gain of about 40 at 10 MHz and the
-* conveyor's loss at A take a few percent off the transimpedance.
-XRFP in_p OUT_N VSS sky130_fd_pr__res_high_po w=0.69 l=3.35
-XRFN in_n OUT_P VSS sky130_fd_pr__res_high_po w=0.69 l=3.35
+* Rf is 2.14 kohm rather than 1.94 kohm, because the loop gain of about 50 at 10 MHz and the
+* conveyor's loss at A take a few percent off the transimpedance. Slow transistors with
+* low-resistance passives at -40 C set the low end (1.62 kohm).
+XRFP in_p OUT_N VSS sky130_fd_pr__res_high_po w=0.69 l=3.42
+XRFN in_n OUT_P VSS sky130_fd_pr__res_high_po w=0.69 l=3.42
 XCFP in_p OUT_N sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.22 pF lead against the input capacitance
 XCFN in_n OUT_P sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
@@ -47,11 +48,15 @@ XRSP OUT_P cm VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm sense
 XRSN OUT_N cm VSS sky130_fd_pr__res_high_po w=0.35 l=40
 XCSP OUT_P cm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCSN OUT_N cm sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCMR cmfb_o vocm cm_tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-XCMS cm_dummy cm cm_tail VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.3 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-XCMT cm_tail ib_tia VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=1 nf=3 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ 140 uA
-XPCO cmfb_o cmfb_o VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87 $ mirrors 1:2 into XPCP and XPCN
-XPCD cm_dummy cm_dummy VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
+XCMR cmfb_o vocm cm_tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMS cm_dummy cm cm_tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCMT cm_tail ib_tia VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 20 uA
+* The amplifier has its own gain, because Rf to the held input common mode left a loop gain of 2
+* with a diode load. XPCD runs at the current density of XPCP, so the two drains match and the
+* output common mode carries no systematic offset.
+XPCD cm_dummy cm_dummy VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XPCO cmfb_o cm_dummy VDD VDD sky130_fd_pr__pfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XCCX VDD cmfb_o VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 4.5 pF, crossover below the input common-mode loop
 
 * POWER-DOWN CLAMPS
 XNOFF1 ib_tia en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
