@@ -96,12 +96,13 @@ same frequency.
 
 ## VQ follows the process, the conveyor's sinks do not
 
-VQ comes from a follower's Vgs, so it spreads from 0.22 V at ss_cold to 0.57 V at ff_hot, while
-the conveyor's input sinks are resistors sized for 0.4 V. At ff_hot the regulation loop of input
-A runs out of range (A sits 87 mV below VQ), which fails zin, tz and function there. At ss_cold
-the sink on A carries about half its typical current and clips on large signals, which fails the
-own row swing_b. Holding VQ over the corners, or sinks that do not depend on it, is the first item
-of the corner work.
+In the first cut VQ came from a follower's Vgs, so it spread from 0.22 V at ss_cold to 0.57 V at
+ff_hot, while the conveyor's input sinks are resistors sized for 0.4 V. At ff_hot the regulation
+loop of input A ran out of range (A sat 87 mV below VQ), which failed zin, tz and function. At
+ss_cold the sink on A carried about half its current and clipped on large signals, which failed
+swing_b. The driver now makes VQ as 20 µA into thirteen units of the A sink's resistor, and the
+followers are AC-coupled with a servoed gate line, so every sink carries a fixed multiple of
+IBIAS. VQ now reads 0.34 to 0.44 V over the five corners (operating point of the whole circuit).
 
 ## Half B of the conveyor
 
@@ -166,3 +167,28 @@ bias block and array, and an ideal driver.
 - The first conveyor drawn, the first cut's, read 107 ohm for zin_core at ff_hot, on the schematic
   too, because the input device of A's regulation amplifier left saturation. The resized conveyor
   reads 30.7 ohm there.
+
+## Driver with the designed DC level
+
+- PMOS switches at the gate line's level never turned on, because the line sits at 0.7 to 1.1 V
+  and a standard PMOS has a threshold near 1 V. The follower gates now precharge through a
+  low-threshold transmission gate, and the class-AB gates through NMOS switches.
+- The PMOS follower that drives the gate line needed 1.1 V of source-gate voltage, so the servo
+  output sat at VSS and DRIVE stood 150 mV high. It is now a low-threshold device.
+- The servo's input pair fell into triode at ff_hot with standard NMOS loads and left 69 mV of
+  offset. The loads are now low-threshold devices with longer channels.
+- A current-starved precharge timer ran three times fast at ss_hot, because the bias line
+  undershoots during the boost. The timer is now an RC from the enable line, which also lags a
+  supply ramp with EN tied high and so precharges at power-up too.
+- Switching the line follower's current at release stepped the line by 60 mV. Its current is now
+  constant, and only the servo's tail runs four times harder during the precharge.
+- A class-AB source in strong inversion gave a peak of 1.17 times its quiescent current at 1.7 %
+  of compression. A wide device near weak inversion on its own bias line replaced it.
+- The class-AB bias line at 10 µA took about 1 µs to charge the class-AB gates, and wake_amp read
+  2.32 µs at ss_cold. The line now carries 40 µA.
+- The conveyor's reference pair kicked vq by 3 mV at release, and vq then recovered through a
+  0.8 µs filter. The filter now corners at 400 kHz and is bypassed during the precharge.
+- A longer servo pair raised the driver's noise share from 2.0 to 2.6 pA/√Hz, because its gate
+  capacitance coupled tail noise into vq. It was reverted.
+- `@device[id]` in a `let` after a transient gives the last value, not the waveform, so the
+  classab bench takes the quiescent current from an operating point.
