@@ -8,8 +8,30 @@ XCIF VSS ibf VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 
 XNBP pb ibf VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA, a low mirror ratio keeps the tail quiet
 XRB VDD sbp VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ 0.12 V, leaves tail headroom at ss_cold with VQ 0.47 V
 XPB pb pb sbp VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03
-XRPF pb pbf VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 80 ns filter, bias noise would reach A and B unequally
+XRPF pb pbf VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ 160 ns, tail noise reaches A and B through unequal sink conductances
 XCPF VDD pbf VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* FAST SETTLING AFTER ENABLE
+* The pbf, pff and ldf filters are bypassed until dl crosses the inverter threshold. The tail
+* and load currents set A's offset against vq, and the 300 ohm motional branch turns every
+* millivolt of it into 3 uA, so the slow filters would otherwise hold up the wake-up.
+XRDL1 en dl1 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRDL2 dl1 dl2 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRDL3 dl2 dl3 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRDL4 dl3 dl4 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRDL5 dl4 dl5 VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XRDL6 dl5 dl VSS sky130_fd_pr__res_high_po w=0.35 l=80
+XCDL1 VSS dl VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XCDL2 VSS dl VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XCDL3 VSS dl VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XPDL fast dl VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNDL fast dl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNST1 pb en pbs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNST2 pbs fast pbf VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSF1 pf en pfs VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSF2 pfs fast pff VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSL1 ld en lds VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSL2 lds fast ldf VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * POWER-DOWN CLAMPS
 XNOFF1 ib_cnv en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,9 +60,10 @@ XCGA in_p ra_i A VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=10.15 as=10
 XCGB in_n rb_i B VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=10.15 as=10.15 pd=72.03 ps=72.03
 
 * REGULATION AMPLIFIERS
-* The vq device is shared by both amplifiers, so its noise moves A and B together and cancels.
+* The vq device and the tail are shared, so their noise moves A and B together. It cancels only
+* where the two admittances match, because A's sink conducts about twice B's.
 XRT1 VDD st1 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
-XPT1 sp pbf st1 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77 $ 640 uA shared tail
+XPT1 sp pbf st1 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77 $ 1.3 mA shared tail, the input pairs' noise goes as 1/gm
 XRT2 VDD st2 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
 XPT2 sp pbf st2 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XRT3 VDD st3 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
@@ -55,30 +78,66 @@ XRT7 VDD st7 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
 XPT7 sp pbf st7 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XRT8 VDD st8 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
 XPT8 sp pbf st8 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRT9 VDD st9 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT9 sp pbf st9 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRT10 VDD st10 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT10 sp pbf st10 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRT11 VDD st11 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT11 sp pbf st11 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRT12 VDD st12 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT12 sp pbf st12 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRT13 VDD st13 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT13 sp pbf st13 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRT14 VDD st14 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT14 sp pbf st14 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRT15 VDD st15 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT15 sp pbf st15 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRT16 VDD st16 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPT16 sp pbf st16 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XPR1 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XPR2 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XPR3 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XPR4 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87 $ centres the offset of A against vq over corners
+XPR5 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPR6 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPR7 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPR8 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87
 XPAA1 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XPAA2 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XPAA3 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPAA4 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPAA5 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPAA6 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XPAB1 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XPAB2 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XPAB3 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPAB4 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPAB5 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XPAB6 ob B sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XNLA1 oa ldf la VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XNLA2 oa ldf la VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XNLA3 oa ldf la VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XNLA4 oa ldf la VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XRLDA la VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.8
+XRLDA2 la VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.8
 XNLB1 ob ldf lb VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XNLB2 ob ldf lb VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XNLB3 ob ldf lb VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XNLB4 ob ldf lb VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XRLDB lb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.8
-XRLA oa na VSS sky130_fd_pr__res_high_po w=1.41 l=4 $ lead zero, a longer one left 26 deg at ss_cold
-XRLB ob nb VSS sky130_fd_pr__res_high_po w=1.41 l=4
+XRLDB2 lb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.8
+XRLA oa na VSS sky130_fd_pr__res_high_po w=1.41 l=1.5 $ lead zero, a longer one costs phase at ss_cold
+XRLB ob nb VSS sky130_fd_pr__res_high_po w=1.41 l=1.5
 XCNA VDD na VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=10 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XCNB VDD nb VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=10 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XCNA2 VDD na VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCNB2 VDD nb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=10 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * LOAD REPLICA
 XNRD1 rd rd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XNRD2 rd rd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XNRD3 rd rd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XNRD4 rd rd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XNRC rc rd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03
 XPRC rc rc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPRD ld rc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -88,21 +147,25 @@ XRLF ld ldf VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 80 ns filter on the load
 XCLF VSS ldf VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * GATE FOLLOWERS
-XPFA VSS oa fa fa sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPFB VSS ob fb fb sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRLSA ra_o fa VSS sky130_fd_pr__res_high_po w=1.41 l=6 $ extra shift keeps XPAA saturated at ff_hot
-XRLSB rb_o fb VSS sky130_fd_pr__res_high_po w=1.41 l=6
+XPFA VSS oa fa fa sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=8.7 as=8.7 pd=60.87 ps=60.87
+XPFB VSS ob fb fb sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=2 ad=8.7 as=8.7 pd=60.87 ps=60.87
+XRLSA ra_o fa VSS sky130_fd_pr__res_high_po w=1.41 l=2.5 $ extra shift keeps XPAA saturated at ff_hot
+XRLSB rb_o fb VSS sky130_fd_pr__res_high_po w=1.41 l=2.5
 XRSFA VDD sfa VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
 XPSA ra_o pbf sfa VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XRSFB VDD sfb VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
 XPSB rb_o pbf sfb VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRSFA2 VDD sfa2 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPSA2 ra_o pbf sfa2 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
+XRSFB2 VDD sfb2 VSS sky130_fd_pr__res_high_po w=1.41 l=5.4
+XPSB2 rb_o pbf sfb2 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 
 * OUTPUT SOURCES
 * The fixed source mirrors IBIAS, because a resistor to VDD moved the output offset by 70 mV over supply.
 XNBF pf ibf VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRBF VDD sbf VSS sky130_fd_pr__res_high_po w=1.41 l=100 $ 0.45 V drop, as large as ss_cold allows
 XPBF pf pf sbf VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
-XRPFF pf pff VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 0.2 us filter, slower than the tail line because the wake-up does not wait on it
+XRPFF pf pff VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ 0.4 us filter, slower than the tail line because the wake-up does not wait on it
 XCPFF VDD pff VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XCPFF2 VDD pff VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XCPFF3 VDD pff VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58

@@ -505,13 +505,13 @@ set conveyor_bias {
     {XNBP nfet 16 1 1 {pb ibf VSS VSS}}
     {XRB r141 1.41 12 1 {VDD sbp VSS}}
     {XPB pfet 48 0.5 6 {pb pb sbp VDD}}
-    {XRPF r035h 0.35 40 1 {pb pbf VSS}}
+    {XRPF r035h 0.35 80 1 {pb pbf VSS}}
     {XCPF pfet 25 10 1 {VDD pbf VDD VDD}}
     {XRLF r035h 0.35 40 1 {ld ldf VSS}}
     {XCLF nfet 25 10 1 {VSS ldf VSS VSS}}
 }
 
-set conveyor_tail {
+set conveyor_tail_first {
     {XRT1 r141 1.41 5.4 1 {VDD st1 VSS}}
     {XPT1 pfet 96 0.5 12 {sp pbf st1 VDD}}
     {XRT2 r141 1.41 5.4 1 {VDD st2 VSS}}
@@ -534,11 +534,34 @@ set conveyor_tail {
     {XPR4 plvt 14 0.5 2 {rd vq sp sp}}
 }
 
+set conveyor_tail_second {
+    {XRT9 r141 1.41 5.4 1 {VDD st9 VSS}}
+    {XPT9 pfet 96 0.5 12 {sp pbf st9 VDD}}
+    {XRT10 r141 1.41 5.4 1 {VDD st10 VSS}}
+    {XPT10 pfet 96 0.5 12 {sp pbf st10 VDD}}
+    {XRT11 r141 1.41 5.4 1 {VDD st11 VSS}}
+    {XPT11 pfet 96 0.5 12 {sp pbf st11 VDD}}
+    {XRT12 r141 1.41 5.4 1 {VDD st12 VSS}}
+    {XPT12 pfet 96 0.5 12 {sp pbf st12 VDD}}
+    {XRT13 r141 1.41 5.4 1 {VDD st13 VSS}}
+    {XPT13 pfet 96 0.5 12 {sp pbf st13 VDD}}
+    {XRT14 r141 1.41 5.4 1 {VDD st14 VSS}}
+    {XPT14 pfet 96 0.5 12 {sp pbf st14 VDD}}
+    {XRT15 r141 1.41 5.4 1 {VDD st15 VSS}}
+    {XPT15 pfet 96 0.5 12 {sp pbf st15 VDD}}
+    {XRT16 r141 1.41 5.4 1 {VDD st16 VSS}}
+    {XPT16 pfet 96 0.5 12 {sp pbf st16 VDD}}
+    {XPR5 plvt 96 0.5 12 {rd vq sp sp}}
+    {XPR6 plvt 96 0.5 12 {rd vq sp sp}}
+    {XPR7 plvt 96 0.5 12 {rd vq sp sp}}
+    {XPR8 plvt 14 0.5 2 {rd vq sp sp}}
+}
+
 set conveyor_fixed_source {
     {XNBF nfet 8 1 1 {pf ibf VSS VSS}}
     {XRBF r141h 1.41 100 1 {VDD sbf VSS}}
     {XPBF plvt 16 1 2 {pf pf sbf VDD}}
-    {XRPFF r035h 0.35 40 1 {pf pff VSS}}
+    {XRPFF r035h 0.35 80 1 {pf pff VSS}}
     {XCPFF pfet 25 10 1 {VDD pff VDD VDD}}
     {XCPFF2 pfet 25 10 1 {VDD pff VDD VDD}}
     {XCPFF3 pfet 25 10 1 {VDD pff VDD VDD}}
@@ -553,6 +576,8 @@ set conveyor_fixed_source {
 set conveyor_replica {
     {XNRD1 nlvt 96 1 12 {rd rd VSS VSS}}
     {XNRD2 nlvt 96 1 12 {rd rd VSS VSS}}
+    {XNRD3 nlvt 96 1 12 {rd rd VSS VSS}}
+    {XNRD4 nlvt 96 1 12 {rd rd VSS VSS}}
     {XNRC nlvt 48 1 6 {rc rd VSS VSS}}
     {XPRC plvt 8 1 1 {rc rc VDD VDD}}
     {XPRD plvt 8 1 1 {ld rc VDD VDD}}
@@ -587,6 +612,31 @@ set conveyor_clamps {
     {XPOFF5 pfet 1 0.15 1 {cm_o en VDD VDD}}
 }
 
+# The enable delay line is drawn on its side in two rows, so that no 80 um resistor sets a row's
+# height.
+set conveyor_delay {
+    {XRDL1 r035h 0.35 80 1 {en dl1 VSS}}
+    {XRDL2 r035h 0.35 80 1 {dl1 dl2 VSS}}
+    {XRDL3 r035h 0.35 80 1 {dl2 dl3 VSS}}
+    {XCDL1 nfet 25 10 1 {VSS dl VSS VSS}}
+    {XCDL2 nfet 25 10 1 {VSS dl VSS VSS}}
+    {XCDL3 nfet 25 10 1 {VSS dl VSS VSS}}
+}
+
+set conveyor_bypass {
+    {XRDL4 r035h 0.35 80 1 {dl3 dl4 VSS}}
+    {XRDL5 r035h 0.35 80 1 {dl4 dl5 VSS}}
+    {XRDL6 r035h 0.35 80 1 {dl5 dl VSS}}
+    {XPDL pfet 1 0.5 1 {fast dl VDD VDD}}
+    {XNDL nfet 1 0.5 1 {fast dl VSS VSS}}
+    {XNST1 nfet 4 0.15 1 {pb en pbs VSS}}
+    {XNST2 nfet 4 0.15 1 {pbs fast pbf VSS}}
+    {XNSF1 nfet 4 0.15 1 {pf en pfs VSS}}
+    {XNSF2 nfet 4 0.15 1 {pfs fast pff VSS}}
+    {XNSL1 nfet 4 0.15 1 {ld en lds VSS}}
+    {XNSL2 nfet 4 0.15 1 {lds fast ldf VSS}}
+}
+
 # Half B mirrors half A about the array's axis, row for row and in the same order.
 set conveyor_a_inner {
     {XRSA r141 1.41 4.6 1 {A sa VSS}}
@@ -602,15 +652,24 @@ set conveyor_a_outer {
     {XPAA1 plvt 96 0.5 12 {oa A sp sp}}
     {XPAA2 plvt 96 0.5 12 {oa A sp sp}}
     {XPAA3 plvt 96 0.5 12 {oa A sp sp}}
+    {XPAA4 plvt 96 0.5 12 {oa A sp sp}}
+    {XPAA5 plvt 96 0.5 12 {oa A sp sp}}
+    {XPAA6 plvt 96 0.5 12 {oa A sp sp}}
     {XNLA1 nlvt 96 1 12 {oa ldf la VSS}}
     {XNLA2 nlvt 96 1 12 {oa ldf la VSS}}
+    {XNLA3 nlvt 96 1 12 {oa ldf la VSS}}
+    {XNLA4 nlvt 96 1 12 {oa ldf la VSS}}
     {XRLDA r141 1.41 3.8 1 {la VSS VSS}}
-    {XRLA r141 1.41 4 1 {oa na VSS}}
+    {XRLDA2 r141 1.41 3.8 1 {la VSS VSS}}
+    {XRLA r141 1.41 1.5 1 {oa na VSS}}
     {XCNA pfet 18 10 1 {VDD na VDD VDD}}
-    {XPFA plvt 20 0.35 1 {VSS oa fa fa}}
-    {XRLSA r141 1.41 6 1 {ra_o fa VSS}}
+    {XCNA2 pfet 6 10 1 {VDD na VDD VDD}}
+    {XPFA plvt 40 0.35 2 {VSS oa fa fa}}
+    {XRLSA r141 1.41 2.5 1 {ra_o fa VSS}}
     {XRSFA r141 1.41 5.4 1 {VDD sfa VSS}}
     {XPSA pfet 96 0.5 12 {ra_o pbf sfa VDD}}
+    {XRSFA2 r141 1.41 5.4 1 {VDD sfa2 VSS}}
+    {XPSA2 pfet 96 0.5 12 {ra_o pbf sfa2 VDD}}
 }
 
 set conveyor_b_inner {
@@ -627,15 +686,24 @@ set conveyor_b_outer {
     {XPAB1 plvt 96 0.5 12 {ob B sp sp}}
     {XPAB2 plvt 96 0.5 12 {ob B sp sp}}
     {XPAB3 plvt 96 0.5 12 {ob B sp sp}}
+    {XPAB4 plvt 96 0.5 12 {ob B sp sp}}
+    {XPAB5 plvt 96 0.5 12 {ob B sp sp}}
+    {XPAB6 plvt 96 0.5 12 {ob B sp sp}}
     {XNLB1 nlvt 96 1 12 {ob ldf lb VSS}}
     {XNLB2 nlvt 96 1 12 {ob ldf lb VSS}}
+    {XNLB3 nlvt 96 1 12 {ob ldf lb VSS}}
+    {XNLB4 nlvt 96 1 12 {ob ldf lb VSS}}
     {XRLDB r141 1.41 3.8 1 {lb VSS VSS}}
-    {XRLB r141 1.41 4 1 {ob nb VSS}}
+    {XRLDB2 r141 1.41 3.8 1 {lb VSS VSS}}
+    {XRLB r141 1.41 1.5 1 {ob nb VSS}}
     {XCNB pfet 18 10 1 {VDD nb VDD VDD}}
-    {XPFB plvt 20 0.35 1 {VSS ob fb fb}}
-    {XRLSB r141 1.41 6 1 {rb_o fb VSS}}
+    {XCNB2 pfet 6 10 1 {VDD nb VDD VDD}}
+    {XPFB plvt 40 0.35 2 {VSS ob fb fb}}
+    {XRLSB r141 1.41 2.5 1 {rb_o fb VSS}}
     {XRSFB r141 1.41 5.4 1 {VDD sfb VSS}}
     {XPSB pfet 96 0.5 12 {rb_o pbf sfb VDD}}
+    {XRSFB2 r141 1.41 5.4 1 {VDD sfb2 VSS}}
+    {XPSB2 pfet 96 0.5 12 {rb_o pbf sfb2 VDD}}
 }
 
 set core_ports {
@@ -645,7 +713,8 @@ set core_ports {
 set shared_nets {VSS drive_n bot0 bot1 bot2 bot3 bot4 bot5 A B}
 set core_rows [list \
     [list down $conveyor_bias] \
-    [list down $conveyor_tail] \
+    [list down $conveyor_tail_first] \
+    [list down $conveyor_tail_second] \
     [list down $conveyor_fixed_source] \
     [list down $conveyor_a_outer] \
     [list down $conveyor_a_inner] \
@@ -653,8 +722,10 @@ set core_rows [list \
     [list up $conveyor_b_outer] \
     [list up $conveyor_replica] \
     [list up $conveyor_clamps] \
+    [list up $conveyor_delay] \
+    [list up $conveyor_bypass] \
     [list up [concat [bit_devices 0] [bit_devices 1] [bit_devices 2]]] \
     [list up [concat [bit_devices 3] [bit_devices 4] [bit_devices 5]]]]
 
-draw_core soarelle_core $core_ports $core_rows 5 build/layout/soarelle_core.gds
+draw_core soarelle_core $core_ports $core_rows 6 build/layout/soarelle_core.gds
 quit -noprompt
