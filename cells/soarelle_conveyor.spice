@@ -8,7 +8,7 @@ XCIF VSS ibf VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 
 XNBP pb ibf VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 40 uA, a low mirror ratio keeps the tail quiet
 XRB VDD sbp VSS sky130_fd_pr__res_high_po w=1.41 l=12 $ 0.12 V, leaves tail headroom at ss_cold with VQ 0.47 V
 XPB pb pb sbp VDD sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03
-XRPF pb pbf VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ 160 ns, tail noise reaches A and B through unequal sink conductances
+XRPF pb pbf VSS sky130_fd_pr__res_high_po w=0.35 l=160 $ 320 ns, tail noise reaches A and B through unequal sink conductances
 XCPF VDD pbf VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * FAST SETTLING AFTER ENABLE
@@ -51,9 +51,9 @@ XPOFF5 cm_o en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * INPUT SINKS
 XRSA A sa VSS sky130_fd_pr__res_high_po w=1.41 l=4.6 $ 300 uA at vq, room for 237 uA peak into A
-XNSA sa en VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+XNSA sa en VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45 $ wide, its channel noise adds to the sink's
 XRSB B sb VSS sky130_fd_pr__res_high_po w=1.41 l=10.3 $ 155 uA, B source swings by i/2 around it
-XNSB sb en VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
+XNSB sb en VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
 
 * COMMON-GATE DEVICES
 XCGA in_p ra_i A VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=10.15 as=10.15 pd=72.03 ps=72.03
@@ -143,7 +143,7 @@ XPRC rc rc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 
 XPRD ld rc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNLD ld ld ldd VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03
 XRLDD ldd VSS VSS sky130_fd_pr__res_high_po w=1.41 l=19
-XRLF ld ldf VSS sky130_fd_pr__res_high_po w=0.35 l=40 $ 80 ns filter on the load bias
+XRLF ld ldf VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ 160 ns filter on the load bias
 XCLF VSS ldf VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * GATE FOLLOWERS
@@ -165,7 +165,7 @@ XPSB2 rb_o pbf sfb2 VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.
 XNBF pf ibf VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRBF VDD sbf VSS sky130_fd_pr__res_high_po w=1.41 l=100 $ 0.45 V drop, as large as ss_cold allows
 XPBF pf pf sbf VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=3.48 as=3.48 pd=24.87 ps=24.87
-XRPFF pf pff VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ 0.4 us filter, slower than the tail line because the wake-up does not wait on it
+XRPFF pf pff VSS sky130_fd_pr__res_high_po w=0.35 l=160 $ 0.8 us filter, slower than the tail line because the wake-up does not wait on it
 XCPFF VDD pff VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XCPFF2 VDD pff VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XCPFF3 VDD pff VDD VDD sky130_fd_pr__pfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58

@@ -497,18 +497,22 @@ proc draw_core {cell ports rows rows_above gds} {
 # CONVEYOR
 # Sizes follow cells/soarelle_conveyor.spice: name, kind, total width, length, fingers and nets
 # (drain gate source body, or upper lower body for a resistor, whose width is in its kind).
-# Resistors of kind r035h and r141h lie on their side, so a long one sets no row height.
+# Resistors of kind r035h and r141h lie on their side, so a long one sets no row height. The
+# longest get low rows of their own, which keep every row within about 300 um.
 set conveyor_bias {
     {XNB nfet 4 1 1 {ib_cnv ib_cnv VSS VSS}}
-    {XRIF r035h 0.35 40 1 {ib_cnv ibf VSS}}
     {XCIF nfet 25 10 1 {VSS ibf VSS VSS}}
     {XNBP nfet 16 1 1 {pb ibf VSS VSS}}
     {XRB r141 1.41 12 1 {VDD sbp VSS}}
     {XPB pfet 48 0.5 6 {pb pb sbp VDD}}
-    {XRPF r035h 0.35 80 1 {pb pbf VSS}}
     {XCPF pfet 25 10 1 {VDD pbf VDD VDD}}
-    {XRLF r035h 0.35 40 1 {ld ldf VSS}}
     {XCLF nfet 25 10 1 {VSS ldf VSS VSS}}
+}
+
+set conveyor_bias_filters {
+    {XRIF r035h 0.35 40 1 {ib_cnv ibf VSS}}
+    {XRPF r035h 0.35 160 1 {pb pbf VSS}}
+    {XRLF r035h 0.35 80 1 {ld ldf VSS}}
 }
 
 set conveyor_tail_first {
@@ -559,9 +563,7 @@ set conveyor_tail_second {
 
 set conveyor_fixed_source {
     {XNBF nfet 8 1 1 {pf ibf VSS VSS}}
-    {XRBF r141h 1.41 100 1 {VDD sbf VSS}}
     {XPBF plvt 16 1 2 {pf pf sbf VDD}}
-    {XRPFF r035h 0.35 80 1 {pf pff VSS}}
     {XCPFF pfet 25 10 1 {VDD pff VDD VDD}}
     {XCPFF2 pfet 25 10 1 {VDD pff VDD VDD}}
     {XCPFF3 pfet 25 10 1 {VDD pff VDD VDD}}
@@ -571,6 +573,11 @@ set conveyor_fixed_source {
     {XPFX2 plvt 57 1 6 {in_p pff fs VDD}}
     {XPOFF6 pfet 1 0.15 1 {pf en VDD VDD}}
     {XPOFF7 pfet 1 0.15 1 {pff en VDD VDD}}
+}
+
+set conveyor_fixed_source_resistors {
+    {XRBF r141h 1.41 100 1 {VDD sbf VSS}}
+    {XRPFF r035h 0.35 160 1 {pf pff VSS}}
 }
 
 set conveyor_replica {
@@ -640,7 +647,7 @@ set conveyor_bypass {
 # Half B mirrors half A about the array's axis, row for row and in the same order.
 set conveyor_a_inner {
     {XRSA r141 1.41 4.6 1 {A sa VSS}}
-    {XNSA nfet 20 0.15 4 {sa en VSS VSS}}
+    {XNSA nfet 40 0.15 4 {sa en VSS VSS}}
     {XCGA nlvt 60 0.15 6 {in_p ra_i A VSS}}
     {XPSWA pfet 20 0.15 2 {ea en_b VDD VDD}}
     {XRDA r141 1.41 11.6 1 {ea da VSS}}
@@ -674,7 +681,7 @@ set conveyor_a_outer {
 
 set conveyor_b_inner {
     {XRSB r141 1.41 10.3 1 {B sb VSS}}
-    {XNSB nfet 10 0.15 2 {sb en VSS VSS}}
+    {XNSB nfet 20 0.15 2 {sb en VSS VSS}}
     {XCGB nlvt 60 0.15 6 {in_n rb_i B VSS}}
     {XPSWB pfet 20 0.15 2 {eb en_b VDD VDD}}
     {XRDB r141 1.41 11.6 1 {eb db VSS}}
@@ -713,9 +720,11 @@ set core_ports {
 set shared_nets {VSS drive_n bot0 bot1 bot2 bot3 bot4 bot5 A B}
 set core_rows [list \
     [list down $conveyor_bias] \
+    [list down $conveyor_bias_filters] \
     [list down $conveyor_tail_first] \
     [list down $conveyor_tail_second] \
     [list down $conveyor_fixed_source] \
+    [list down $conveyor_fixed_source_resistors] \
     [list down $conveyor_a_outer] \
     [list down $conveyor_a_inner] \
     [list up $conveyor_b_inner] \
@@ -727,5 +736,5 @@ set core_rows [list \
     [list up [concat [bit_devices 0] [bit_devices 1] [bit_devices 2]]] \
     [list up [concat [bit_devices 3] [bit_devices 4] [bit_devices 5]]]]
 
-draw_core soarelle_core $core_ports $core_rows 6 build/layout/soarelle_core.gds
+draw_core soarelle_core $core_ports $core_rows 8 build/layout/soarelle_core.gds
 quit -noprompt
