@@ -101,7 +101,7 @@ XPR4 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=3.045 as=3.045 p
 XPR5 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XPR6 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XPR7 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XPR8 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=3.045 as=3.045 pd=21.87 ps=21.87
+XPR8 rd vq sp sp sky130_fd_pr__pfet_01v8_lvt w=28 l=0.5 nf=4 ad=5.075 as=5.075 pd=36.45 ps=36.45
 XPAA1 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XPAA2 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XPAA3 oa A sp sp sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77

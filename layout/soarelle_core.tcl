@@ -558,7 +558,7 @@ set conveyor_tail_second {
     {XPR5 plvt 96 0.5 12 {rd vq sp sp}}
     {XPR6 plvt 96 0.5 12 {rd vq sp sp}}
     {XPR7 plvt 96 0.5 12 {rd vq sp sp}}
-    {XPR8 plvt 14 0.5 2 {rd vq sp sp}}
+    {XPR8 plvt 28 0.5 4 {rd vq sp sp}}
 }
 
 set conveyor_fixed_source {
