@@ -612,6 +612,7 @@ set conveyor_clamps {
     {XNOFF7 nfet 1 0.15 1 {ob en_b VSS VSS}}
     {XNOFF8 nfet 1 0.15 1 {ra_o en_b VSS VSS}}
     {XNOFF9 nfet 1 0.15 1 {rb_o en_b VSS VSS}}
+    {XNOFF10 nfet 1 0.15 1 {dl en_b VSS VSS}}
     {XPOFF1 pfet 1 0.15 1 {pb en VDD VDD}}
     {XPOFF2 pfet 1 0.15 1 {pbf en VDD VDD}}
     {XPOFF3 pfet 1 0.15 1 {rc en VDD VDD}}
