@@ -8,7 +8,8 @@ import numpy as np
 
 from meas import MeasureError, report, run_folder
 
-BLOCKS = ["xbias", "xdriver", "xarray", "xconveyor", "xtia"]
+# The extracted core is flat, so its array and conveyor devices share the core's name.
+BLOCKS = ["xbias", "xdriver", "xarray", "xconveyor", "xcore", "xtia"]
 
 
 def read_ascii_raw(path):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from meas import MeasureError
-from meas.noise import device_totals, read_ascii_raw, shares
+from meas.noise import block_of, device_totals, read_ascii_raw, shares
 
 VARIABLES = [
     "frequency", "inoise_spectrum",
@@ -96,3 +96,9 @@ def test_bad_raw_files_fail(tmp_path, text):
         path.write_text(text)
     with pytest.raises(MeasureError):
         read_ascii_raw(path)
+
+
+def test_extracted_core_devices_count_as_the_core():
+    assert block_of("onoise_r.xdut.xloops.xcore.x4.x0.rbody") == "core"
+    assert block_of("onoise.m.xdut.xloops.xcore.xconveyor.xsink.msky130_fd_pr__nfet_01v8") == "conveyor"
+    assert block_of("onoise_r.rexc_p") == "bench"
