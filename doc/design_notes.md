@@ -192,3 +192,46 @@ bias block and array, and an ideal driver.
   capacitance coupled tail noise into vq. It was reverted.
 - `@device[id]` in a `let` after a transient gives the last value, not the waveform, so the
   classab bench takes the quiescent current from an operating point.
+
+## Noise at ff_hot, three attempts
+
+The noise row binds at ff_hot, where VQ is lowest (about 0.36 V) and the resistor sinks' noise,
+√(4kT·I/V), is highest.
+
+| Attempt | Change | in_pa at ff_hot | Run |
+|---|---|---|---|
+| 1 | first cut | 12.6 pA/√Hz | `signoff run signoff/soarelle.toml`, schematic |
+| 2 | designed VQ, sinks at fixed multiples of IBIAS | 10.77 pA/√Hz | `signoff run signoff/soarelle.toml`, extracted core |
+| 3 | regulation amplifiers at twice the current | 9.55 pA/√Hz | `signoff sim signoff/soarelle.toml noise --corner ff_hot`, extracted core |
+
+In the third attempt the largest terms at ff_hot were the A sink (4.0 pA/√Hz), each Rf (3.5),
+the B sink (2.9) and the steered sources (2.3 each), with the regulation amplifiers' input pairs
+below 1.8. Doubling the amplifiers' current (about 1.3 mA in all) took 1.2 pA/√Hz off the
+conveyor's share. The resistor sinks and sources with the Rf pair leave a floor near
+8.2 pA/√Hz at ff_hot, so the 8.5 pA/√Hz budget is out of reach with a class-A input. A class-AB
+input or a conveyor current gain with Rf halved would be needed.
+
+Failures met on the way:
+
+- The regulation loop of A fell to 33° at ss_cold once the amplifier's gm doubled, because its
+  crossover moved to 200 MHz. A second lead capacitor and a shorter lead resistor give 55°.
+- swing_b rose to 1.93 % at ff_hot with the doubled gate followers. A shorter level-shift resistor
+  and wider sink switches bring it to 1.72 %.
+- Longer bias filters cut their noise but stretched wake_amp to 2.26 µs, because the tail and
+  load currents set A's offset against vq and each millivolt is 3.3 µA in the 300 ohm stand-in.
+  The filters are now bypassed for about 0.86 µs after enable. A first bypass had its delay
+  capacitors wired as diodes, held the switches on and read 12.9 pA/√Hz. A bypass of 0.55 µs
+  ended before the bias lines had settled.
+- Narrower changes were tried and dropped: B and the steered sources at 140 µA (swing_b 1.92 %),
+  A's sink at 280 µA (swing_b 1.83 %, zin 43.4 ohm), twice the TIA input pair (TIA margin 59°),
+  more source degeneration (input common-mode loop gain 3.02 at ss_hot).
+
+## Noise with the sensor in place
+
+With the noiseless sensor in place at its series resonance, the noise bench reads 28.3 pA/√Hz at
+300 ohm and 14.1 pA/√Hz at 1 kohm at ff_hot. At resonance the motional branch is Rm alone, so
+the voltage noise on DRIVE reaches A through it. A contribution run of the same deck showed that
+the bias reference leads (the driver's mirror diode at 10.4 pA/√Hz and the bias tree's mirrors at
+about 6 each), through the followers' current sources and a gate-line filter whose 2.5 MHz corner
+removes too little at 10 MHz. The specification's row excludes the sensor, so no row moves. A
+lower filter corner, bypassed during the precharge, is the next step for the datasheet figure.
