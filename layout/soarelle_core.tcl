@@ -620,8 +620,7 @@ set conveyor_clamps {
     {XPOFF5 pfet 1 0.15 1 {cm_o en VDD VDD}}
 }
 
-# The enable delay line is drawn on its side in two rows, so that no 80 um resistor sets a row's
-# height.
+# Enable delay, three resistors a row
 set conveyor_delay {
     {XRDL1 r035h 0.35 80 1 {en dl1 VSS}}
     {XRDL2 r035h 0.35 80 1 {dl1 dl2 VSS}}
