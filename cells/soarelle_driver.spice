@@ -101,9 +101,9 @@ XPFL VSS so line line sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=10.44 as=10
 XPFB line pbd VDD VDD sky130_fd_pr__pfet_01v8 w=76.8 l=1 nf=8 ad=12.53 as=12.53 pd=89.01 ps=89.01 $ 60 uA, charges the coupling capacitors at enable
 
 * GATE BIAS AND COUPLING
-* Corner near 500 kHz (tau 0.32 us) at typical, so a frozen tone error has decayed by 2 us.
-XRGP line gp VSS sky130_fd_pr__res_high_po w=0.69 l=64
-XRGN line gn VSS sky130_fd_pr__res_high_po w=0.69 l=64
+* Corner near 750 kHz (tau 0.21 us) at typical, so a frozen tone error has decayed well before 2 us.
+XRGP line gp VSS sky130_fd_pr__res_high_po w=0.69 l=43
+XRGN line gn VSS sky130_fd_pr__res_high_po w=0.69 l=43
 XNGP line swn pgp VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold, the line reaches 1.08 V at ss_cold
 XPGP line swp pgp line sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRPP pgp gp VSS sky130_fd_pr__res_high_po w=0.69 l=21 $ precharge through 10 kohm keeps most of the tone off the capacitor
