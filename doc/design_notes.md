@@ -235,3 +235,21 @@ the bias reference leads (the driver's mirror diode at 10.4 pA/√Hz and the bia
 about 6 each), through the followers' current sources and a gate-line filter whose 2.5 MHz corner
 removes too little at 10 MHz. The specification's row excludes the sensor, so no row moves. A
 lower filter corner, bypassed during the precharge, is the next step for the datasheet figure.
+
+## Wake-up at one tone phase, and the DC current at ff_hot
+
+The whole-circuit run showed wake_phase_amp at 2.03 µs at ss_cold with EN 75 ns late, and idc at
+36.9 µA at ff_hot (`signoff run signoff/soarelle.toml`, extracted core).
+
+- At that phase the output amplitude sagged by 1 % between 1.8 and 2.2 µs, while the DC current
+  in the 300 ohm decayed with the follower gates' time constant of 0.43 µs at the slow passives.
+  The gate-bias resistors are now 20 kohm in place of 30 kohm, which puts the coupling corner near
+  750 kHz at typical. wake_amp then reads 1.30 to 1.36 µs at all four phases at ss_cold, and noise
+  stays at 9.56 pA/√Hz at ff_hot (`signoff sim`, one bench at a time).
+- The DC current at ff_hot comes from SENSE, not DRIVE: the regulation amplifier holds A 7 mV
+  below vq at ff_hot and 8.5 mV above it at ss_cold, while DRIVE stays within 5 mV of vq. As a
+  trial, the servo's reference was switched from vq to SENSE once the precharge ends. idc then
+  read 7 to 13 µA at every corner, but wake_amp at ss_cold rose to 2.29 µs, and the servo's loop
+  probe read a low-frequency gain of −31, because the 300 ohm closes a second path from the gate
+  line to SENSE. The trial was not taken, because it changes the architecture and needs a review
+  first. idc stays in the pending list.
