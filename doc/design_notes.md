@@ -253,3 +253,28 @@ The whole-circuit run showed wake_phase_amp at 2.03 µs at ss_cold with EN 75 ns
   probe read a low-frequency gain of −31, because the 300 ohm closes a second path from the gate
   line to SENSE. The trial was not taken, because it changes the architecture and needs a review
   first. idc stays in the pending list.
+
+## Crossings
+
+Each block's shortest benches were run once at the crossings of the specification's ranges, on
+the extracted core, with `signoff sim signoff/crossings/soarelle_crossings.toml BENCH --corner NAME
+--samples 0`. The file adds three corners to the sign-off configuration and stays out of
+`make test`.
+
+| Figure | ff, 85 °C, 1.62 V | ss, −40 °C, low passives | ff, 85 °C, high passives | Limit |
+|---|---|---|---|---|
+| zin | 48.8 ohm | 42.6 ohm | 41.1 ohm | ≤ 60 ohm |
+| tz | 1686 ohm | 1610 ohm | 2342 ohm | 1600 to 2400 ohm |
+| noise | 9.70 pA/√Hz | 7.69 pA/√Hz | 8.59 pA/√Hz | ≤ 10 pA/√Hz |
+| wake_cm, wake_amp | 0.62, 1.47 µs | 0.93, 1.76 µs | 0.79, 1.76 µs | ≤ 2 µs |
+| idc (own row) | 23.5 µA | 42.3 µA | 54.9 µA | ≤ 35 µA |
+| swing_b (own row) | 1.63 % | 1.92 % | 0.95 % | ≤ 2 % |
+| zout (own row) | 17.9 ohm | 28.2 ohm | 13.8 ohm | ≤ 30 ohm |
+| pd | 0.075 µA | 0.009 µA | 0.078 µA | ≤ 1 µA |
+
+- tz read 1598.5 ohm at ss_cold with low passives, with Rf at 2.14 kohm. Rf is now 0.9 % longer,
+  and the three tz figures above are from the longer Rf. The same change reads 2279 ohm at ss_hot.
+- idc misses at two crossings for the cause given under the DC current at ff_hot above. It stays
+  in the pending list with these figures.
+- The first cut read zin 127 ohm at ff, 85 °C and 1.62 V, and tz 1572 ohm at ss_cold with low
+  passives, both from the spread of VQ.
