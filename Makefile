@@ -1,6 +1,6 @@
 CONFIG := signoff/soarelle.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tz zin noise wake pd power readout pretrim stab startup swing cancel
+BENCHES := tz zin noise wake pd power readout pretrim stab startup swing classab zout cancel
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
