@@ -110,7 +110,7 @@ run of the macro or its blocks. The figures that the design reaches are in the R
      - The followers ran class A, where class AB is asked for.
      - misses the specification
      - Quasi-floating-gate PMOS source at the same quiescent current.
-     - own row ``classab``
+     - own rows ``classab_peak`` and ``classab_gain``
    * - 15
      - A loop whose gain never reaches 1 read as 180° of margin, so stab_rgc passed at ff_hot with
        the regulation loop of input A out of range.
@@ -187,14 +187,15 @@ run of the macro or its blocks. The figures that the design reaches are in the R
        up to 47.5 mV on each gate and opposite on P and N. With high passives 40 µA are left in
        the 300 ohm at 2 µs, and a fixed EN time samples one arbitrary phase.
      - risks wake rows
-     - Release that leaves only a small frozen error, and wake rows at four EN phases.
+     - Precharge through 10 kohm with switches that open over about 40 ns, gate corner near
+       750 kHz, and wake rows at three more EN phases.
      - own rows ``wake_phase_cm``, ``wake_phase_amp``, ``idc_phase``
    * - 28
      - The gates are released onto a servo that has just got its reference. A 100 kHz servo lags
        0.24 to 0.33 V at release.
      - blocks wake rows
-     - A servo that is fast while the precharge switches are closed, and a release after it has
-       settled.
+     - A servo whose tail runs four times harder while the precharge switches are closed. The
+       release is a fixed RC delay of 0.75 to 1 µs, not a settled condition.
      - ``wake_cm``, ``wake_amp``, ``idc`` at every corner
    * - 29
      - With EN tied high the boost generator never fires, so no precharge happens at power-up and

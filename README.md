@@ -10,10 +10,11 @@ is back within 2 µs of enable.
 ```
  EXC_P ─50Ω─►┌──────────┐ DRIVE ───── sensor: C0 ‖ (Rm, Lm, Cm) ─────┐ SENSE (A)
              │ driver   │                                            ▼
- EXC_N ─50Ω─►│ 3 × FVF  │ drive_n ─► array: 3.6 pF + 63 × 46 fF ──► A ┌───────────┐ in_p ┌─────┐ OUT_P
-             └──────────┘                                             │ conveyor  │─────►│ TIA │─────►
-                  │ vq (one DC level for DRIVE, drive_n, A and B)      │ 2 × RGC   │─────►│ Rf  │─────►
-                  └──────────────────────────────────────────────────►│ + CM loop │ in_n └─────┘ OUT_N
+ EXC_N ─50Ω─►│ 2 × FVF  │ drive_n ─► array: 3.6 pF + 63 × 46 fF ──► A ┌───────────┐ in_p ┌─────┐ OUT_P
+             │ + servo  │                                             │ conveyor  │─────►│ TIA │─────►
+             └──────────┘                                             │ 2 × RGC   │─────►│ Rf  │─────►
+                  │ vq = 20 µA × R_rep, DC level of all four          │ + CM loop │ in_n └─────┘ OUT_N
+                  └──────────────────────────────────────────────────►│           │
                              dummy matched to A's load ─────────────► B └───────────┘
  IBIAS 10 µA ─► bias tree ─► 10 µA to each block     EN ─► enable buffers, power-down, wake-up boost
  TRIM[5:0] ─► array switch drivers                    VOCM = VDD/2 ─► CMFB and input CM loop
@@ -37,11 +38,11 @@ is back within 2 µs of enable.
 | Block | File |
 |---|---|
 | Bias tree, enable buffers, wake-up boost, VOCM divider | `cells/soarelle_bias.spice` |
-| Driver: P and N flipped-voltage followers and the VQ replica | `cells/soarelle_driver.spice` |
+| Driver: AC-coupled class-AB flipped-voltage followers for P and N, VQ reference, gate-line servo and replica, precharge timer | `cells/soarelle_driver.spice` |
 | Compensation array, its switch drivers and the B dummy | `cells/soarelle_array.spice` |
 | Regulated-cascode conveyor with the input common-mode loop | `cells/soarelle_conveyor.spice` |
-| Core to be drawn: array and conveyor | `cells/soarelle_core.spice` |
-| Folded-cascode TIA, Rf of 2.06 kΩ in res_high_po, continuous CMFB | `cells/soarelle_tia.spice` |
+| Drawn core: array and conveyor (`layout/soarelle_core.tcl`) | `cells/soarelle_core.spice` |
+| Folded-cascode TIA, Rf of 2.15 kΩ in res_high_po, two-stage continuous CMFB | `cells/soarelle_tia.spice` |
 | Top level, with every loop closed through a port pair | `cells/soarelle.spice` |
 
 ## Results
@@ -105,9 +106,12 @@ make          # every bench once at typical, without mismatch samples, printing 
 make test     # unit tests, then signoff run on each configuration in signoff/, then the pending list
 ```
 
-`make plots` remakes the two plots above and needs matplotlib. `make trim CORNER=ss_cold` runs
-the production trim search and the cancellation it leaves at one
-corner. The search is in `trim/` and its measurement code in `meas/`.
+`make plots` remakes the two plots above and needs matplotlib. `make layout` draws the core in
+Magic (`build/layout/soarelle_core.gds`) and remakes its picture with `$PYTHON_EXE`, which has the
+klayout module; `make gds` draws it alone, as `make test` does. `make trim CORNER=ss_cold` runs the
+production trim search and the cancellation it leaves at one corner. The search is in `trim/` and
+its measurement code in `meas/`. A bench runs at the crossings of the specification's ranges with
+`signoff sim signoff/crossings/soarelle_crossings.toml BENCH --corner NAME --samples 0`.
 
 ## Layout of the repository
 
@@ -118,5 +122,6 @@ corner. The search is in `trim/` and its measurement code in `meas/`.
 | `meas/` | waveform measurements run after the benches |
 | `trim/` | production trim search, run as the `cancel` bench |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
+| `layout/` | Magic script of the drawn core and its picture generator |
 | `tests/` | unit tests of the measurement and trim code, own cases and planted faults |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and plots |
