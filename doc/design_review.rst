@@ -213,7 +213,7 @@ run of the macro or its blocks. The figures that the design reaches are in the R
      - The conveyor's PMOS reference needs 1.649 V at ss_cold and 1.62 V, and carries 30.5 µA in
        place of 40 µA, so every current mirrored from it is 24 % low.
      - risks rows
-     - A reference diode with a lower drop.
+     - A wider standard PMOS diode with 0.12 V of degeneration.
      - ``swing_b``, ``zin`` and ``noise`` at ss_cold
    * - 32
      - The array switches have 0.26 V of overdrive at ss_cold, not 0.5 V, and bit 5's time
