@@ -47,52 +47,74 @@ is back within 2 µs of enable.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/soarelle.toml` (the run that
-`make test` and CI make) on the schematic: transistors with junction areas and estimated wire
-loads, no layout extracted. The typical corner is tt, 1.8 V, 27 °C. The worst case is over tt,
-ss_cold, ss_hot, ff_cold and ff_hot as `signoff/soarelle.limits.toml` defines them.
+Every figure below comes from one run of `make test` in a clean clone (`signoff run` on
+`signoff/core.toml` and `signoff/soarelle.toml`, 28 minutes on 8 cores). The macro is simulated
+with the core (array, dummy and conveyor) extracted from its layout with capacitance, and the bias
+tree, driver and TIA as schematics with junction areas and estimated wire loads. signoff labels such
+a mixed run "on the schematic". The typical corner is tt, 1.8 V, 27 °C, and the worst case is over
+tt, ss_cold, ss_hot, ff_cold and ff_hot as `signoff/soarelle.limits.toml` defines them.
 
 | Row | Limit | tt | Worst over corners | Status |
 |---|---|---|---|---|
-| function_tt, readout at resonance (Rm 300 Ω, 1 kΩ) | 1.6 to 2.4 kΩ | 1905 Ω | tt only | met |
-| function, wake bench with 300 Ω | 1.6 to 2.4 kΩ | 1884 Ω | 1473 Ω at ff_hot | pending |
-| cancel, after the trim search | ≥ 30 dB | 46.7 dB (code 30) | 43.2 dB at ff_hot | met |
-| cancel_mismatch, 10 samples at tt | ≥ 30 dB | 46.1 dB least | | met |
-| pretrim, code 30 (printed) | | 46.7 dB | 16.4 dB at ss_hot | printed |
-| pretrim_mismatch, 30 samples (printed) | | 45.6 dB least | | printed |
-| zin | ≤ 60 Ω | 21.6 Ω | 105.7 Ω at ff_hot | pending |
-| tz | 1.6 to 2.4 kΩ | 1906 Ω | 1553 Ω at ff_hot | pending |
-| noise | ≤ 10 pA/√Hz | 9.82 pA/√Hz | 12.6 pA/√Hz at ff_hot | pending |
-| wake_cm | ≤ 2 µs | 0.61 µs | 0.69 µs at ss_cold | met |
-| wake_amp | ≤ 2 µs | 1.01 µs | 1.02 µs at ss_cold | met |
-| pd | ≤ 1 µA | 0.3 nA | 27 nA at ff_hot | met |
-| power | ≤ 12 mW | 5.95 mW | tt only | met |
-| stab_tia | ≥ 45° | 61.8° | 54.3° at ff_cold | met |
-| stab_cmfb | ≥ 45° | 66.9° | 59.9° at ff_hot | met |
-| stab_rgc | ≥ 45° | 75.7° | 67.3° at ff_cold | met |
-| stab_drv | ≥ 45° | 67.0° | 65.0° at ff_cold | met |
-| startup, 1 µs and 100 µs ramps | ≤ 2 µs | 0.47 µs | 0.56 µs at ss_cold | met |
-| swing_b (own row), compression at 167 µA on 70 µA DC | ≤ 2 % | 0.80 % | 20.4 % at ss_cold | pending |
+| cancel, after the trim search (extracted core) | ≥ 30 dB | 43.1 dB | 39.2 dB at ss_hot | met |
+| cancel_mismatch, 10 samples at tt | ≥ 30 dB | 42.6 dB least | | met |
+| pretrim, code 30 (printed) | | 27.5 dB | 13.9 dB at ss_hot | printed |
+| pretrim_mismatch, 30 samples (printed) | | 27.4 dB least | | printed |
+| zin (extracted core) | ≤ 60 Ω | 30.5 Ω | 43.2 Ω at ff_hot | met |
+| tz | 1.6 to 2.4 kΩ | 1988 Ω | 1680 Ω at ff_cold, 2279 Ω at ss_hot | met |
+| noise | ≤ 10 pA/√Hz | 8.03 pA/√Hz | 9.55 pA/√Hz at ff_hot | met |
+| wake_cm | ≤ 2 µs | 0.77 µs | 1.13 µs at ss_cold | met |
+| wake_amp | ≤ 2 µs | 1.56 µs | 1.56 µs at tt | met |
+| pd | ≤ 1 µA | 0.013 µA | 0.079 µA at ff_hot | met |
+| power | ≤ 12 mW | 8.40 mW | tt only | met |
+| function, wake bench with 300 Ω | 1.6 to 2.4 kΩ | 1989 Ω | 1681 Ω at ff_cold | met |
+| function_tt, readout at resonance (Rm 300 Ω, 1 kΩ) | 1.6 to 2.4 kΩ | 1995 Ω | tt only | met |
+| stab_tia | ≥ 45° | 65.8° | 64.0° at ff_hot | met |
+| stab_cmfb | ≥ 45° | 62.4° | 51.6° at ff_cold | met |
+| stab_rgc | ≥ 45° | 75.5° | 70.3° at ss_hot | met |
+| stab_drv, servo included | ≥ 45° | 52.9° | 49.5° at ff_hot | met |
+| startup, 1 µs and 100 µs ramps | ≤ 2 µs | 0.60 µs | 1.24 µs at ss_cold | met |
 | model, trim_range | | | | not built |
 
-The noise bench also prints each block's share at tt: conveyor 7.6, TIA 5.1, driver 3.2, bias
-1.3 and array 0.1 pA/√Hz. With the noiseless sensor in place it reads 10.6 pA/√Hz at 300 Ω and
-10.9 pA/√Hz at 1 kΩ, because the driver's noise on DRIVE reaches SENSE through the motional
-branch. The wake bench prints 19 µA of DC in the 300 Ω stand-in and 32 mV of input common-mode
-excursion at the TIA at tt. stab_rgc reads 180° at ff_hot only because the regulation loop of
-input A is out of range there (see `zin` in the pending list), so its gain never reaches 1.
+Own rows:
 
-What is not met or not built stands in `signoff/pending`, with its figure and reason.
+| Row | Limit | tt | Worst over corners | Status |
+|---|---|---|---|---|
+| swing_b, compression at 167 µA on 70 µA of DC | ≤ 2 % | 1.12 % | 1.42 % at ff_cold | met |
+| classab_peak, peak over quiescent current | ≥ 1.1 | 1.34 | 1.155 at ff_hot | met |
+| classab_gain, gain change at that peak | ≤ 1 % | 0.48 % | 0.95 % at ff_hot | met |
+| zout, driver output impedance 10 to 13 MHz | ≤ 30 Ω | 10.9 Ω | 22.5 Ω at ss_cold | met |
+| idc, DC current in the 300 Ω stand-in | ≤ 35 µA | 9.9 µA | 36.9 µA at ff_hot | pending |
+| idc_mismatch, 10 samples at tt | ≤ 70 µA | 23.6 µA worst | | met |
+| out_cm, output common mode from VDD/2 | ≤ 10 mV | 3.5 mV | 3.8 mV at ff_cold | met |
+| wake_phase_cm, wake_phase_amp, idc_phase (EN 25, 50, 75 ns late, ss corners) | 2 µs, 2 µs, 35 µA | | 1.13 µs, 1.61 µs, 31.6 µA | met |
+
+The drawn core alone (`signoff run signoff/core.toml`) passes with no DRC violation, an LVS match
+of 597 devices and 23 ports, and zin_core from 18.9 Ω to 39.2 Ω (ff_hot) on its extraction. The
+planted layout fault (dummy ring on A) is caught by LVS, and the planted divider-switch fault by pd.
+The crossings of the specification's ranges are in `doc/design_notes.md`.
+
+The noise bench also prints each block's share. At ff_hot the core gives 7.5, the TIA 5.5, the
+driver 1.8 and the bias 1.2 pA/√Hz. With the noiseless sensor in place at its series resonance
+it reads 28.3 pA/√Hz at 300 Ω and 14.1 pA/√Hz at 1 kΩ at ff_hot, led by the bias reference's noise
+on DRIVE (design notes). What is not met or not built stands in `signoff/pending`, with its figure
+and reason.
 
 ![Wake-up at tt](doc/wake_tt.png)
 
 ![Readout ring-up at tt](doc/readout_tt.png)
 
 Both plots are generated by `make plots` (`doc/plots.py`) from `signoff sim` runs of the wake and
-readout benches at tt on the schematic. The wake-up plot shows EN, the output common mode and the
-differential output with the motional branch as 300 ohm. The readout plot shows the output and the
-motional current of the full sensor model as they ring up at resonance. The readout figure is
-fitted over the shaded 20 to 25 µs.
+readout benches at tt, with the extracted core. The wake-up plot shows EN, the output common mode
+and the differential output with the motional branch as 300 ohm. The readout plot shows the output
+and the motional current of the full sensor model as they ring up at resonance. The readout figure
+is fitted over the shaded 20 to 25 µs.
+
+![Drawn core](doc/core_layout.png)
+
+The core is 558 × 391 µm. The array of 4.65 µm MIM units is placed common-centroid in one grid of
+25 × 19 with a ring of dummy units, and the device rows of conveyor halves A and B sit above and
+below the array's axis. The picture is made by `make layout` (`layout/picture.py`).
 
 ## Use
 
