@@ -1,0 +1,121 @@
+"""Model bench: parameters from the transistor blocks, model against transistors, trim range on the model."""
+
+import argparse
+import os
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from meas import MeasureError
+from model import characterize
+from trim.search import TrimError
+from trim.tester import trim_and_check
+
+TRIM_C0 = np.linspace(3.75e-12, 6.25e-12, 11)
+TRIM_F0 = (9.7e6, 10.0e6, 10.3e6)
+MOTIONAL_C = 20e-15
+MOTIONAL_R = 300
+RANGE_CORNER = "tt"
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def model_transimpedance(model):
+    """The model's in-phase output over the current in the 300 ohm, run as the transistor reference."""
+    run = model.run("reference", characterize.NOMINAL_CODE, characterize.REFERENCE_FREQUENCY,
+                    characterize.REFERENCE_SENSOR, stop=characterize.REFERENCE_STOP,
+                    t_en=characterize.ENABLE_TIME)
+    for name in ("time", "out", "irm"):
+        if name not in run or len(run[name]) != len(run["time"]):
+            raise MeasureError(f"the model run gave no {name} of the time's length")
+    return characterize.transimpedance(np.asarray(run["time"]), np.asarray(run["out"]), np.asarray(run["irm"]),
+                                       characterize.REFERENCE_FREQUENCY, characterize.REFERENCE_STOP)
+
+
+def sensor_at(c0, f0):
+    inductance = 1 / ((2 * np.pi * f0) ** 2 * MOTIONAL_C)
+    return {"c0": f"{c0 * 1e12:.6g}p", "rm": f"{MOTIONAL_R:g}", "lm": f"{inductance:.9g}",
+            "cm": f"{MOTIONAL_C * 1e15:g}f"}
+
+
+def trim_range(model, note):
+    """Least cancellation of the full trim search over the C0 and resonance grid."""
+    least = None
+    for f0 in TRIM_F0:
+        for c0 in TRIM_C0:
+            result = trim_and_check(model, sensor_at(c0, f0))
+            note(f"trim at C0 {c0 * 1e12:.3f} pF, f0 {f0 / 1e6:.1f} MHz: code {result['code']}, "
+                 f"{result['cancel_db']:.2f} dB")
+            if least is None or result["cancel_db"] < least:
+                least = result["cancel_db"]
+    return least
+
+
+def run(folder, header, netlist, corner, note):
+    folder = Path(folder)
+    started = clock.monotonic()
+    values, fits, reference, timing = characterize.characterize(folder, header, netlist)
+    characterize.write_parameters(folder / characterize.PARAMETER_FILE, values, corner)
+    characterize.write_report(folder / "fits.txt", fits)
+    for result in fits:
+        if not result.name.startswith("array_"):
+            note(result.summary())
+    worst = max((result for result in fits if result.name.startswith("array_")), key=lambda result: result.rms_magnitude)
+    note(f"worst array code: {worst.summary()}")
+    note(f"transistor runs side by side: {timing['blocks']:.0f} s blocks, {timing['reference']:.0f} s reference, "
+         f"{clock.monotonic() - started:.0f} s with the fits")
+    figure("tz_transistor_ohm", reference["tz_ohm"])
+    figure("tia_rt_ohm", values["tia_rt_ohm"])
+    figure("conveyor_gain", values["conveyor_gain"])
+
+    from model.run import Model
+
+    started = clock.monotonic()
+    tz_model = model_transimpedance(Model(folder / characterize.PARAMETER_FILE, folder))
+    if not tz_model > 0:
+        raise MeasureError(f"the model's transimpedance is {tz_model:.4g} ohm, not positive")
+    note(f"model reference run: {clock.monotonic() - started:.1f} s")
+    figure("tz_model_ohm", tz_model)
+    figure("tz_err_db", 20 * np.log10(tz_model / reference["tz_ohm"]))
+
+    if corner == RANGE_CORNER:
+        started = clock.monotonic()
+        trim_folder = folder / "trim"
+        trim_folder.mkdir(exist_ok=True)
+        least = trim_range(Model(folder / characterize.PARAMETER_FILE, trim_folder), note)
+        note(f"trim range: {clock.monotonic() - started:.0f} s")
+        figure("cancel_range_db", least)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    # Fit summaries and step times go to a log of their own, so that the first line on stderr,
+    # which signoff quotes, is the reason for a failure.
+    with (folder / "bench.log").open("w") as log:
+        def note(text):
+            print(text, file=log, flush=True)
+
+        try:
+            run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"], note)
+        except KeyError as missing:
+            print(f"model: {missing} is not set; run this through signoff", file=sys.stderr)
+            return 2
+        except (MeasureError, TrimError) as error:
+            note(f"failed: {error}")
+            print(f"model: {error}", file=sys.stderr)
+            return 1
+        except ImportError as error:
+            note(f"failed: {error}")
+            print(f"model: the model runner cannot be loaded ({error})", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,268 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import MeasureError
+from model import characterize, fit
+
+CASES = Path(__file__).parent / "cases"
+FREQUENCY = np.logspace(4, np.log10(30e6), 141)
+BAND = (1e6, 30e6)
+
+
+def write_table(path, frequency, columns):
+    names = list(columns)
+    rows = [" frequency " + " ".join(f"{name}_re {name}_im" for name in names)]
+    for index, value in enumerate(frequency):
+        parts = [f"{value:.10e}"]
+        for name in names:
+            parts += [f"{columns[name][index].real:.12e}", f"{columns[name][index].imag:.12e}"]
+        rows.append(" " + " ".join(parts))
+    path.write_text("\n".join(rows) + "\n")
+
+
+# SMALL-SIGNAL FITS
+
+def test_single_pole_recovers_gain_and_pole():
+    response = fit.single_pole(FREQUENCY, 0.98, 150e6)
+    result = fit.fit_single_pole("conveyor_gain", FREQUENCY, response, BAND)
+    assert result.values["gain"] == pytest.approx(0.98, rel=1e-6)
+    assert result.values["pole_hz"] == pytest.approx(150e6, rel=1e-4)
+    assert result.rms_magnitude < 1e-6 and result.rms_phase_deg < 1e-4
+
+
+def test_single_pole_sees_a_factor_of_two_and_a_swapped_sign():
+    response = fit.single_pole(FREQUENCY, 0.98, 150e6)
+    double = fit.fit_single_pole("double", FREQUENCY, 2 * response, BAND)
+    inverted = fit.fit_single_pole("inverted", FREQUENCY, -response, BAND)
+    assert double.values["gain"] == pytest.approx(1.96, rel=1e-6)
+    assert inverted.values["gain"] == pytest.approx(-0.98, rel=1e-6)
+    assert inverted.values["pole_hz"] == pytest.approx(150e6, rel=1e-4)
+
+
+def test_pole_beyond_the_band_stops_at_the_ceiling():
+    result = fit.fit_single_pole("flat", FREQUENCY, np.full(FREQUENCY.shape, 0.98 + 0j), BAND)
+    assert result.values["pole_hz"] == pytest.approx(fit.POLE_CEILING_HZ, rel=0.05)
+    assert result.rms_magnitude < 2e-3
+
+
+def test_two_poles_recover_transimpedance():
+    response = fit.two_poles(FREQUENCY, 2020.0, 300e6, 900e6)
+    result = fit.fit_two_poles("tia", FREQUENCY, response, BAND)
+    assert result.values["gain"] == pytest.approx(2020.0, rel=1e-5)
+    assert result.values["pole1_hz"] == pytest.approx(300e6, rel=2e-3)
+    assert result.values["pole2_hz"] == pytest.approx(900e6, rel=2e-2)
+    assert fit.fit_two_poles("tia", FREQUENCY, -response, BAND).values["gain"] == pytest.approx(-2020.0, rel=1e-5)
+
+
+def test_band_pass_recovers_the_follower():
+    response = fit.band_pass(FREQUENCY, 0.83, 400e6, 720e3)
+    result = fit.fit_band_pass("driver_p_gain", FREQUENCY, response, (1e5, 30e6))
+    assert result.values["gain"] == pytest.approx(0.83, rel=1e-5)
+    assert result.values["highpass_hz"] == pytest.approx(720e3, rel=1e-4)
+    assert result.values["pole_hz"] == pytest.approx(400e6, rel=1e-2)
+    assert fit.fit_band_pass("double", FREQUENCY, 2 * response, (1e5, 30e6)).values["gain"] == pytest.approx(1.66, rel=1e-5)
+
+
+def test_inverted_follower_fails():
+    response = fit.band_pass(FREQUENCY, 0.83, 400e6, 720e3)
+    with pytest.raises(MeasureError, match="not positive"):
+        fit.fit_band_pass("driver_p_gain", FREQUENCY, -response, (1e5, 30e6))
+
+
+def test_series_rl_and_rc():
+    impedance = fit.series_rl(FREQUENCY, 20.5, 99e-9)
+    result = fit.fit_series_rl("driver_p_zout", FREQUENCY, impedance, (7e6, 15e6))
+    assert result.values["r"] == pytest.approx(20.5, rel=1e-6)
+    assert result.values["l"] == pytest.approx(99e-9, rel=1e-6)
+    assert fit.fit_series_rl("double", FREQUENCY, 2 * impedance, (7e6, 15e6)).values["r"] == pytest.approx(41.0, rel=1e-6)
+    admittance = fit.series_rc_admittance(FREQUENCY, 10.5, 5.35e-12)
+    result = fit.fit_series_rc("array_30", FREQUENCY, admittance, BAND)
+    assert result.values["c"] == pytest.approx(5.35e-12, rel=1e-6)
+    assert result.values["r"] == pytest.approx(10.5, rel=1e-4)
+
+
+def test_array_with_a_parallel_leak_is_a_poor_fit():
+    admittance = fit.series_rc_admittance(FREQUENCY, 10.5, 5.35e-12) + 25e-6
+    with pytest.raises(MeasureError, match="poor fit"):
+        fit.fit_series_rc("array_30", FREQUENCY, admittance, BAND)
+
+
+def test_resonant_response_is_a_poor_fit():
+    s = 2j * np.pi * FREQUENCY
+    resonance = 2 * np.pi * 20e6
+    response = 2000 * resonance ** 2 / (s ** 2 + s * resonance / 3 + resonance ** 2)
+    with pytest.raises(MeasureError, match="poor fit"):
+        fit.fit_single_pole("tia", FREQUENCY, response, BAND)
+
+
+def test_unequal_inputs_fail():
+    with pytest.raises(MeasureError, match="differ in length"):
+        fit.fit_single_pole("tia", FREQUENCY, fit.single_pole(FREQUENCY[:-1], 1.0, 1e8), BAND)
+    with pytest.raises(MeasureError, match="does not cover"):
+        fit.fit_single_pole("tia", FREQUENCY[FREQUENCY > 2e6], fit.single_pole(FREQUENCY[FREQUENCY > 2e6], 1.0, 1e8), BAND)
+    with pytest.raises(MeasureError, match="not finite"):
+        response = fit.single_pole(FREQUENCY, 1.0, 1e8)
+        response[100] = np.nan
+        fit.fit_single_pole("tia", FREQUENCY, response, BAND)
+    with pytest.raises(MeasureError, match="rising"):
+        fit.fit_single_pole("tia", FREQUENCY[::-1], fit.single_pole(FREQUENCY, 1.0, 1e8), BAND)
+
+
+def test_driver_runs_on_different_sweeps_fail(tmp_path):
+    impedance = fit.series_rl(FREQUENCY, 20.0, 1e-7)
+    write_table(tmp_path / "driver_p_zout.txt", FREQUENCY, {"v": impedance, "i": -np.ones_like(impedance)})
+    shifted = FREQUENCY * 1.01
+    ones = np.ones(shifted.shape, dtype=complex)
+    write_table(tmp_path / "driver_p_gain.txt", shifted, {"e": ones, "v": 0.8 * ones, "i": 0 * ones})
+    with pytest.raises(MeasureError, match="different sweeps"):
+        characterize.driver_fits(tmp_path, "p")
+
+
+def test_driver_open_circuit_gain_through_its_own_impedance(tmp_path):
+    impedance = fit.series_rl(FREQUENCY, 20.0, 1e-7)
+    open_circuit = fit.band_pass(FREQUENCY, 0.83, 500e6, 700e3)
+    load = 300.0 + 1 / (2j * np.pi * FREQUENCY * 5e-12)
+    current = open_circuit / (impedance + load)
+    write_table(tmp_path / "driver_n_zout.txt", FREQUENCY, {"v": impedance, "i": -np.ones_like(impedance)})
+    write_table(tmp_path / "driver_n_gain.txt", FREQUENCY,
+                {"e": -np.ones_like(impedance), "v": -current * load, "i": -current})
+    gain, zout = characterize.driver_fits(tmp_path, "n")
+    assert gain.values["gain"] == pytest.approx(0.83, rel=1e-4)
+    assert zout.values["r"] == pytest.approx(20.0, rel=1e-6)
+
+
+# SIMULATION OUTPUT
+
+def test_missing_array_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such waveform file"):
+        characterize.array_fit(tmp_path, 5)
+
+
+def test_garbled_array_run_fails(tmp_path):
+    (tmp_path / "array_0.txt").write_text((CASES / "garbled_array.txt").read_text())
+    with pytest.raises(MeasureError, match="not a number"):
+        characterize.array_fit(tmp_path, 0)
+
+
+def test_conveyor_run_without_the_tia_output_fails(tmp_path):
+    (tmp_path / "conveyor.txt").write_text((CASES / "conveyor_without_tia.txt").read_text())
+    nominal = fit.Fit("array_30", {"r": 10.0, "c": 5.35e-12}, 0, 0, 0, 0, BAND)
+    with pytest.raises(MeasureError, match="no column vo_re"):
+        characterize.conveyor_fits(tmp_path, nominal, 1.6e-12, 0.6e-12)
+
+
+def conveyor_run():
+    """A test current into A split over a known conveyor, sensor path, array and A's capacitance."""
+    frequency = np.logspace(6, np.log10(30e6), 60)
+    s = 2j * np.pi * frequency
+    conveyor = fit.series_rl(frequency, 27.5, 190e-9)
+    array = fit.series_rc_admittance(frequency, 10.0, 5.35e-12)
+    sensor = 1 / 300 + s * 5e-12
+    cin = 2.4e-12
+    voltage = 1 / (1 / conveyor + array + sensor + s * cin)
+    gain = fit.single_pole(frequency, 0.98, 300e6)
+    into_conveyor = voltage / conveyor
+    return frequency, voltage, -sensor * voltage, gain * into_conveyor, array, cin
+
+
+def test_conveyor_fits_recover_impedance_gain_and_transimpedance(tmp_path):
+    frequency, voltage, sensor_current, differential, _, cin = conveyor_run()
+    tia = fit.two_poles(frequency, 2020.0, 400e6, 450e6)
+    write_table(tmp_path / "conveyor.txt", frequency,
+                {"va": voltage, "vn": 0 * voltage, "is": sensor_current, "ip": differential / 2,
+                 "in": -differential / 2, "vo": tia * differential})
+    nominal = fit.Fit("array_30", {"r": 10.0, "c": 5.35e-12}, 0, 0, 0, 0, BAND)
+    zin, gain, transimpedance, total = characterize.conveyor_fits(tmp_path, nominal, 1.6e-12, 0.8e-12)
+    assert total == pytest.approx(cin)
+    assert zin.values["r"] == pytest.approx(27.5, rel=1e-5)
+    assert zin.values["l"] == pytest.approx(190e-9, rel=1e-5)
+    assert gain.values["gain"] == pytest.approx(0.98, rel=1e-5)
+    assert gain.values["pole_hz"] == pytest.approx(300e6, rel=1e-3)
+    assert transimpedance.values["gain"] == pytest.approx(2020.0, rel=1e-5)
+
+
+def test_wiring_capacitance_of_a_core():
+    assert characterize.wiring_capacitance(CASES / "core_netlist.spice") == pytest.approx(6e-13)
+
+
+def test_netlist_without_the_core_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt soarelle_tia a b\nC1 a b 1p\n.ends\n")
+    with pytest.raises(MeasureError, match="no soarelle_core"):
+        characterize.wiring_capacitance(path)
+
+
+# TRANSISTOR REFERENCE
+
+def reference_run(path, transimpedance=1990.0, delay=0.35e-6, tau=60e-9, sign=1.0, stop=5e-6):
+    frequency = characterize.REFERENCE_FREQUENCY
+    time = np.arange(0, stop + 0.25e-9, 0.5e-9)
+    enable = characterize.ENABLE_TIME
+    current = 117e-6 * np.cos(2 * np.pi * frequency * time) + 10e-6
+    share = fit.wake_envelope(time - enable, delay, tau)
+    output = sign * transimpedance * share * 117e-6 * np.cos(2 * np.pi * frequency * time - 0.08)
+    common = 0.9 + 0.0 * time
+    rows = [" time en outp outn irm"]
+    rows += [f" {t:.10e} {1.8 if t >= enable else 0.0:.4f} {c + o / 2:.10e} {c - o / 2:.10e} {i:.10e}"
+             for t, c, o, i in zip(time, common, output, current)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_reference_figures_of_a_known_run(tmp_path):
+    reference_run(tmp_path / "reference.txt")
+    figures = characterize.reference_figures(tmp_path)
+    assert figures["tz_ohm"] == pytest.approx(1990.0 * np.cos(0.08), rel=1e-4)
+    assert figures["vocm_v"] == pytest.approx(0.9, abs=1e-9)
+    assert figures["wake"].values["delay_s"] == pytest.approx(0.35e-6, rel=0.05)
+    assert figures["wake"].values["tau_s"] == pytest.approx(60e-9, rel=0.15)
+
+
+def test_reference_sees_a_factor_of_two_and_a_swapped_sign(tmp_path):
+    reference_run(tmp_path / "reference.txt", transimpedance=3980.0)
+    assert characterize.reference_figures(tmp_path)["tz_ohm"] == pytest.approx(3980.0 * np.cos(0.08), rel=1e-4)
+    reference_run(tmp_path / "reference.txt", sign=-1.0)
+    assert characterize.reference_figures(tmp_path)["tz_ohm"] == pytest.approx(-1990.0 * np.cos(0.08), rel=1e-4)
+
+
+def test_short_reference_run_fails(tmp_path):
+    reference_run(tmp_path / "reference.txt", stop=4e-6)
+    with pytest.raises(MeasureError, match="ends at"):
+        characterize.reference_figures(tmp_path)
+
+
+def test_wake_fit_recovers_delay_and_time_constant():
+    time = np.linspace(0.05e-6, 2.95e-6, 30)
+    result = fit.fit_wake("wake", time, fit.window_mean(time, 0.4e-6, 0.3e-6, 0.1e-6), 0.1e-6)
+    assert result.values["delay_s"] == pytest.approx(0.4e-6, rel=1e-4)
+    assert result.values["tau_s"] == pytest.approx(0.3e-6, rel=1e-4)
+
+
+def test_output_that_never_wakes_fails():
+    time = np.linspace(0.05e-6, 2.95e-6, 30)
+    with pytest.raises(MeasureError, match="does not rise"):
+        fit.fit_wake("wake", time, 0.01 * np.ones_like(time), 0.1e-6)
+
+
+# PARAMETER FILE
+
+def test_parameter_file_holds_every_name_once(tmp_path):
+    values = {name: 1.0 + index for index, name in enumerate(characterize.PARAMETERS)}
+    path = tmp_path / "parameters.txt"
+    characterize.write_parameters(path, values, "tt")
+    pairs = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
+    assert [name for name, _ in pairs] == list(characterize.PARAMETERS)
+    assert len(set(characterize.PARAMETERS)) == len(characterize.PARAMETERS) == 149
+    assert float(dict(pairs)["array_c_63"]) == values["array_c_63"]
+
+
+def test_parameter_set_with_a_missing_or_unknown_name_fails(tmp_path):
+    values = {name: 1.0 for name in characterize.PARAMETERS}
+    del values["tia_pole2_hz"]
+    with pytest.raises(MeasureError, match="tia_pole2_hz"):
+        characterize.write_parameters(tmp_path / "parameters.txt", values, "tt")
+    values["tia_pole2_hz"] = 1.0
+    values["tia_pole3_hz"] = 1.0
+    with pytest.raises(MeasureError, match="tia_pole3_hz"):
+        characterize.write_parameters(tmp_path / "parameters.txt", values, "tt")
