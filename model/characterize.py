@@ -45,7 +45,8 @@ PARAMETERS = (
 
 # DECKS
 # Every fixture of the block deck carries AC alone or sits behind a capacitor, so all runs share
-# the macro's operating point, and only the trim code moves it.
+# the macro's operating point, and only the trim code moves it. The follower outputs are not
+# named out_p and out_n, because ngspice reads node names without case and OUT_P is the TIA's.
 BLOCK_DECK = """Soarelle block characterization for the real-number model
 .include "{header}"
 .include "{netlist}"
@@ -179,7 +180,7 @@ def supply_voltage(header):
 
 
 def trim_lines(vdd):
-    """Control lines that set TRIM0 to TRIM5 from the shell variable's value in the vector bits."""
+    """Control lines that set TRIM0 to TRIM5 from the code held in the vector bits."""
     lines = []
     for bit in range(6):
         lines.append(f"  let bit{bit} = bits - 2*floor(bits/2)")
