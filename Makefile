@@ -5,7 +5,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all test trim unit plots layout gds
+.PHONY: all test trim unit plots layout gds model
 
 # whole circuit at typical, every bench once, no mismatch samples
 # signoff sim exits 1 for any missed row, the noise stretch row too, so its verdict is printed
@@ -38,3 +38,14 @@ layout: gds
 
 gds:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/soarelle_core.tcl
+
+# real-number model, built once and given its parameter file at run time
+MODEL_SOURCES := model/soarelle_model.sv model/harness.cpp
+
+model: build/model/soarelle_model
+
+build/model/soarelle_model: $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --cc --exe --build -j 2 --top-module soarelle_model \
+		--Mdir build/model/obj -o ../soarelle_model $(MODEL_SOURCES)
+	touch $@
