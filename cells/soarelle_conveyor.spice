@@ -119,14 +119,14 @@ XNLA1 oa ldf la VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08
 XNLA2 oa ldf la VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XNLA3 oa ldf la VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XNLA4 oa ldf la VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XRLDA la VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.8
-XRLDA2 la VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.8
+XRLDA la VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2.5 $ 0.18 V of degeneration leaves XNLA 0.13 V of Vds at ss_cold
+XRLDA2 la VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2.5
 XNLB1 ob ldf lb VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XNLB2 ob ldf lb VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XNLB3 ob ldf lb VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
 XNLB4 ob ldf lb VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=15.08 as=15.08 pd=107.77 ps=107.77
-XRLDB lb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.8
-XRLDB2 lb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=3.8
+XRLDB lb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2.5
+XRLDB2 lb VSS VSS sky130_fd_pr__res_high_po w=1.41 l=2.5
 XRLA oa na VSS sky130_fd_pr__res_high_po w=1.41 l=1.5 $ lead zero, a longer one costs phase at ss_cold
 XRLB ob nb VSS sky130_fd_pr__res_high_po w=1.41 l=1.5
 XCNA VDD na VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=10 ad=5.22 as=5.22 pd=36.58 ps=36.58
@@ -143,7 +143,7 @@ XNRC rc rd VSS VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=6 ad=8.12 as=8.12 pd=
 XPRC rc rc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPRD ld rc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNLD ld ld ldd VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=6 ad=8.12 as=8.12 pd=58.03 ps=58.03
-XRLDD ldd VSS VSS sky130_fd_pr__res_high_po w=1.41 l=19
+XRLDD ldd VSS VSS sky130_fd_pr__res_high_po w=1.41 l=13.1 $ its ratio to XRLDA sets A's offset against vq, centred between ss_cold and ff_hot
 XRLF ld ldf VSS sky130_fd_pr__res_high_po w=0.35 l=80 $ 160 ns filter on the load bias
 XCLF VSS ldf VSS VSS sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 

@@ -589,7 +589,7 @@ set conveyor_replica {
     {XPRC plvt 8 1 1 {rc rc VDD VDD}}
     {XPRD plvt 8 1 1 {ld rc VDD VDD}}
     {XNLD nlvt 48 1 6 {ld ld ldd VSS}}
-    {XRLDD r141 1.41 19 1 {ldd VSS VSS}}
+    {XRLDD r141 1.41 13.1 1 {ldd VSS VSS}}
     {XNT1 nfet 12 1 1 {ct1 ibf VSS VSS}}
     {XNT2 nfet 12 1 1 {ct2 ibf VSS VSS}}
     {XNC1 nlvt 16 0.5 2 {cmy in_p ct1 VSS}}
@@ -666,8 +666,8 @@ set conveyor_a_outer {
     {XNLA2 nlvt 96 1 12 {oa ldf la VSS}}
     {XNLA3 nlvt 96 1 12 {oa ldf la VSS}}
     {XNLA4 nlvt 96 1 12 {oa ldf la VSS}}
-    {XRLDA r141 1.41 3.8 1 {la VSS VSS}}
-    {XRLDA2 r141 1.41 3.8 1 {la VSS VSS}}
+    {XRLDA r141 1.41 2.5 1 {la VSS VSS}}
+    {XRLDA2 r141 1.41 2.5 1 {la VSS VSS}}
     {XRLA r141 1.41 1.5 1 {oa na VSS}}
     {XCNA pfet 18 10 1 {VDD na VDD VDD}}
     {XCNA2 pfet 6 10 1 {VDD na VDD VDD}}
@@ -700,8 +700,8 @@ set conveyor_b_outer {
     {XNLB2 nlvt 96 1 12 {ob ldf lb VSS}}
     {XNLB3 nlvt 96 1 12 {ob ldf lb VSS}}
     {XNLB4 nlvt 96 1 12 {ob ldf lb VSS}}
-    {XRLDB r141 1.41 3.8 1 {lb VSS VSS}}
-    {XRLDB2 r141 1.41 3.8 1 {lb VSS VSS}}
+    {XRLDB r141 1.41 2.5 1 {lb VSS VSS}}
+    {XRLDB2 r141 1.41 2.5 1 {lb VSS VSS}}
     {XRLB r141 1.41 1.5 1 {ob nb VSS}}
     {XCNB pfet 18 10 1 {VDD nb VDD VDD}}
     {XCNB2 pfet 6 10 1 {VDD nb VDD VDD}}

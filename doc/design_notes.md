@@ -254,6 +254,41 @@ The whole-circuit run showed wake_phase_amp at 2.03 µs at ss_cold with EN 75 ns
   line to SENSE. The trial was not taken, because it changes the architecture and needs a review
   first. idc stays in the pending list.
 
+## DC current in the 300 ohm, three attempts
+
+The first attempt (the width of one vq-side device, XPR4) centred A's offset against vq at tt,
+and left idc at 31.6 µA at ss_cold and 36.9 µA at ff_hot, on opposite sides of zero. An
+operating-point deck of the whole circuit with 300 ohm from DRIVE to SENSE (schematic, one run a
+corner) split the error. DRIVE stays 2 to 5 mV above vq, and SENSE moves from 14 mV above vq at
+ss_cold to 9.5 mV below it at ff_hot. The regulation amplifier at A has a DC gain of only about
+10, and its output oa sits near the edge of one device's range at each extreme: the load XNLA
+keeps 62 mV of Vds at ss_cold, and the input device XPAA 0.26 V of Vsd at ff_hot.
+
+- Second attempt: a smaller level shift between the gate followers and the common-gate devices
+  (XRLSA and XRLSB at l = 1.5 and 1.0 in place of 2.5) lifts oa by 36 to 54 mV. idc fell to 21
+  and 17 µA at ss_cold, but rose to 49 and 55 µA at ff_hot, because XPAA then runs short of Vsd.
+  Dropped.
+- Third attempt: the load's degeneration drops from 0.26 to 0.18 V (XRLDA and XRLDB at l = 2.5 in
+  place of 3.8), which gives XNLA 0.13 V at ss_cold, and XRLDD (l = 13.1 in place of 19) recentres
+  the mirror ratio. The spread over the corners fell from 69 to 61 µA. idc reads 31.8 µA at
+  ss_cold and 29.8 µA at ff_hot (`signoff sim signoff/soarelle.toml wake`, extracted core), noise
+  9.66 pA/√Hz at ff_hot against 9.55 before, and every stability margin holds at ff_hot. Taken.
+- At the crossings idc still misses, at 40.5 µA (ss, −40 °C, low passives, was 42.3) and 48.0 µA
+  (ff, 85 °C, high passives, was 54.9). They stay in the pending list. The fix is a higher DC gain
+  at A, by a cascoded regulation amplifier or a slow offset servo, and either changes the
+  conveyor's architecture.
+
+## Driver idle current
+
+The followers' sources idle at 242 µA at ss_cold, 271 µA at tt and 291 µA at ff_hot (operating
+point, schematic), against the 250 to 280 µA window. Three parts add up to the spread. ib_drv
+from the bias tree runs 9.41 to 10.17 µA, the NMOS mirror XNM0 to XNM4 sees 0.37 V of drain
+voltage at ss_cold and 0.93 V at ff_hot against 0.72 V on its diode, and at ss_cold and 1.62 V the
+sources keep only 0.23 V of Vsd, because the follower's internal node sits two gate voltages above
+DRIVE. Every mirror on ib_drv at three times the length (w = 12, l = 3) moved ss_cold to 247 µA
+and ff_hot to 289 µA only, so it was not taken. Noise and zout are met at every corner, so no row
+moves, and the window stays in the pending list.
+
 ## Crossings
 
 Each block's shortest benches were run once at the crossings of the specification's ranges, on
@@ -266,15 +301,17 @@ the extracted core, with `signoff sim signoff/crossings/soarelle_crossings.toml 
 | zin | 48.8 ohm | 42.6 ohm | 41.1 ohm | ≤ 60 ohm |
 | tz | 1686 ohm | 1610 ohm | 2342 ohm | 1600 to 2400 ohm |
 | noise | 9.70 pA/√Hz | 7.69 pA/√Hz | 8.59 pA/√Hz | ≤ 10 pA/√Hz |
-| wake_cm, wake_amp | 0.62, 1.47 µs | 0.93, 1.76 µs | 0.79, 1.76 µs | ≤ 2 µs |
-| idc (own row) | 23.5 µA | 42.3 µA | 54.9 µA | ≤ 35 µA |
+| wake_cm, wake_amp | 0.62, 1.47 µs | 0.93, 1.86 µs | 0.79, 1.67 µs | ≤ 2 µs |
+| idc (own row) | 23.5 µA | 40.5 µA | 48.0 µA | ≤ 35 µA |
 | swing_b (own row) | 1.63 % | 1.92 % | 0.95 % | ≤ 2 % |
 | zout (own row) | 17.9 ohm | 28.2 ohm | 13.8 ohm | ≤ 30 ohm |
 | pd | 0.075 µA | 0.009 µA | 0.078 µA | ≤ 1 µA |
 
 - tz read 1598.5 ohm at ss_cold with low passives, with Rf at 2.14 kohm. Rf is now 0.9 % longer,
   and the three tz figures above are from the longer Rf. The same change reads 2279 ohm at ss_hot.
-- idc misses at two crossings for the cause given under the DC current at ff_hot above. It stays
-  in the pending list with these figures.
+- idc misses at two crossings for the cause given under the DC current in the 300 ohm above. The
+  two idc figures there are from the third attempt, and stay in the pending list. After that
+  attempt only the wake bench was run again at those two crossings (its wake_cm, wake_amp and
+  idc figures above). The other figures are from before it.
 - The first cut read zin 127 ohm at ff, 85 °C and 1.62 V, and tz 1572 ohm at ss_cold with low
   passives, both from the spread of VQ.
