@@ -29,7 +29,7 @@ trim:
 
 # datasheet curves in doc/, from the typical corner
 plots:
-	signoff sim $(CONFIG) wake readout --corner tt --samples 0 --out build/plots
+	signoff sim $(CONFIG) tz zin noise wake readout --corner tt --samples 0 -j $(JOBS) --out build/plots
 	python3 doc/plots.py
 
 # drawn core, its GDS in build/layout/ and its picture in doc/

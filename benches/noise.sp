@@ -32,5 +32,17 @@ reset
 noise v(OUT_P,OUT_N) itest lin 3 9.976269e6 9.996269e6
 let in_1k_pa = noise5.inoise_spectrum[1]*1e12
 print in_1k_pa
+
+* DENSITY CURVE, SENSOR REMOVED
+alterparam sensor_c0=1e-18
+alterparam sensor_rm=1e15
+reset
+* The decade sweep of .noise stops at its last whole step below the stop frequency, so it is
+* taken past 30 MHz.
+noise v(OUT_P,OUT_N) itest dec 20 1e6 32e6
+setplot noise7
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt inoise_spectrum
 .endc
 .end

@@ -11,5 +11,13 @@ save v(OUT_P) v(OUT_N)
 ac lin 3 9e6 11e6
 let tz = mag(v(OUT_P) - v(OUT_N))
 meas ac tz_ohm find tz at=10e6
+
+* CURVE FOR THE DATASHEET
+ac dec 20 1e6 30e6
+let tz_re = real(v(OUT_P) - v(OUT_N))
+let tz_im = imag(v(OUT_P) - v(OUT_N))
+set wr_singlescale
+set wr_vecnames
+wrdata tz.txt tz_re tz_im
 .endc
 .end

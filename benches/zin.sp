@@ -13,6 +13,9 @@ save v(SENSE)
 ac dec 20 1e6 12e6
 let zin = mag(v(SENSE))
 meas ac zin_sweep max zin
+set wr_singlescale
+set wr_vecnames
+wrdata zin.txt zin
 * The decade sweep stops short of 12 MHz, so the end point is run on its own.
 ac lin 3 11.8e6 12e6
 let zin_end = mag(v(SENSE))

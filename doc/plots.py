@@ -4,15 +4,44 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+from matplotlib.ticker import NullFormatter
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas.wave import read_table  # noqa: E402
 
 RUNS = Path("build/plots/spec")
 OUT = Path("doc")
+DPI = 110
+PERIOD = 1e6 / 9.986269e6  # one period of the readout tone in µs
+
+
+def megahertz_axis(axis, ticks):
+    axis.set_xscale("log")
+    axis.set_xticks(ticks)
+    axis.set_xticklabels([f"{tick:g}" for tick in ticks])
+    axis.xaxis.set_minor_formatter(NullFormatter())
+    axis.set_xlim(ticks[0], ticks[-1])
+    axis.grid(True, which="both", color="0.9")
+
+
+# The 250 periods of a ring-up drawn as a line made a PNG of about 150 kB, so the ring-up is
+# drawn as its envelope, the highest and lowest value in each period of the tone.
+def envelope(time, value, period):
+    bins = np.floor((time - time[0]) / period).astype(int)
+    starts = np.concatenate(([0], np.flatnonzero(np.diff(bins)) + 1))
+    counts = np.diff(np.append(starts, len(time)))
+    middle = np.add.reduceat(time, starts) / counts
+    return middle, np.maximum.reduceat(value, starts), np.minimum.reduceat(value, starts)
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=DPI)
+    plt.close(figure)
 
 
 def wake():
@@ -26,9 +55,8 @@ def wake():
     bottom.plot(time, 1e3 * (table["outp"] - table["outn"]), linewidth=0.4)
     bottom.set_ylabel("OUT_P - OUT_N (mV)")
     bottom.set_xlabel("time (µs)")
-    top.set_title("Wake-up, motional branch as 300 ohm, tt (schematic)", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(OUT / "wake_tt.png", dpi=110)
+    top.set_title("Wake-up, motional branch as 300 ohm, tt (extracted core)", fontsize=10)
+    save(figure, "wake_tt.png")
 
 
 def readout():
@@ -39,17 +67,63 @@ def readout():
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     for axis, (rm, table) in zip(axes, curves):
         time = table["time"] * 1e6
-        axis.plot(time, 1e3 * (table["outp"] - table["outn"]), linewidth=0.3, label="OUT_P - OUT_N (mV)")
-        axis.plot(time, 1e6 * table["imotional"], linewidth=0.3, label="motional current (µA)")
+        middle, high, low = envelope(time, 1e3 * (table["outp"] - table["outn"]), PERIOD)
+        axis.fill_between(middle, low, high, linewidth=0, alpha=0.6, label="OUT_P - OUT_N (mV)")
+        middle, high, low = envelope(time, 1e6 * table["imotional"], PERIOD)
+        axis.fill_between(middle, low, high, linewidth=0, alpha=0.6, label="motional current (µA)")
         axis.set_ylabel(f"Rm {rm} ohm")
-        axis.axvspan(20, 25, color="0.9")
+        axis.axvspan(20, 25, color="0.9", zorder=0)
     axes[0].legend(loc="upper left", fontsize=8)
-    axes[0].set_title("Ring-up of the full sensor at resonance, tt (schematic); fit over 20 to 25 µs", fontsize=10)
+    axes[0].set_title("Ring-up of the full sensor at resonance, tt (extracted core); fit over 20 to 25 µs",
+                      fontsize=10)
     axes[1].set_xlabel("time (µs)")
-    figure.tight_layout()
-    figure.savefig(OUT / "readout_tt.png", dpi=110)
+    save(figure, "readout_tt.png")
+
+
+def transimpedance():
+    table = read_table(RUNS / "tz/tt/tz.txt", ["tz_re", "tz_im"])
+    frequency = table["time"] / 1e6
+    tz = table["tz_re"] + 1j * table["tz_im"]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
+    top.plot(frequency, np.abs(tz))
+    top.set_ylabel("|Tz| (ohm)")
+    bottom.plot(frequency, np.degrees(np.unwrap(np.angle(tz))))
+    bottom.set_ylabel("phase (°)")
+    bottom.set_xlabel("frequency (MHz)")
+    for axis in (top, bottom):
+        megahertz_axis(axis, [1, 2, 5, 10, 20, 30])
+    top.set_title("Transimpedance, SENSE to OUT_P - OUT_N, tt (extracted core)", fontsize=10)
+    save(figure, "tz_tt.png")
+
+
+def input_impedance():
+    table = read_table(RUNS / "zin/tt/zin.txt", ["zin"])
+    figure, axis = plt.subplots(figsize=(6.4, 3.0))
+    axis.plot(table["time"] / 1e6, table["zin"])
+    axis.set_ylabel("|Z| (ohm)")
+    axis.set_xlabel("frequency (MHz)")
+    megahertz_axis(axis, [1, 2, 5, 10, 12])
+    axis.set_ylim(bottom=0)
+    axis.set_title("Input impedance at SENSE, C0 5 pF, motional branch open, tt (extracted core)",
+                   fontsize=10)
+    save(figure, "zin_tt.png")
+
+
+def noise():
+    table = read_table(RUNS / "noise/tt/noise.txt", ["inoise_spectrum"])
+    figure, axis = plt.subplots(figsize=(6.4, 3.0))
+    axis.plot(table["time"] / 1e6, 1e12 * table["inoise_spectrum"])
+    axis.set_ylabel("pA/√Hz")
+    axis.set_xlabel("frequency (MHz)")
+    megahertz_axis(axis, [1, 2, 5, 10, 20, 30])
+    axis.set_ylim(bottom=0)
+    axis.set_title("Input-referred current noise, sensor removed, tt (extracted core)", fontsize=10)
+    save(figure, "noise_tt.png")
 
 
 if __name__ == "__main__":
     wake()
     readout()
+    transimpedance()
+    input_impedance()
+    noise()

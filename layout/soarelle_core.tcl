@@ -644,74 +644,43 @@ set conveyor_bypass {
     {XNSL2 nfet 4 0.15 1 {lds fast ldf VSS}}
 }
 
-# Half B mirrors half A about the array's axis, row for row and in the same order.
-set conveyor_a_inner {
-    {XRSA r141 1.41 4.6 1 {A sa VSS}}
-    {XNSA nfet 40 0.15 4 {sa en VSS VSS}}
-    {XCGA nlvt 60 0.15 6 {in_p ra_i A VSS}}
-    {XPSWA pfet 20 0.15 2 {ea en_b VDD VDD}}
-    {XRDA r141 1.41 11.6 1 {ea da VSS}}
-    {XPDA1 plvt 96 0.35 12 {in_p cm_i da VDD}}
-    {XPDA2 plvt 96 0.35 12 {in_p cm_i da VDD}}
+# Half B mirrors half A about the array's axis, row for row and in the same order. The halves
+# differ only in the input resistor and its switch.
+proc conveyor_half {node input resistor_length switch_width switch_fingers} {
+    set tag [string tolower $node]
+    set inner [list \
+        [list XRS$node r141 1.41 $resistor_length 1 [list $node s$tag VSS]] \
+        [list XNS$node nfet $switch_width 0.15 $switch_fingers [list s$tag en VSS VSS]] \
+        [list XCG$node nlvt 60 0.15 6 [list $input r${tag}_i $node VSS]] \
+        [list XPSW$node pfet 20 0.15 2 [list e$tag en_b VDD VDD]] \
+        [list XRD$node r141 1.41 11.6 1 [list e$tag d$tag VSS]] \
+        [list XPD${node}1 plvt 96 0.35 12 [list $input cm_i d$tag VDD]] \
+        [list XPD${node}2 plvt 96 0.35 12 [list $input cm_i d$tag VDD]]]
+
+    set outer {}
+    for {set i 1} {$i <= 6} {incr i} {
+        lappend outer [list XPA$node$i plvt 96 0.5 12 [list o$tag $node sp sp]]
+    }
+    for {set i 1} {$i <= 4} {incr i} {
+        lappend outer [list XNL$node$i nlvt 96 1 12 [list o$tag ldf l$tag VSS]]
+    }
+    lappend outer \
+        [list XRLD$node r141 1.41 3.8 1 [list l$tag VSS VSS]] \
+        [list XRLD${node}2 r141 1.41 3.8 1 [list l$tag VSS VSS]] \
+        [list XRL$node r141 1.41 1.5 1 [list o$tag n$tag VSS]] \
+        [list XCN$node pfet 18 10 1 [list VDD n$tag VDD VDD]] \
+        [list XCN${node}2 pfet 6 10 1 [list VDD n$tag VDD VDD]] \
+        [list XPF$node plvt 40 0.35 2 [list VSS o$tag f$tag f$tag]] \
+        [list XRLS$node r141 1.41 2.5 1 [list r${tag}_o f$tag VSS]] \
+        [list XRSF$node r141 1.41 5.4 1 [list VDD sf$tag VSS]] \
+        [list XPS$node pfet 96 0.5 12 [list r${tag}_o pbf sf$tag VDD]] \
+        [list XRSF${node}2 r141 1.41 5.4 1 [list VDD sf${tag}2 VSS]] \
+        [list XPS${node}2 pfet 96 0.5 12 [list r${tag}_o pbf sf${tag}2 VDD]]
+    return [list $inner $outer]
 }
 
-set conveyor_a_outer {
-    {XPAA1 plvt 96 0.5 12 {oa A sp sp}}
-    {XPAA2 plvt 96 0.5 12 {oa A sp sp}}
-    {XPAA3 plvt 96 0.5 12 {oa A sp sp}}
-    {XPAA4 plvt 96 0.5 12 {oa A sp sp}}
-    {XPAA5 plvt 96 0.5 12 {oa A sp sp}}
-    {XPAA6 plvt 96 0.5 12 {oa A sp sp}}
-    {XNLA1 nlvt 96 1 12 {oa ldf la VSS}}
-    {XNLA2 nlvt 96 1 12 {oa ldf la VSS}}
-    {XNLA3 nlvt 96 1 12 {oa ldf la VSS}}
-    {XNLA4 nlvt 96 1 12 {oa ldf la VSS}}
-    {XRLDA r141 1.41 3.8 1 {la VSS VSS}}
-    {XRLDA2 r141 1.41 3.8 1 {la VSS VSS}}
-    {XRLA r141 1.41 1.5 1 {oa na VSS}}
-    {XCNA pfet 18 10 1 {VDD na VDD VDD}}
-    {XCNA2 pfet 6 10 1 {VDD na VDD VDD}}
-    {XPFA plvt 40 0.35 2 {VSS oa fa fa}}
-    {XRLSA r141 1.41 2.5 1 {ra_o fa VSS}}
-    {XRSFA r141 1.41 5.4 1 {VDD sfa VSS}}
-    {XPSA pfet 96 0.5 12 {ra_o pbf sfa VDD}}
-    {XRSFA2 r141 1.41 5.4 1 {VDD sfa2 VSS}}
-    {XPSA2 pfet 96 0.5 12 {ra_o pbf sfa2 VDD}}
-}
-
-set conveyor_b_inner {
-    {XRSB r141 1.41 10.3 1 {B sb VSS}}
-    {XNSB nfet 20 0.15 2 {sb en VSS VSS}}
-    {XCGB nlvt 60 0.15 6 {in_n rb_i B VSS}}
-    {XPSWB pfet 20 0.15 2 {eb en_b VDD VDD}}
-    {XRDB r141 1.41 11.6 1 {eb db VSS}}
-    {XPDB1 plvt 96 0.35 12 {in_n cm_i db VDD}}
-    {XPDB2 plvt 96 0.35 12 {in_n cm_i db VDD}}
-}
-
-set conveyor_b_outer {
-    {XPAB1 plvt 96 0.5 12 {ob B sp sp}}
-    {XPAB2 plvt 96 0.5 12 {ob B sp sp}}
-    {XPAB3 plvt 96 0.5 12 {ob B sp sp}}
-    {XPAB4 plvt 96 0.5 12 {ob B sp sp}}
-    {XPAB5 plvt 96 0.5 12 {ob B sp sp}}
-    {XPAB6 plvt 96 0.5 12 {ob B sp sp}}
-    {XNLB1 nlvt 96 1 12 {ob ldf lb VSS}}
-    {XNLB2 nlvt 96 1 12 {ob ldf lb VSS}}
-    {XNLB3 nlvt 96 1 12 {ob ldf lb VSS}}
-    {XNLB4 nlvt 96 1 12 {ob ldf lb VSS}}
-    {XRLDB r141 1.41 3.8 1 {lb VSS VSS}}
-    {XRLDB2 r141 1.41 3.8 1 {lb VSS VSS}}
-    {XRLB r141 1.41 1.5 1 {ob nb VSS}}
-    {XCNB pfet 18 10 1 {VDD nb VDD VDD}}
-    {XCNB2 pfet 6 10 1 {VDD nb VDD VDD}}
-    {XPFB plvt 40 0.35 2 {VSS ob fb fb}}
-    {XRLSB r141 1.41 2.5 1 {rb_o fb VSS}}
-    {XRSFB r141 1.41 5.4 1 {VDD sfb VSS}}
-    {XPSB pfet 96 0.5 12 {rb_o pbf sfb VDD}}
-    {XRSFB2 r141 1.41 5.4 1 {VDD sfb2 VSS}}
-    {XPSB2 pfet 96 0.5 12 {rb_o pbf sfb2 VDD}}
-}
+lassign [conveyor_half A in_p 4.6 40 4] conveyor_a_inner conveyor_a_outer
+lassign [conveyor_half B in_n 10.3 20 2] conveyor_b_inner conveyor_b_outer
 
 set core_ports {
     VDD VSS en en_b ib_cnv vq vocm drive_n A in_p in_n
