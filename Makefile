@@ -8,8 +8,8 @@ PYTHON_EXE ?= python3
 .PHONY: all test trim unit plots layout gds model
 
 # whole circuit at typical, every bench once, no mismatch samples
-# signoff sim exits 1 for any missed row, the noise stretch row too, so its verdict is printed
-# and the job goes on; make test is the gate.
+# signoff sim exits 1 for a missed row, so the job prints its verdict and goes on; make test is
+# the gate.
 all:
 	@signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS); \
 	status=$$?; [ $$status -le 1 ] || exit $$status; \

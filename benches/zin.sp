@@ -16,7 +16,7 @@ meas ac zin_sweep max zin
 set wr_singlescale
 set wr_vecnames
 wrdata zin.txt zin
-* The decade sweep stops short of 12 MHz, so the end point is run on its own.
+* The figure adds an explicit 12 MHz point, run on its own.
 ac lin 3 11.8e6 12e6
 let zin_end = mag(v(SENSE))
 let zin_max_ohm = ac1.zin_sweep
