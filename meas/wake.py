@@ -45,6 +45,7 @@ def wake_figures(table, frequency):
         "tz_res_ohm": in_phase(output, current) / current.amplitude,
         "idc_ua": abs(current.offset) * 1e6,
         "cm_offset_mv": abs(cm_final - half_supply) * 1e3,
+        "out_offset_mv": output.offset * 1e3,
         "tia_cm_excursion_mv": float(np.max(np.abs(tia_cm[inside] - np.mean(tia_cm[inside])))) * 1e3,
         "amp_final_mv": amplitude_final * 1e3,
     }

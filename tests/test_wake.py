@@ -10,7 +10,7 @@ ENABLE = 1e-6
 
 
 def wake_run(tau_cm=0.3e-6, tau_amp=0.4e-6, amplitude=0.3, current=150e-6, stop=9.2e-6, step=0.5e-9,
-             sign=1.0, dead=False, final_cm=0.9):
+             sign=1.0, dead=False, final_cm=0.9, offset=0.0):
     """A macro whose common mode and tone settle exponentially after EN, with known answers."""
     time = np.arange(0, stop, step)
     after = np.clip(time - ENABLE, 0, None)
@@ -18,7 +18,7 @@ def wake_run(tau_cm=0.3e-6, tau_amp=0.4e-6, amplitude=0.3, current=150e-6, stop=
     common = np.where(on, final_cm - 0.2 * np.exp(-after / tau_cm), 0.0)
     envelope = np.where(on, amplitude * (1 - np.exp(-after / tau_amp)), 0.0)
     carrier = np.cos(2 * np.pi * FREQUENCY * time)
-    differential = 0.0 * time if dead else sign * envelope * carrier
+    differential = (0.0 * time if dead else sign * envelope * carrier) + offset
     return {
         "time": time,
         "en": np.where(on, 1.8, 0.0),
@@ -48,6 +48,12 @@ def test_known_settling():
 def test_output_common_mode_offset_either_side(final_cm):
     figures = wake_figures(wake_run(final_cm=final_cm), FREQUENCY)
     assert figures["cm_offset_mv"] == pytest.approx(25, abs=0.1)
+
+
+@pytest.mark.parametrize("offset", [4e-3, -4e-3])
+def test_differential_offset_keeps_its_sign(offset):
+    figures = wake_figures(wake_run(offset=offset), FREQUENCY)
+    assert figures["out_offset_mv"] == pytest.approx(offset * 1e3, abs=0.05)
 
 
 def test_slower_settling_is_seen_in_both_orders():
