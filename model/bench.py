@@ -10,6 +10,7 @@ import numpy as np
 
 from meas import MeasureError
 from model import characterize
+from model.run import Model
 from trim.search import TrimError
 from trim.tester import trim_and_check
 
@@ -43,16 +44,26 @@ def sensor_at(c0, f0):
 
 
 def trim_range(model, note):
-    """Least cancellation of the full trim search over the C0 and resonance grid."""
-    least = None
+    """Least cancellation of the full trim search over the C0 and resonance grid.
+
+    Every point is searched before a failed one fails the range, so the log shows the whole span.
+    """
+    results, failures = [], []
     for f0 in TRIM_F0:
         for c0 in TRIM_C0:
-            result = trim_and_check(model, sensor_at(c0, f0))
-            note(f"trim at C0 {c0 * 1e12:.3f} pF, f0 {f0 / 1e6:.1f} MHz: code {result['code']}, "
-                 f"{result['cancel_db']:.2f} dB")
-            if least is None or result["cancel_db"] < least:
-                least = result["cancel_db"]
-    return least
+            where = f"C0 {c0 * 1e12:.3f} pF, f0 {f0 / 1e6:.1f} MHz"
+            try:
+                result = trim_and_check(model, sensor_at(c0, f0))
+            except (TrimError, MeasureError) as error:
+                note(f"trim at {where}: failed, {error}")
+                failures.append(f"{where}: {error}")
+                continue
+            note(f"trim at {where}: code {result['code']}, {result['cancel_db']:.2f} dB")
+            results.append(result["cancel_db"])
+    if failures:
+        raise TrimError(f"the trim search failed at {len(failures)} of {len(failures) + len(results)} points, "
+                        f"first at {failures[0]}")
+    return min(results)
 
 
 def run(folder, header, netlist, corner, note):
@@ -71,8 +82,6 @@ def run(folder, header, netlist, corner, note):
     figure("tz_transistor_ohm", reference["tz_ohm"])
     figure("tia_rt_ohm", values["tia_rt_ohm"])
     figure("conveyor_gain", values["conveyor_gain"])
-
-    from model.run import Model
 
     started = clock.monotonic()
     tz_model = model_transimpedance(Model(folder / characterize.PARAMETER_FILE, folder))
@@ -94,6 +103,11 @@ def run(folder, header, netlist, corner, note):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args(argv)
+    try:
+        header, netlist, corner = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"))
+    except KeyError as missing:
+        print(f"model: {missing} is not set; run this through signoff", file=sys.stderr)
+        return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     # Fit summaries and step times go to a log of their own, so that the first line on stderr,
     # which signoff quotes, is the reason for a failure.
@@ -102,17 +116,10 @@ def main(argv=None):
             print(text, file=log, flush=True)
 
         try:
-            run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"], note)
-        except KeyError as missing:
-            print(f"model: {missing} is not set; run this through signoff", file=sys.stderr)
-            return 2
+            run(folder, header, netlist, corner, note)
         except (MeasureError, TrimError) as error:
             note(f"failed: {error}")
             print(f"model: {error}", file=sys.stderr)
-            return 1
-        except ImportError as error:
-            note(f"failed: {error}")
-            print(f"model: the model runner cannot be loaded ({error})", file=sys.stderr)
             return 1
     return 0
 

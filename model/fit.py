@@ -233,6 +233,11 @@ def fit_series_rc(name, frequency, value, band):
     positive(name, c=1 / elastance if elastance else 0.0)
     r, log_c = refine(lambda x: relative_residual(series_rc_admittance(f, x[0], np.exp(x[1])), y),
                       [r, np.log(1 / elastance)])
+    if r < 0:
+        # A passive array has no negative series resistance, so a small lead from another path
+        # is left in the fit error with R held at zero.
+        r = 0.0
+        (log_c,) = refine(lambda x: relative_residual(series_rc_admittance(f, 0.0, np.exp(x[0])), y), [log_c])
     values = {"r": float(r), "c": float(np.exp(log_c))}
     return judge(name, values, f, y, series_rc_admittance(f, **values), band)
 

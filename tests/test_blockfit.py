@@ -83,6 +83,13 @@ def test_series_rl_and_rc():
     assert result.values["r"] == pytest.approx(10.5, rel=1e-4)
 
 
+def test_array_with_a_small_lead_keeps_its_resistance_at_zero():
+    admittance = fit.series_rc_admittance(FREQUENCY, -0.8, 3.84e-12)
+    result = fit.fit_series_rc("array_0", FREQUENCY, admittance, BAND)
+    assert result.values["r"] == 0.0
+    assert result.values["c"] == pytest.approx(3.84e-12, rel=1e-3)
+
+
 def test_array_with_a_parallel_leak_is_a_poor_fit():
     admittance = fit.series_rc_admittance(FREQUENCY, 10.5, 5.35e-12) + 25e-6
     with pytest.raises(MeasureError, match="poor fit"):

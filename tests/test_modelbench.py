@@ -64,9 +64,12 @@ def test_trim_range_is_the_least_cancellation_over_the_grid():
         assert any(f"lm={bench.sensor_at(5e-12, f0)['lm']} " in sensor for sensor in model.sensors)
 
 
-def test_failed_search_fails_the_range():
-    with pytest.raises(TrimError, match="out of range"):
-        bench.trim_range(StandIn(fixed=4.0e-12), lambda text: None)
+def test_failed_search_fails_the_range_after_the_whole_grid():
+    notes = []
+    with pytest.raises(TrimError, match="failed at 6 of 33 points, first at C0 3.750 pF, f0 9.7 MHz"):
+        bench.trim_range(StandIn(fixed=4.0e-12), notes.append)
+    assert len(notes) == 33
+    assert sum("out of range" in text for text in notes) == 6
 
 
 def test_sensor_for_a_resonance():
