@@ -1,11 +1,11 @@
 CONFIG := signoff/soarelle.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tz zin noise wake pd power readout pretrim stab startup swing classab zout cancel
+BENCHES := tz zin noise wake pd power readout pretrim stab startup swing classab zout cancel model
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all test trim unit plots layout gds model
+.PHONY: all test trim unit plots layout gds model sweeps
 
 # whole circuit at typical, every bench once, no mismatch samples
 # signoff sim exits 1 for a missed row, so the job prints its verdict and goes on; make test is
@@ -23,9 +23,28 @@ test: unit gds
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# production trim search and the cancellation it leaves, at one corner
+# production trim search and the cancellation it leaves, at one corner; MODEL=1 runs the same
+# search on the model, with the parameters that the model bench fits at that corner
 trim:
+ifeq ($(MODEL),1)
+	$(MAKE) build/sweeps/$(CORNER).params
+	python3 -m model.trim build/sweeps/$(CORNER).params --folder build/trim_model/$(CORNER)
+else
 	signoff sim $(CONFIG) cancel --corner $(CORNER) --samples 0
+endif
+
+# tuning-range sweeps on the model at every corner, into doc/sweeps.md
+SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+sweeps: $(SWEEP_CORNERS:%=build/sweeps/%.params)
+	python3 -m model.sweeps $^ $(SWEEP_CORNERS:%=--corner %) --out doc/sweeps.md \
+		--csv build/sweeps/sweeps.csv --folder build/sweeps/runs
+
+# signoff sim exits 1 when a row misses, and the fits are still wanted then; a run that wrote no
+# parameters stops at the copy
+build/sweeps/%.params: gds model
+	-signoff sim $(CONFIG) model --corner $* --samples 0 --out build/sweeps/$*
+	cp build/sweeps/$*/spec/model/$*/model_parameters.txt $@
 
 # datasheet curves in doc/, from the typical corner
 plots:

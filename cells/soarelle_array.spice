@@ -42,7 +42,7 @@ XND5 bot5 sel5 drive_n VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=4.35 as=4
 XNG5 bot5 trim_b5 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=4.35 as=4.35 pd=31.45 ps=31.45
 
 * FIXED PART
-XCF_0 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 $ 78 units, 3.59 pF
+XCF_0 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 $ 72 units, 3.54 pF at code 0 with the extracted wiring and fringe
 XCF_1 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCF_2 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCF_3 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
@@ -114,12 +114,6 @@ XCF_68 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCF_69 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCF_70 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCF_71 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
-XCF_72 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
-XCF_73 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
-XCF_74 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
-XCF_75 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
-XCF_76 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
-XCF_77 A drive_n sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 
 * BIT 0
 XCB0_0 A bot0 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
@@ -197,7 +191,7 @@ XCB5_30 A bot5 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCB5_31 A bot5 sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 
 * DUMMY ON B
-XCDA_0 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 $ copy of the 141 array units
+XCDA_0 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 $ copy of the 135 array units
 XCDA_1 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCDA_2 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCDA_3 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
@@ -332,12 +326,6 @@ XCDA_131 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCDA_132 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCDA_133 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCDA_134 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
-XCDA_135 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
-XCDA_136 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
-XCDA_137 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
-XCDA_138 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
-XCDA_139 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
-XCDA_140 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCDS_0 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65 $ 109 units for nominal C0 of 5 pF
 XCDS_1 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65
 XCDS_2 B VSS sky130_fd_pr__cap_mim_m3_1 w=4.65 l=4.65

@@ -306,8 +306,9 @@ proc draw_trunks {} {
 }
 
 # CAPACITOR ARRAY
-# Seventeen rows of 23 units hold the fixed part, the six bits and the B dummy, with a ring of
-# dummy units around them. Every group is point-symmetric about the centre unit, which is bit 0,
+# Seventeen rows of 23 units hold the fixed part, the six bits, the B dummy and twelve spare units,
+# with a ring of dummy units around them. The spare units are tied to VSS like the ring. They
+# were fixed units, taken out because the extracted wiring and fringe put code 0 at 3.84 pF. Every group is point-symmetric about the centre unit, which is bit 0,
 # and the pairs are dealt out by weight so that each group spreads over the whole grid.
 # Each channel between unit rows carries the A line of the row below and the B line of the row
 # above on metal4, with a VSS line between them that keeps A and B from coupling.
@@ -316,7 +317,7 @@ set unit_pitch_y 7.4
 set grid_rows 19
 set grid_columns 25
 set bottom_nets {VSS drive_n bot0 bot1 bot2 bot3 bot4 bot5}
-set group_weights {dummy 125 fixed 39 bit5 16 bit4 8 bit3 4 bit2 2 bit1 1}
+set group_weights {dummy 122 fixed 36 bit5 16 bit4 8 bit3 4 bit2 2 bit1 1 spare 6}
 
 proc deal_groups {} {
     global group_weights
@@ -348,6 +349,7 @@ proc unit_role {row column order} {
     set group [lindex $order [expr {min($index, $last - $index)}]]
     switch $group {
         dummy { return {B VSS} }
+        spare { return {ring VSS} }
         fixed { return {A drive_n} }
         default { return [list A bot[string index $group end]] }
     }

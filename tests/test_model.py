@@ -7,6 +7,7 @@ import pytest
 from meas import MeasureError
 from meas.fit import fit_fundamental, in_phase
 from model.run import Model
+from model.trim import main as trim_command
 from trim.tester import CHECK_FREQUENCY, FIT_FROM, RUN_TIME, TRIM_FREQUENCY, trim_and_check
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -222,3 +223,17 @@ def test_bad_argument_exits_non_zero(binary, tmp_path, change):
     assert result.returncode != 0
     assert "soarelle_model:" in result.stderr
     assert not (tmp_path / "table.txt").exists()
+
+
+def test_trim_command_reads_the_sensor_from_signoff(binary, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_C0", "4.25p")
+    assert trim_command([str(PARAMS), "--folder", str(tmp_path)]) == 0
+    low = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    monkeypatch.setenv("SIGNOFF_C0", "5.75p")
+    assert trim_command([str(PARAMS), "--folder", str(tmp_path)]) == 0
+    high = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(high["code"]) - int(low["code"]) == pytest.approx(1.5e-12 / 46e-15, abs=2)
+
+
+def test_trim_command_without_parameters_fails(tmp_path):
+    assert trim_command([str(tmp_path / "missing.txt"), "--folder", str(tmp_path)]) == 1

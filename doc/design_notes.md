@@ -289,6 +289,22 @@ DRIVE. Every mirror on ib_drv at three times the length (w = 12, l = 3) moved ss
 and ff_hot to 289 µA only, so it was not taken. Noise and zout are met at every corner, so no row
 moves, and the window stays in the pending list.
 
+## Array span on the extracted core
+
+The model bench fits the array from drive_n into A at every code on the extracted core. At tt
+code 0 read 3.84 pF and code 63 6.98 pF, against 3.6 and 6.5 pF drawn, because the wiring and
+the units' fringe add about 0.25 pF to the fixed part and the effective LSB is 49.7 fF. The
+transistor trim search then failed at C0 = 3.75 pF with code 0 out of range, and trim_range
+could not be met (`signoff sim signoff/soarelle.toml cancel --corner tt --at c0=3.75p`).
+
+- Six fixed units were taken out (72 in place of 78) and the B dummy lost the same six, so it
+  still copies A's load. Their twelve places in the grid are spare units tied to VSS like the
+  ring, so the grid and its common centroid are unchanged.
+- Code 0 now reads 3.54 pF and code 63 6.67 pF at tt (model bench fits). The transistor search
+  picks code 5 at 3.75 pF (40.3 dB), 31 at 5 pF (43.1 dB) and 56 at 6.25 pF (39.8 dB), and
+  cancel at C0 = 5 pF reads 39.2 to 43.1 dB over the five corners (`signoff sim`, cancel bench,
+  extracted core). trim_range reads 36.8 dB on the model at tt.
+
 ## Crossings
 
 Each block's shortest benches were run once at the crossings of the specification's ranges, on
