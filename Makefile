@@ -46,7 +46,7 @@ build/sweeps/%.params: gds model
 	-signoff sim $(CONFIG) model --corner $* --samples 0 --out build/sweeps/$*
 	cp build/sweeps/$*/spec/model/$*/model_parameters.txt $@
 
-# datasheet curves in doc/, from the typical corner
+# datasheet curves in doc/, from the typical corner; the cancellation curve needs make sweeps first
 plots:
 	signoff sim $(CONFIG) tz zin noise wake readout --corner tt --samples 0 -j $(JOBS) --out build/plots
 	python3 doc/plots.py

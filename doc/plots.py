@@ -1,5 +1,6 @@
 """Datasheet curves from the typical-corner runs that `make plots` leaves in build/plots."""
 
+import csv
 import sys
 from pathlib import Path
 
@@ -121,9 +122,34 @@ def noise():
     save(figure, "noise_tt.png")
 
 
+def cancellation():
+    path = Path("build/sweeps/sweeps.csv")
+    if not path.is_file():
+        raise SystemExit(f"{path}: no such file; run make sweeps first")
+    curves = {}
+    with path.open() as stream:
+        for row in csv.DictReader(stream):
+            if row["corner"] == "tt" and row["sweep"] == "cancel_code" and not row["error"]:
+                curves.setdefault(float(row["c0_f"]), []).append((int(row["code"]), float(row["cancel_db"])))
+    if len(curves) != 3:
+        raise SystemExit(f"{path}: expected three C0 curves at tt, found {len(curves)}")
+    figure, axis = plt.subplots(figsize=(6.4, 3.0))
+    for c0, points in sorted(curves.items()):
+        codes, decibels = zip(*sorted(points))
+        axis.plot(codes, decibels, label=f"C0 {c0 * 1e12:.2f} pF")
+    axis.axhline(30, color="0.5", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("TRIM code")
+    axis.set_ylabel("cancellation (dB)")
+    axis.set_xlim(0, 63)
+    axis.legend(fontsize=8)
+    axis.set_title("Cancellation at 10 MHz against code, tt (model, make sweeps)", fontsize=10)
+    save(figure, "cancel_tt.png")
+
+
 if __name__ == "__main__":
     wake()
     readout()
     transimpedance()
     input_impedance()
     noise()
+    cancellation()

@@ -47,58 +47,21 @@ is back within 2 µs of enable.
 
 ## Results
 
-Every figure below comes from one run of `make test` in a clean clone (`signoff run` on
-`signoff/core.toml` and `signoff/soarelle.toml`, 28 minutes on 8 cores). The macro is simulated
-with the core (array, dummy and conveyor) extracted from its layout with capacitance, and the bias
-tree, driver and TIA as schematics with junction areas and estimated wire loads. signoff labels such
-a mixed run "on the schematic". The typical corner is tt, 1.8 V, 27 °C, and the worst case is over
-tt, ss_cold, ss_hot, ff_cold and ff_hot as `signoff/soarelle.limits.toml` defines them.
+The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum over
+the corners, from one run of `make test` in a clean clone (`signoff run` on `signoff/core.toml`
+and `signoff/soarelle.toml`, 49 minutes on 8 cores, slowed by a `make plots` run beside it). The macro is simulated with the core
+(array, dummy and conveyor) extracted from its layout with capacitance, and the bias tree, driver
+and TIA as schematics with junction areas and estimated wire loads. signoff labels such a mixed run
+"on the schematic".
 
-| Row | Limit | tt | Worst over corners | Status |
-|---|---|---|---|---|
-| cancel, after the trim search (extracted core) | ≥ 30 dB | 43.1 dB | 39.2 dB at ss_hot | met |
-| cancel_mismatch, 10 samples at tt | ≥ 30 dB | 42.6 dB least | | met |
-| pretrim, code 30 (printed) | | 27.5 dB | 13.9 dB at ss_hot | printed |
-| pretrim_mismatch, 30 samples (printed) | | 27.4 dB least | | printed |
-| zin (extracted core) | ≤ 60 Ω | 30.5 Ω | 43.2 Ω at ff_hot | met |
-| tz | 1.6 to 2.4 kΩ | 1988 Ω | 1680 Ω at ff_cold, 2279 Ω at ss_hot | met |
-| noise | ≤ 10 pA/√Hz | 8.03 pA/√Hz | 9.55 pA/√Hz at ff_hot | met |
-| wake_cm | ≤ 2 µs | 0.77 µs | 1.13 µs at ss_cold | met |
-| wake_amp | ≤ 2 µs | 1.56 µs | 1.56 µs at tt | met |
-| pd | ≤ 1 µA | 0.013 µA | 0.079 µA at ff_hot | met |
-| power | ≤ 12 mW | 8.40 mW | tt only | met |
-| function, wake bench with 300 Ω | 1.6 to 2.4 kΩ | 1989 Ω | 1681 Ω at ff_cold | met |
-| function_tt, readout at resonance (Rm 300 Ω, 1 kΩ) | 1.6 to 2.4 kΩ | 1995 Ω | tt only | met |
-| stab_tia | ≥ 45° | 65.8° | 64.0° at ff_hot | met |
-| stab_cmfb | ≥ 45° | 62.4° | 51.6° at ff_cold | met |
-| stab_rgc | ≥ 45° | 75.5° | 70.3° at ss_hot | met |
-| stab_drv, servo included | ≥ 45° | 52.9° | 49.5° at ff_hot | met |
-| startup, 1 µs and 100 µs ramps | ≤ 2 µs | 0.60 µs | 1.24 µs at ss_cold | met |
-| model, trim_range | | | | not built |
-
-Own rows:
-
-| Row | Limit | tt | Worst over corners | Status |
-|---|---|---|---|---|
-| swing_b, compression at 167 µA on 70 µA of DC | ≤ 2 % | 1.12 % | 1.42 % at ff_cold | met |
-| classab_peak, peak over quiescent current | ≥ 1.1 | 1.34 | 1.155 at ff_hot | met |
-| classab_gain, gain change at that peak | ≤ 1 % | 0.48 % | 0.95 % at ff_hot | met |
-| zout, driver output impedance 10 to 13 MHz | ≤ 30 Ω | 10.9 Ω | 22.5 Ω at ss_cold | met |
-| idc, DC current in the 300 Ω stand-in | ≤ 35 µA | 9.9 µA | 36.9 µA at ff_hot | pending |
-| idc_mismatch, 10 samples at tt | ≤ 70 µA | 23.6 µA worst | | met |
-| out_cm, output common mode from VDD/2 | ≤ 10 mV | 3.5 mV | 3.8 mV at ff_cold | met |
-| wake_phase_cm, wake_phase_amp, idc_phase (EN 25, 50, 75 ns late, ss corners) | 2 µs, 2 µs, 35 µA | | 1.13 µs, 1.61 µs, 31.6 µA | met |
-
-The drawn core alone (`signoff run signoff/core.toml`) passes with no DRC violation, an LVS match
-of 597 devices and 23 ports, and zin_core from 18.9 Ω to 39.2 Ω (ff_hot) on its extraction. The
-planted layout fault (dummy ring on A) is caught by LVS, and the planted divider-switch fault by pd.
-The crossings of the specification's ranges are in `doc/design_notes.md`.
-
-The noise bench also prints each block's share. At ff_hot the core gives 7.5, the TIA 5.5, the
-driver 1.8 and the bias 1.2 pA/√Hz. With the noiseless sensor in place at its series resonance
-it reads 28.3 pA/√Hz at 300 Ω and 14.1 pA/√Hz at 1 kΩ at ff_hot, led by the bias reference's noise
-on DRIVE (design notes). What is not met or not built stands in `signoff/pending`, with its figure
-and reason.
+In that run every row of the specification is met at every corner, the model's two rows included,
+and so are the own rows. Both planted circuit faults are caught (the divider switch by pd, the MSB
+switch on bit 4's select by trim_range), and the layout fault by LVS. The run ends in SIGNOFF OPEN
+because two of the project's own items stand in `signoff/pending`: the DC current in the 300 Ω at
+two crossings of the specification's ranges (40.5 and 48.0 µA against 35 µA), and the driver's
+idle current, which spreads from 242 to 291 µA against a 250 to 280 µA design window. The model's
+tuning-range sweeps are in `doc/sweeps.md`, and the design's failures, their causes and fixes in
+`doc/design_notes.md`.
 
 ![Transimpedance at tt](doc/tz_tt.png)
 
@@ -110,14 +73,16 @@ and reason.
 
 ![Readout ring-up at tt](doc/readout_tt.png)
 
+![Cancellation against code at tt](doc/cancel_tt.png)
+
 The plots are generated by `make plots` (`doc/plots.py`) from `signoff sim` runs of the tz, zin,
-noise, wake and readout benches at tt, with the extracted core. The frequency curves are written
-by the tz, zin and noise decks alongside the figures in the table. The transimpedance is shown in magnitude and phase from 1 to 30 MHz, the
-input impedance at SENSE from 1 to 12 MHz with C0 in place, and the input-referred noise from 1
-to 30 MHz with the sensor removed. The wake-up plot shows EN, the output common mode and the
-differential output with the motional branch as 300 ohm. The readout plot shows the envelopes of
-the output and the motional current of the full sensor model as they ring up at resonance. The
-readout figure is fitted over the shaded 20 to 25 µs.
+noise, wake and readout benches at tt with the extracted core, and the cancellation curve from
+`make sweeps` (model). The transimpedance is shown from 1 to 30 MHz, the input impedance at SENSE
+from 1 to 12 MHz with C0 in place, and the input-referred noise with the sensor removed. The
+wake-up plot shows EN, the output common mode and the differential output with the motional
+branch as 300 Ω. The readout plot shows the envelopes of the output and the motional current of
+the full sensor model as they ring up at resonance, and its figure is fitted over the shaded 20
+to 25 µs.
 
 ![Drawn core](doc/core_layout.png)
 
@@ -127,9 +92,9 @@ below the array's axis. The picture is made by `make layout` (`layout/picture.py
 
 ## Use
 
-Soarelle needs ngspice 45, the SKY130A PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest,
-and `signoff`, the sign-off command installed on the project's machines. Only a `signoff run`
-whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run ends
+Soarelle needs ngspice 45, Magic, Verilator 5 with a C++ compiler, the SKY130A PDK under
+`$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the
+project's machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run ends
 in SIGNOFF OPEN at best.
 
 ```
@@ -137,10 +102,15 @@ make          # every bench once at typical, without mismatch samples, printing 
 make test     # unit tests, then signoff run on each configuration in signoff/, then the pending list
 ```
 
-`make plots` remakes the two plots above and needs matplotlib. `make layout` draws the core in
+`make plots` remakes the plots above and needs matplotlib, and its cancellation curve needs
+`make sweeps` first. `make layout` draws the core in
 Magic (`build/layout/soarelle_core.gds`) and remakes its picture with `$PYTHON_EXE`, which has the
 klayout module; `make gds` draws it alone, as `make test` does. `make trim CORNER=ss_cold` runs the
-production trim search and the cancellation it leaves at one corner. The search is in `trim/` and
+production trim search and the cancellation it leaves at one corner, and `make trim MODEL=1
+CORNER=ss_cold` runs the same search on the model with the parameters that the model bench fits
+there. `make model` builds the real-number model (`model/soarelle_model.sv`) with Verilator, and
+`make sweeps` runs the model bench at every corner and the tuning-range sweeps on the model into
+`doc/sweeps.md`. The search is in `trim/` and
 its measurement code in `meas/`. A bench runs at the crossings of the specification's ranges with
 `signoff sim signoff/crossings/soarelle_crossings.toml BENCH --corner NAME --samples 0`.
 
@@ -152,7 +122,8 @@ its measurement code in `meas/`. A bench runs at the crossings of the specificat
 | `benches/` | ngspice testbenches, one a figure group, with the sensor model and the common frame |
 | `meas/` | waveform measurements run after the benches |
 | `trim/` | production trim search, run as the `cancel` bench |
+| `model/` | real-number model, its Verilator harness, the model bench with its block fits, the sweeps |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | Magic script of the drawn core and its picture generator |
 | `tests/` | unit tests of the measurement and trim code, own cases and planted faults |
-| `doc/` | design review table, design notes and plots |
+| `doc/` | datasheet, model sweeps, design review table, design notes and plots |

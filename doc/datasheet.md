@@ -1,0 +1,234 @@
+# Soarelle datasheet
+
+Soarelle is a SKY130 hard macro that reads out a resonant acoustic gas sensor. One phase of a
+10 MHz excitation drives the sensor, and the opposite phase drives a trimmed copy of the sensor's
+parallel capacitance C0. The two currents meet at a regulated-cascode current conveyor, where
+the C0 feedthrough cancels, and a fully differential transimpedance amplifier turns the motional
+current that is left into a differential voltage for an ADC. The macro powers down between
+readings and is back within 2 µs of enable.
+
+```
+ EXC_P ─50Ω─►┌──────────┐ DRIVE ───── sensor: C0 ‖ (Rm, Lm, Cm) ─────┐ SENSE (A)
+             │ driver   │                                            ▼
+ EXC_N ─50Ω─►│ 2 × FVF  │ drive_n ─► array: fixed + 63 × 46 fF ───► A ┌───────────┐ in_p ┌─────┐ OUT_P
+             │ + servo  │                                             │ conveyor  │─────►│ TIA │─────►
+             └──────────┘                                             │ 2 × RGC   │─────►│ Rf  │─────►
+                  │ vq = 20 µA × R_rep, DC level of all four          │ + CM loop │ in_n └─────┘ OUT_N
+                  └──────────────────────────────────────────────────►│           │
+                             dummy matched to A's load ─────────────► B └───────────┘
+ IBIAS 10 µA ─► bias tree ─► each block               EN ─► enable buffers, power-down, wake-up
+ TRIM[5:0] ─► array switch drivers                     VOCM = VDD/2 ─► CMFB and input CM loop
+```
+
+The excitation is AC-coupled into two matched class-AB flipped-voltage followers. Their DC level
+vq is set by 20 µA in a replica of the conveyor's sink resistors, so DRIVE, drive_n and both
+conveyor inputs sit at one level at every corner. The array has a fixed part of 72 MIM units and
+six binary bits of 46 fF units, placed common-centroid with the B dummy in one drawn core with
+the conveyor. Soarelle holds no clocked logic, so it has no RTL testbench, OpenROAD flow or logic
+fault.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| EN | input | 1 active, 0 power-down, CMOS levels |
+| TRIM0 to TRIM5 | input | compensation code, binary, TRIM5 the MSB |
+| EXC_P, EXC_N | input | excitation, 50 mV peak per phase in antiphase near VDD/2, from 50 Ω |
+| IBIAS | input | 10 µA into the pin, from a source outside VDD |
+| DRIVE | output | sensor's driven terminal, the P phase of the excitation |
+| SENSE | input | sensor's other terminal, the conveyor's summing input A |
+| OUT_P, OUT_N | output | differential output at VDD/2, 1 pF per side |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | −40 | 27 | 85 | °C |
+| Bias current into IBIAS | | 10 | | µA |
+| Excitation frequency | 9.7 | 10 | 10.3 | MHz |
+| Excitation amplitude per phase, from 50 Ω | | 50 | | mV peak |
+| Sensor C0 | 3.75 | 5 | 6.25 | pF |
+| Sensor motional resistance Rm | 300 | | 1000 | Ω |
+| Load per output | | 1 | | pF |
+
+The sensor is a Butterworth-Van Dyke resonator with Lm = 12.7 mH and Cm = 20 fF. The corners are
+tt (1.8 V, 27 °C), ss_cold and ss_hot (ss, 1.62 V, −40 and 85 °C, resistors and capacitors at
+their high corner) and ff_cold and ff_hot (ff, 1.98 V, −40 and 85 °C, passives at their low
+corner).
+
+## Electrical characteristics
+
+The transistor figures (source "transistors") come from one run of `signoff run signoff/soarelle.toml` in a clean clone
+(`make test`, CI run of 2026-12-23, 49 minutes on 8 cores). The core (array, dummy and conveyor) is simulated from its extracted
+layout with capacitance. The bias tree, driver and TIA are schematics with junction areas and
+estimated wire loads. Min and max are over the five corners, and typ is tt. Model figures come
+from the model bench of the same run or from `make sweeps`.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|---|
+| Feedthrough cancellation after trim | 10 MHz, C0 5 pF, motional branch open | 39.2 | 43.1 | 43.1 | dB | ≥ 30 | transistors |
+| Cancellation after trim, 10 mismatch samples | tt, each sample trimmed | 42.5 |  | 43.3 | dB | ≥ 30 | transistors |
+| Cancellation before trim | code 30 | 16.4 | 35.9 | 35.9 | dB | printed | transistors |
+| Cancellation before trim, 30 mismatch samples | tt, code 30 | 35.8 |  | 36.1 | dB | printed | transistors |
+| Conveyor input impedance | 1 to 12 MHz, C0 5 pF in place | 23.1 | 26.1 | 40.8 | Ω | ≤ 60 | transistors |
+| Transimpedance | 10 MHz, test current into SENSE | 1687 | 1991 | 2281 | Ω | 1600 to 2400 | transistors |
+| Input-referred current noise | 10 MHz, sensor removed | 6.72 | 8.12 | 9.64 | pA/√Hz | ≤ 10 | transistors |
+| Wake-up, output common mode | EN to within 10 mV | 0.617 | 0.772 | 1.12 | µs | ≤ 2 | transistors |
+| Wake-up, output amplitude | EN to within 1 % | 1.26 | 1.56 | 1.66 | µs | ≤ 2 | transistors |
+| Power-down supply current | EN low | 0.009 | 0.013 | 0.079 | µA | ≤ 1 | transistors |
+| Supply power | EN high, tone running, 300 Ω, tt | | 8.42 | | mW | ≤ 12 | transistors |
+| Transimpedance in the whole circuit | wake bench, 300 Ω stand-in | 1689 | 1993 | 2276 | Ω | 1600 to 2400 | transistors |
+| Readout at resonance | full sensor, Rm 300 Ω and 1 kΩ, tt | 1990 | | 1991 | Ω | 1600 to 2400 | transistors |
+| Phase margin, TIA differential loop | 1 pF per output | 63.7 | 65.2 | 69.0 | ° | ≥ 45 | transistors |
+| Phase margin, output CMFB |  | 49.4 | 60.8 | 64.1 | ° | ≥ 45 | transistors |
+| Phase margin, conveyor loops | C0 3.75 and 6.25 pF | 62.2 | 68.4 | 77.0 | ° | ≥ 45 | transistors |
+| Phase margin, driver loops and servo |  | 49.2 | 52.1 | 55.8 | ° | ≥ 45 | transistors |
+| Start-up after a supply ramp | 1 µs and 100 µs ramps, EN high | 0.000 |  | 1.22 | µs | ≤ 2 | transistors |
+| Model minus transistors, transimpedance | resonance, 300 Ω | 0.005 | 0.005 | 0.034 | dB | ±0.5 | model |
+| Least cancellation over C0 and f0 | C0 3.75 to 6.25 pF, f0 9.7 to 10.3 MHz, tt | | 36.8 | | dB | ≥ 30 | model |
+| Transimpedance change at 167 µA on 70 µA DC | own row | 0.739 | 0.808 | 1.15 | % | ≤ 2 | transistors |
+| Follower peak over quiescent current | own row | 1.16 | 1.34 | 1.55 | ratio | ≥ 1.1 | transistors |
+| Follower gain change at that peak | own row | 0.174 | 0.480 | 0.954 | % | ≤ 1 | transistors |
+| Driver output impedance | 10 to 13 MHz, own row | 9.80 | 10.9 | 22.6 | Ω | ≤ 30 | transistors |
+| DC current in the 300 Ω stand-in | own row | 1.03 | 3.38 | 31.8 | µA | ≤ 35 | transistors |
+| DC current, 10 mismatch samples | tt, own row | 3.59 |  | 17.6 | µA | ≤ 70 | transistors |
+| Output common mode from VDD/2 | own row | 1.91 | 3.49 | 3.84 | mV | ≤ 10 | transistors |
+
+The drawn core alone (`signoff run signoff/core.toml`, same run) has no DRC violation, matches
+LVS with 585 devices and 23 ports, and reads an input impedance of 15.2 to 37.3 Ω (21.4 Ω at tt, the highest at ff_hot) on its extraction.
+The core measures 558 × 391 µm.
+
+## Trim procedure
+
+The code is found once in production, with the sensor in place, by the sequence in `trim/`.
+
+1. EN is raised, and a 13 MHz tone is applied to EXC_P alone. The differential output is fitted
+   in amplitude and phase over whole periods, with its first harmonics. Its amplitude must stand
+   at least 100 times above the fit's rms residual, or the trim stops as a missing waveform.
+2. Both phases are applied, and a successive approximation from the MSB sets each bit on the sign
+   of the output's component in phase with the single-phase reference. A residual in phase with
+   the reference means too little compensation, so the bit is kept.
+3. The code and the one above it are compared, and the smaller residual wins. The picked code must
+   give a residual strictly lower than both neighbours. Codes 0 and 63 are rejected as out of
+   range.
+
+The search takes at most ten transients of 1.5 µs. At 13 MHz the motional branch looks like
+about −29 fF, so the picked code can sit up to one LSB below the best code at 10 MHz. The same
+code drives the transistor deck (`make trim CORNER=...`) and the model (`make trim MODEL=1
+CORNER=...`).
+
+## Array span
+
+The span is the array's capacitance from drive_n into A at codes 0 and 63, as the model bench
+fits it on the extracted core (`make sweeps`, model). The array and C0 are both MIM at the
+corners in the table, but C0 is the sensor's and does not move with the process, so at the
+capacitance corners part of the C0 range falls outside the span. The trim then stops at code 0
+or 63, and the sweeps page lists each such search.
+
+| Corner | Code 0 | Code 63 | LSB | C0 that the model trims, in 0.25 pF steps |
+|---|---|---|---|---|
+| tt | 3.54 pF | 6.68 pF | 49.9 fF | 3.75 to 6.25 pF, whole range |
+| ss_cold | 4.09 pF | 7.72 pF | 57.6 fF | 4.25 to 6.25 pF |
+| ss_hot | 4.07 pF | 7.68 pF | 57.2 fF | 4.25 to 6.25 pF |
+| ff_cold | 3.07 pF | 5.80 pF | 43.4 fF | 3.75 to 5.75 pF |
+| ff_hot | 3.05 pF | 5.76 pF | 43.0 fF | 3.75 to 5.75 pF |
+
+## Noise with the sensor in place
+
+The noise row excludes the sensor. With the noiseless sensor model in place at its series
+resonance (9.986 MHz), where the motional branch is Rm alone, the input-referred noise reads as
+follows (noise bench, CI run of 2026-12-23, 49 minutes on 8 cores).
+
+| Corner | Rm 300 Ω | Rm 1 kΩ | Sensor removed |
+|---|---|---|---|
+| tt | 24.7 pA/√Hz | 12.0 pA/√Hz | 8.12 pA/√Hz |
+| ss_cold | 19.6 pA/√Hz | 9.6 pA/√Hz | 6.72 pA/√Hz |
+| ss_hot | 26.3 pA/√Hz | 12.6 pA/√Hz | 8.51 pA/√Hz |
+| ff_cold | 22.0 pA/√Hz | 11.1 pA/√Hz | 7.67 pA/√Hz |
+| ff_hot | 29.3 pA/√Hz | 14.5 pA/√Hz | 9.64 pA/√Hz |
+
+For comparison, the sensor's own noise is 7.4 pA/√Hz at 300 Ω and 4.1 pA/√Hz at 1 kΩ.
+
+The difference from the sensor-free figure is the voltage noise on DRIVE, which reaches A
+through Rm. Its largest part is the bias reference's noise carried by the followers' current
+sources, and a lower gate-line filter corner would reduce it.
+
+## Output common mode and DC offset
+
+After wake-up with the motional branch as 300 Ω (wake bench, CI run of 2026-12-23, 49 minutes on 8 cores):
+
+| Corner | Output common mode from VDD/2 | Differential DC offset | DC current in the 300 Ω |
+|---|---|---|---|
+| tt | 3.5 mV | −9.4 mV | 3.4 µA |
+| ss_cold | 3.5 mV | −87.8 mV | 31.8 µA |
+| ss_hot | 1.9 mV | −17.8 mV | 1.3 µA |
+| ff_cold | 3.8 mV | −15.2 mV | 1.0 µA |
+| ff_hot | 2.8 mV | +41.3 mV | 29.8 µA |
+
+The differential DC offset follows the DC current in the 300 Ω stand-in, which the conveyor passes
+to the TIA like the signal (31.8 µA at about 2.2 kΩ is most of the offset at ss_cold). With the
+real sensor, Cm blocks that path, and the offset is the TIA's and the conveyor's own.
+
+## Model
+
+The real-number model (`model/soarelle_model.sv`, built by `make model` in Verilator) steps the
+driver, sensor, array, summing node, conveyor, TIA and wake-up at 0.5 ns. Its parameters are
+fitted by the model bench from AC simulations of the blocks at the same corner, on the extracted
+core. The bench then runs the whole circuit and the model at the sensor's resonance with the
+motional branch as 300 Ω.
+
+| Corner | Transistors | Model | Model minus transistors | TIA fit | Conveyor gain fit |
+|---|---|---|---|---|---|
+| tt | 1993.0 Ω | 1994.1 Ω | +0.005 dB | 2020 Ω | 0.980 |
+| ss_cold | 2197.5 Ω | 2205.5 Ω | +0.032 dB | 2232 Ω | 0.985 |
+| ss_hot | 2276.2 Ω | 2285.2 Ω | +0.034 dB | 2321 Ω | 0.977 |
+| ff_cold | 1689.4 Ω | 1690.7 Ω | +0.007 dB | 1713 Ω | 0.982 |
+| ff_hot | 1721.7 Ω | 1723.1 Ω | +0.007 dB | 1770 Ω | 0.965 |
+
+The least cancellation that the model leaves after the full trim search over C0 3.75 to 6.25 pF
+in 11 steps and f0 at 9.7, 10.0 and 10.3 MHz is 36.8 dB at tt (trim_range, at least 30 dB).
+
+- The model picks a code one or two LSB below the transistors at the same C0 (29 against 31 at
+  5 pF, 4 against 5 at 3.75 pF, tt), and its cancellation after trim is deeper (48.7 against
+  43.1 dB at 5 pF). The transistor circuit has a small current into A in phase with EXC_N,
+  through the driver's bias nodes, which the model leaves out.
+- The model's wake-up is one delay and one time constant fitted to the output amplitude of the
+  reference run, so it does not reproduce the slow last percent of the transistors' wake-up.
+
+The tuning-range sweeps (cancellation against code, the picked code against C0, and f0 at ±3 %)
+are in `doc/sweeps.md`, with their command and date.
+
+## Plots
+
+![Transimpedance at tt](tz_tt.png)
+
+![Input impedance at tt](zin_tt.png)
+
+![Input-referred noise at tt](noise_tt.png)
+
+![Cancellation against code at tt](cancel_tt.png)
+
+![Wake-up at tt](wake_tt.png)
+
+![Readout ring-up at tt](readout_tt.png)
+
+![Drawn core](core_layout.png)
+
+The curves are made by `make plots` (`doc/plots.py`) from `signoff sim` runs of the tz, zin,
+noise, wake and readout benches at tt with the extracted core, and from `make sweeps` for the
+cancellation curve (model). The core's picture is made by `make layout`.
+
+## Not met
+
+- The DC current in the 300 Ω stand-in misses the project's own limit of 35 µA at two crossings
+  of the specification's ranges, 40.5 µA at ss, −40 °C with the passives low and 48.0 µA at ff,
+  85 °C with the passives high (wake bench, `signoff sim` with the crossings configuration). It is
+  met at the five corners. The regulation amplifier at A has a DC gain of about 10, and a higher
+  gain or an offset servo is the fix.
+- The followers' idle current spreads from 242 µA (ss_cold) to 291 µA (ff_hot) against the design
+  window of 250 to 280 µA. No row moves with it.
+- The stretch rows are missed and gate nothing: noise reads 9.64 pA/√Hz at ff_hot against the
+  5 pA/√Hz stretch, and cancellation 39.2 dB at ss_hot against the 40 dB stretch.
+- At the capacitance corners the array's span does not cover the whole C0 range (see Array span).
