@@ -8,7 +8,7 @@ from pathlib import Path
 from meas import MeasureError
 from model.run import Model
 from trim.search import TrimError
-from trim.tester import sensor_values, trim_and_check
+from trim.tester import print_figures, sensor_values, trim_and_check
 
 
 def main(argv=None):
@@ -22,8 +22,7 @@ def main(argv=None):
     except (MeasureError, TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

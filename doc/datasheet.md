@@ -179,6 +179,9 @@ fitted by the model bench from AC simulations of the blocks at the same corner, 
 core. The bench then runs the whole circuit and the model at the sensor's resonance with the
 motional branch as 300 Ω.
 
+The figures below are from `make sweeps` (model bench at each corner), and the CI run's model
+bench printed the same model minus transistors at every corner.
+
 | Corner | Transistors | Model | Model minus transistors | TIA fit | Conveyor gain fit |
 |---|---|---|---|---|---|
 | tt | 1993.0 Ω | 1994.1 Ω | +0.005 dB | 2020 Ω | 0.980 |
