@@ -21,12 +21,15 @@ cload_n load_n 0 {cload}
 save v(EXC_P) v(EXC_N) v(drive_p) v(drive_n) i(vout_p) i(vout_n)
 set wr_singlescale
 set wr_vecnames
-* QUIESCENT SUPPLY OF EACH FOLLOWER
-* Its current source and its class-AB source, at the operating point.
+* QUIESCENT CURRENTS OF EACH FOLLOWER
+* Its current source alone, which is the input device's current, and with its class-AB source the
+* whole supply, at the operating point.
 op
-let iqp = @m.xdriver.xpspa.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspb.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspc.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspd.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpap0.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpap1.msky130_fd_pr__pfet_01v8[id]
-let iqn = @m.xdriver.xpsna.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnb.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnc.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnd.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpan0.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpan1.msky130_fd_pr__pfet_01v8[id]
-wrdata classab_quiescent.txt iqp iqn
+let isp = @m.xdriver.xpspa.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspb.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspc.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspd.msky130_fd_pr__pfet_01v8[id]
+let isn = @m.xdriver.xpsna.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnb.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnc.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnd.msky130_fd_pr__pfet_01v8[id]
+let iqp = isp + @m.xdriver.xpap0.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpap1.msky130_fd_pr__pfet_01v8[id]
+let iqn = isn + @m.xdriver.xpan0.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpan1.msky130_fd_pr__pfet_01v8[id]
+wrdata classab_quiescent.txt isp isn iqp iqn
 
 * SMALL AND LARGE TONE
 alterparam amp_p=5m

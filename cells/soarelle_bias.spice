@@ -8,9 +8,14 @@ XPI2 enable enable_b VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 
 
 * REFERENCE
 * IBIAS keeps flowing into its diode in power-down. Only the mirror gate nr is switched off.
-XNR IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as the driver and conveyor diodes
+* Low-threshold cascodes hold the bottom drains of XNR and XNM at the same 0.16 to 0.20 V, so
+* the copies hold while pg moves from 0.31 V at ss_cold to 0.86 V at ff_hot: ib_drv reads 9.89 to
+* 10.02 uA over the corners, against 9.41 to 10.15 uncascoded.
+XNR nrc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same size as the driver and conveyor diodes
+XNRC IBIAS IBIAS nrc VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as the driver's XNBC
 XNP IBIAS enable nr VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNM pg nr VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNM nmc nr VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNMC pg nr nmc VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XPD pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * OUTPUT MIRRORS

@@ -1,15 +1,21 @@
 .subckt soarelle_driver VDD VSS en en_b ib_drv EXC_P EXC_N DRIVE drive_n vq fp_o fp_i fn_o fn_i fq_o fq_i sv_o sv_i
 
 * BIAS MIRROR
-XNB ib_drv ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the bias tree diode
-XNM0 pbd ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 uA in all
-XNM1 pbd ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNM2 pbd ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNM3 pbd ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNM4 pbd ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The mirrors that set a designed current (the followers' sources and the class-AB bias) are
+* cascoded by low-threshold devices with their gates on ib_drv, so each bottom drain stays at the
+* diode's, 0.16 to 0.20 V, wherever the load puts the output. Uncascoded, pbd moved from 0.37 V at
+* ss_cold to 0.93 V at ff_hot against the diode's 0.72 V, and the followers' current with it.
+XNB nbc ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the 10 uA unit
+XNBC ib_drv ib_drv nbc VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ wide and low-threshold: its Vgs falls 0.16 V short of XNB's at ss_cold, above XNB's 0.1 V Vdsat
+XNM0 nmc ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 uA in all
+XNM1 nmc ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNM2 nmc ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNM3 nmc ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNM4 nmc ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNMC pbd ib_drv nmc VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8 $ five XNBC at the same density; pbd keeps 0.2 V over nmc at ss_cold
 * The diode drain sits 0.7 V above its gate, so its Vsd is near the followers' sources and
-* their currents hold over corners.
-XPB pbt pbd VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
+* their currents hold over corners. Its width sets the followers' idle current, 268 uA at tt.
+XPB pbt pbd VDD VDD sky130_fd_pr__pfet_01v8 w=66.1 l=1 nf=8 ad=10.78 as=10.78 pd=77.02 ps=77.02
 XRPB pbt pbd VSS sky130_fd_pr__res_high_po w=0.69 l=30
 
 * GATE LINE FILTERS
@@ -22,10 +28,12 @@ XRFN pbd pbn VSS sky130_fd_pr__res_high_po w=0.35 l=25
 XCFN pbn VDD sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * The class-AB sources are wide and sit near weak inversion, for a large gm at a small idle current.
 * The line carries 40 uA, because at enable it charges both class-AB gates through their switches.
-XNA0 pba ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNA1 pba ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNA2 pba ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNA3 pba ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Its mirror is cascoded like XNM's.
+XNA0 nac ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNA1 nac ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNA2 nac ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNA3 nac ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNAC pba ib_drv nac VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ four XNBC
 XPBA0 pba pba VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8 $ each class-AB source idles at 40 uA
 XPBA1 pba pba VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
 XRFQ pbd pbq VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ same time constant with a smaller gate load
@@ -34,8 +42,10 @@ XCFQ pbq VDD sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
 * VQ REFERENCE
 * 20 uA into thirteen units of the conveyor's A sink, so the A sink carries 260 uA at every corner.
 * The series switch runs at the A switch's current density and matches its drop.
-XNR0 pr ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNR1 pr ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* This mirror has no cascode, since pr sits at 0.15 V at ss_cold. Its drain is above the diode's,
+* so a unit would run about 10 % high, and the narrower units take that back.
+XNR0 pr ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=3.64 l=1 ad=1.056 as=1.056 pd=7.86 ps=7.86 $ vq 0.396 V at tt
+XNR1 pr ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=3.64 l=1 ad=1.056 as=1.056 pd=7.86 ps=7.86
 XPRD pr pr VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPRO vrr pr VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRR0 vrr rr1 VSS sky130_fd_pr__res_high_po w=1.41 l=5.5

@@ -15,22 +15,35 @@ SIDES = ("p", "n")
 ZOUT_BAND = (10e6, 13e6)
 
 
+QUIESCENT = {"source": ("isp", "isn"), "supply": ("iqp", "iqn")}
+
+
 def read_quiescent(path):
-    """Idle supply current of each follower from the operating-point row, in A."""
+    """Idle currents of each follower from the operating-point row, in A.
+
+    source is the current source alone, which is the input device's current and sets the
+    follower's noise; supply adds the class-AB source, and is what the follower draws at rest.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) != 2 or [name.lower() for name in lines[0][-2:]] != ["iqp", "iqn"]:
-        raise MeasureError(f"{path}: expected a header and one row ending in iqp and iqn")
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: expected a header and one row")
+    header = [name.lower() for name in lines[0]]
+    missing = [name for names in QUIESCENT.values() for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
     try:
         values = [float(word) for word in lines[1]]
     except ValueError:
         raise MeasureError(f"{path}: not a number: {' '.join(lines[1])}") from None
-    if len(values) != len(lines[0]):
-        raise MeasureError(f"{path}: {len(values)} values where the header has {len(lines[0])}")
-    currents = dict(zip(SIDES, (abs(value) for value in values[-2:])))
-    if not all(np.isfinite(value) and value > 0 for value in currents.values()):
+    if len(values) != len(header):
+        raise MeasureError(f"{path}: {len(values)} values where the header has {len(header)}")
+    row = dict(zip(header, values))
+    currents = {kind: {side: abs(row[name]) for side, name in zip(SIDES, names)}
+                for kind, names in QUIESCENT.items()}
+    if not all(np.isfinite(value) and value > 0 for kind in currents.values() for value in kind.values()):
         raise MeasureError(f"{path}: a quiescent current is not positive")
     return currents
 
@@ -62,9 +75,10 @@ def classab(folder, frequency):
         gain_small, gain_large, peak = abs(small[side][0]), abs(large[side][0]), large[side][1]
         if not peak > 0:
             raise MeasureError(f"the {side} follower sources no current")
-        ratios.append(peak / quiescent[side])
+        ratios.append(peak / quiescent["supply"][side])
         changes.append(100 * abs(gain_large / gain_small - 1))
-        figures[f"quiescent_{side}_ua"] = quiescent[side] * 1e6
+        figures[f"quiescent_{side}_ua"] = quiescent["supply"][side] * 1e6
+        figures[f"source_{side}_ua"] = quiescent["source"][side] * 1e6
         figures[f"peak_{side}_ua"] = peak * 1e6
         figures[f"gain_{side}"] = gain_small
     match = small["p"][0] / small["n"][0]

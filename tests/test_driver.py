@@ -30,11 +30,13 @@ def tone_run(path, amplitude, gain, peak, phase=0.0):
     write(path, ["time"] + NAMES, columns)
 
 
-def classab_run(folder, small=None, large=None, peak=None, quiescent=(300e-6, 300e-6), phase=0.0):
+def classab_run(folder, small=None, large=None, peak=None, quiescent=(300e-6, 300e-6), phase=0.0,
+                source=(260e-6, 270e-6)):
     small = small or {"p": 0.85, "n": 0.85}
     large = large or {"p": 0.85 * 0.994, "n": 0.85 * 0.994}
     peak = peak or {"p": 400e-6, "n": 400e-6}
-    write(folder / "classab_quiescent.txt", ["exc_p", "iqp", "iqn"], [[0.9], [quiescent[0]], [quiescent[1]]])
+    write(folder / "classab_quiescent.txt", ["exc_p", "isp", "isn", "iqp", "iqn"],
+          [[0.9], [source[0]], [source[1]], [quiescent[0]], [quiescent[1]]])
     tone_run(folder / "classab_small.txt", 5e-3, small, {"p": 40e-6, "n": 40e-6}, phase)
     tone_run(folder / "classab_large.txt", 50e-3, large, peak, phase)
 
@@ -46,6 +48,8 @@ def test_classab_known_answers(tmp_path):
     assert figures["gain_change_pct"] == pytest.approx(0.6, abs=0.01)
     assert figures["gain_p"] == pytest.approx(0.85, rel=1e-4)
     assert figures["quiescent_n_ua"] == pytest.approx(300, rel=1e-6)
+    assert figures["source_p_ua"] == pytest.approx(260, rel=1e-6)
+    assert figures["source_n_ua"] == pytest.approx(270, rel=1e-6)
     assert figures["gain_match_pct"] < 1e-3
 
 
@@ -74,6 +78,19 @@ def test_classab_quiescent_from_the_file_not_a_constant(tmp_path):
     assert classab(tmp_path, FREQUENCY)["peak_over_quiescent"] == pytest.approx(1.0, rel=1e-3)
 
 
+def test_classab_sources_read_by_name_not_by_place(tmp_path):
+    write(tmp_path / "q.txt", ["exc_p", "iqn", "isn", "iqp", "isp"], [[0.9], [3e-4], [2.7e-4], [3.1e-4], [2.6e-4]])
+    currents = read_quiescent(tmp_path / "q.txt")
+    assert currents["source"] == pytest.approx({"p": 2.6e-4, "n": 2.7e-4})
+    assert currents["supply"] == pytest.approx({"p": 3.1e-4, "n": 3e-4})
+
+
+def test_classab_without_source_currents_fails(tmp_path):
+    write(tmp_path / "q.txt", ["exc_p", "iqp", "iqn"], [[0.9], [3e-4], [3e-4]])
+    with pytest.raises(MeasureError):
+        read_quiescent(tmp_path / "q.txt")
+
+
 def test_classab_missing_quiescent_fails(tmp_path):
     classab_run(tmp_path)
     (tmp_path / "classab_quiescent.txt").unlink()
@@ -83,7 +100,7 @@ def test_classab_missing_quiescent_fails(tmp_path):
 
 def test_classab_garbled_files_fail(tmp_path):
     classab_run(tmp_path)
-    (tmp_path / "classab_quiescent.txt").write_text(" exc_p iqp iqn\n 0.9 nan? 3e-4\n")
+    (tmp_path / "classab_quiescent.txt").write_text(" exc_p isp isn iqp iqn\n 0.9 2.6e-4 2.6e-4 nan? 3e-4\n")
     with pytest.raises(MeasureError):
         read_quiescent(tmp_path / "classab_quiescent.txt")
     classab_run(tmp_path)
