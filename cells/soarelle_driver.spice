@@ -27,14 +27,17 @@ XCFP pbp VDD sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XRFN pbd pbn VSS sky130_fd_pr__res_high_po w=0.35 l=25
 XCFN pbn VDD sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * The class-AB sources are wide and sit near weak inversion, for a large gm at a small idle current.
-* The line carries 40 uA, because at enable it charges both class-AB gates through their switches.
+* The line carries 50 uA. At enable it charges both class-AB gates through their switches, and at
+* rest it keeps each class-AB source at about 50 uA, enough for the gain at the 50 mV tone into
+* 160 pF to hold within 1 % at ff_hot (at 40 uA it moved 1.18 %).
 * Its mirror is cascoded like XNM's.
 XNA0 nac ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNA1 nac ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNA2 nac ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNA3 nac ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNAC pba ib_drv nac VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ four XNBC
-XPBA0 pba pba VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8 $ each class-AB source idles at 40 uA
+XNA4 nac ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNAC pba ib_drv nac VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=10 ad=11.60 as=11.60 pd=85.80 ps=85.80 $ five XNBC
+XPBA0 pba pba VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8 $ each class-AB source idles near 50 uA
 XPBA1 pba pba VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
 XRFQ pbd pbq VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ same time constant with a smaller gate load
 XCFQ pbq VDD sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5

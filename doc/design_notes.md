@@ -277,17 +277,58 @@ keeps 62 mV of Vds at ss_cold, and the input device XPAA 0.26 V of Vsd at ff_hot
   (ff, 85 °C, high passives, was 54.9). They stay in the pending list. The fix is a higher DC gain
   at A, by a cascoded regulation amplifier or a slow offset servo, and either changes the
   conveyor's architecture.
+- The cascoded bias mirrors of the driver idle current (below) moved ib_cnv as well. Since then
+  idc reads 31.6 µA at ss_cold and 27.3 µA at ff_hot, and 40.7 and 45.5 µA at the two crossings
+  (wake bench, `signoff sim`, extracted core).
 
 ## Driver idle current
 
-The followers' sources idle at 242 µA at ss_cold, 271 µA at tt and 291 µA at ff_hot (operating
-point, schematic), against the 250 to 280 µA window. Three parts add up to the spread. ib_drv
-from the bias tree runs 9.41 to 10.17 µA, the NMOS mirror XNM0 to XNM4 sees 0.37 V of drain
-voltage at ss_cold and 0.93 V at ff_hot against 0.72 V on its diode, and at ss_cold and 1.62 V the
-sources keep only 0.23 V of Vsd, because the follower's internal node sits two gate voltages above
-DRIVE. Every mirror on ib_drv at three times the length (w = 12, l = 3) moved ss_cold to 247 µA
-and ff_hot to 289 µA only, so it was not taken. Noise and zout are met at every corner, so no row
-moves, and the window stays in the pending list.
+The followers' current sources idled at 242 µA at ss_cold, 271 µA at tt and 291 µA at ff_hot
+(operating point, schematic), against the 250 to 280 µA window of the architecture's Driver
+section. The window is taken on the source alone, since its current is the input device's and
+sets the follower's noise; the class-AB source adds about 40 µA beside the loop. Three parts added
+up, each a mirror whose output drain moved with the supply and process while its diode stayed at
+one Vgs:
+
+- the bias tree's XNM, whose drain pg sat at 0.31 V at ss_cold and 0.86 V at ff_hot against its
+  diode's 0.77 and 0.68 V, so ib_drv ran 9.41 to 10.15 µA;
+- the driver's NMOS mirror XNM0 to XNM4, with pbd at 0.37 V at ss_cold and 0.93 V at ff_hot
+  against 0.72 V on its diode, −3.6 and +2.7 % against tt;
+- the followers' PMOS sources, with 0.23 V of Vsd at ss_cold and 0.83 V at ff_hot against 0.53 and
+  0.37 V on XPB, −3.0 and +1.4 %.
+
+Attempts, each measured with an operating point at the five corners:
+
+1. Every NMOS mirror on ib_drv at three times the length (w = 12, l = 3): 247 and 289 µA. Not
+   taken.
+2. The bias tree's NMOS pair at l = 4, every mirror on ib_drv at l = 4 (w = 16) and the PMOS
+   sources and XPB at l = 2 with twice the width: 253 to 278 µA, inside the window. But the wake
+   bench then read wake_amp 2.47 µs at tt and 2.81 µs at ss_cold against 2 µs. ib_drv carried 16
+   times its gate area and settled 1.04 µs after enable in place of 0.38 µs, because the 0.15 µs
+   boost no longer charged it, and pbd, the gate lines and vq came late after it. Not taken.
+3. Low-threshold cascodes on the mirrors that set a designed current: in the bias tree on XNR
+   and XNM, in the driver on the reference XNB, on XNM0 to XNM4 and on the class-AB line XNA0 to
+   XNA3. Each cascode's gate sits on its diode node, and being wide and low-threshold it holds
+   every bottom drain at the diode's own 0.16 to 0.20 V, so the copies no longer see pg or pbd.
+   ib_drv now reads 9.89 to 10.02 µA and the sources 257 µA at ss_cold, 268 µA at tt and 274 µA
+   at ff_hot, with XPB at w = 66.1 to centre them. The vq mirror XNR0 and XNR1 has no cascode,
+   because pr sits at 0.15 V at ss_cold; its units are narrowed to w = 3.64 for the 10 % that its
+   higher drain adds, and vq reads 0.339 to 0.448 V (0.336 to 0.443 V before). Taken. The gate area on ib_drv
+   grows by a quarter, and wake_amp reads 1.57 µs at tt, 1.41 µs at ss_cold and 1.66 µs at
+   ff_hot (`signoff sim signoff/soarelle.toml wake --corner NAME`).
+
+The own rows driver_idle_p and driver_idle_n (classab bench) hold the window at every corner.
+A bigger boost for ib_drv (60 µA in place of 30 µA) was also tried with the third attempt and
+made wake_amp worse, 1.76 µs at tt, so the boost stayed.
+
+The first clean-clone CI run after the third attempt failed one row: classab_gain read 1.18 % at
+ff_hot against 1 % (0.954 % before). The gain at the 50 mV tone into 160 pF had leant on the
+291 µA that the sources drew there. The class-AB line went from 40 to 50 µA (a fifth unit XNA4),
+so each class-AB source idles near 50 µA in place of 40, while the sources stay in the window.
+At ff_hot classab_gain then reads 0.80 % and classab_peak 1.20, and the driver loop's phase
+margin 48.9° (50.0° before). Sixty µA read 0.57 % and 1.17 with 47.8°, and three coupling
+capacitors in place of two at 40 µA read 1.02 %; neither was taken (`signoff sim
+signoff/soarelle.toml classab|stab --corner ff_hot`).
 
 ## Array span on the extracted core
 
@@ -317,17 +358,17 @@ the extracted core, with `signoff sim signoff/crossings/soarelle_crossings.toml 
 | zin | 48.8 ohm | 42.6 ohm | 41.1 ohm | ≤ 60 ohm |
 | tz | 1686 ohm | 1610 ohm | 2342 ohm | 1600 to 2400 ohm |
 | noise | 9.70 pA/√Hz | 7.69 pA/√Hz | 8.59 pA/√Hz | ≤ 10 pA/√Hz |
-| wake_cm, wake_amp | 0.62, 1.47 µs | 0.93, 1.86 µs | 0.79, 1.67 µs | ≤ 2 µs |
-| idc (own row) | 23.5 µA | 40.5 µA | 48.0 µA | ≤ 35 µA |
+| wake_cm, wake_amp | 0.63, 1.56 µs | 1.10, 1.86 µs | 0.83, 1.77 µs | ≤ 2 µs |
+| idc (own row) | 14.9 µA | 40.7 µA | 45.5 µA | ≤ 35 µA |
 | swing_b (own row) | 1.63 % | 1.92 % | 0.95 % | ≤ 2 % |
 | zout (own row) | 17.9 ohm | 28.2 ohm | 13.8 ohm | ≤ 30 ohm |
 | pd | 0.075 µA | 0.009 µA | 0.078 µA | ≤ 1 µA |
 
 - tz read 1598.5 ohm at ss_cold with low passives, with Rf at 2.14 kohm. Rf is now 0.9 % longer,
   and the three tz figures above are from the longer Rf. The same change reads 2279 ohm at ss_hot.
-- idc misses at two crossings for the cause given under the DC current in the 300 ohm above. The
-  two idc figures there are from the third attempt, and stay in the pending list. After that
-  attempt only the wake bench was run again at those two crossings (its wake_cm, wake_amp and
-  idc figures above). The other figures are from before it.
+- idc misses at two crossings for the cause given under the DC current in the 300 ohm above, and
+  stays in the pending list. After the cascoded bias mirrors (third attempt under the driver idle
+  current) only the wake bench was run again at the three crossings (its wake_cm, wake_amp and
+  idc figures above). The other figures are from before them.
 - The first cut read zin 127 ohm at ff, 85 °C and 1.62 V, and tz 1572 ohm at ss_cold with low
   passives, both from the spread of VQ.
