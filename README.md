@@ -49,17 +49,19 @@ is back within 2 µs of enable.
 
 The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum over
 the corners, from one run of `make test` in a clean clone (`signoff run` on `signoff/core.toml`
-and `signoff/soarelle.toml`, 49 minutes on 8 cores, slowed by a `make plots` run beside it). The macro is simulated with the core
+and `signoff/soarelle.toml`, 33 minutes on 8 cores). The macro is simulated with the core
 (array, dummy and conveyor) extracted from its layout with capacitance, and the bias tree, driver
 and TIA as schematics with junction areas and estimated wire loads. signoff labels such a mixed run
 "on the schematic".
 
 In that run every row of the specification is met at every corner, the model's two rows included,
 and so are the own rows. Both planted circuit faults are caught (the divider switch by pd, the MSB
-switch on bit 4's select by trim_range), and the layout fault by LVS. The run ends in SIGNOFF OPEN
-because two of the project's own items stand in `signoff/pending`: the DC current in the 300 Ω at
-two crossings of the specification's ranges (40.5 and 48.0 µA against 35 µA), and the driver's
-idle current, which spreads from 242 to 291 µA against a 250 to 280 µA design window. The model's
+switch on bit 4's select by trim_range), and the layout fault by LVS. Both configurations end in
+SIGNOFF PASS. One item of the project's own stays in `signoff/pending`, outside what signoff
+judges: the DC current in the 300 Ω at two crossings of the specification's ranges, which no
+corner of the run reaches (40.7 and 45.5 µA against 35 µA, from `signoff sim` runs with the
+crossings configuration). The followers' idle current, pending before, now holds its 250 to
+280 µA window at every corner (257 to 273 µA, own rows driver_idle_p and driver_idle_n). The model's
 tuning-range sweeps are in `doc/sweeps.md`, and the design's failures, their causes and fixes in
 `doc/design_notes.md`.
 

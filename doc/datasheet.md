@@ -61,7 +61,7 @@ corner).
 ## Electrical characteristics
 
 The transistor figures (source "transistors") come from one run of `signoff run signoff/soarelle.toml` in a clean clone
-(`make test`, CI run of 2026-12-23, 49 minutes on 8 cores). The core (array, dummy and conveyor) is simulated from its extracted
+(`make test`, CI run of 2026-12-23, 33 minutes on 8 cores). The core (array, dummy and conveyor) is simulated from its extracted
 layout with capacitance. The bias tree, driver and TIA are schematics with junction areas and
 estimated wire loads. Min and max are over the five corners, and typ is tt. Model figures come
 from the model bench of the same run or from `make sweeps`.
@@ -69,32 +69,33 @@ from the model bench of the same run or from `make sweeps`.
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
 | Feedthrough cancellation after trim | 10 MHz, C0 5 pF, motional branch open | 39.2 | 43.1 | 43.1 | dB | ≥ 30 | transistors |
-| Cancellation after trim, 10 mismatch samples | tt, each sample trimmed | 42.5 |  | 43.3 | dB | ≥ 30 | transistors |
+| Cancellation after trim, 10 mismatch samples | tt, each sample trimmed | 43.0 |  | 43.6 | dB | ≥ 30 | transistors |
 | Cancellation before trim | code 30 | 16.4 | 35.9 | 35.9 | dB | printed | transistors |
 | Cancellation before trim, 30 mismatch samples | tt, code 30 | 35.8 |  | 36.1 | dB | printed | transistors |
-| Conveyor input impedance | 1 to 12 MHz, C0 5 pF in place | 23.1 | 26.1 | 40.8 | Ω | ≤ 60 | transistors |
-| Transimpedance | 10 MHz, test current into SENSE | 1687 | 1991 | 2281 | Ω | 1600 to 2400 | transistors |
-| Input-referred current noise | 10 MHz, sensor removed | 6.72 | 8.12 | 9.64 | pA/√Hz | ≤ 10 | transistors |
-| Wake-up, output common mode | EN to within 10 mV | 0.617 | 0.772 | 1.12 | µs | ≤ 2 | transistors |
-| Wake-up, output amplitude | EN to within 1 % | 1.26 | 1.56 | 1.66 | µs | ≤ 2 | transistors |
-| Power-down supply current | EN low | 0.009 | 0.013 | 0.079 | µA | ≤ 1 | transistors |
-| Supply power | EN high, tone running, 300 Ω, tt | | 8.42 | | mW | ≤ 12 | transistors |
-| Transimpedance in the whole circuit | wake bench, 300 Ω stand-in | 1689 | 1993 | 2276 | Ω | 1600 to 2400 | transistors |
-| Readout at resonance | full sensor, Rm 300 Ω and 1 kΩ, tt | 1990 | | 1991 | Ω | 1600 to 2400 | transistors |
-| Phase margin, TIA differential loop | 1 pF per output | 63.7 | 65.2 | 69.0 | ° | ≥ 45 | transistors |
-| Phase margin, output CMFB |  | 49.4 | 60.8 | 64.1 | ° | ≥ 45 | transistors |
-| Phase margin, conveyor loops | C0 3.75 and 6.25 pF | 62.2 | 68.4 | 77.0 | ° | ≥ 45 | transistors |
-| Phase margin, driver loops and servo |  | 49.2 | 52.1 | 55.8 | ° | ≥ 45 | transistors |
-| Start-up after a supply ramp | 1 µs and 100 µs ramps, EN high | 0.000 |  | 1.22 | µs | ≤ 2 | transistors |
-| Model minus transistors, transimpedance | resonance, 300 Ω | 0.005 | 0.005 | 0.034 | dB | ±0.5 | model |
-| Least cancellation over C0 and f0 | C0 3.75 to 6.25 pF, f0 9.7 to 10.3 MHz, tt | | 36.8 | | dB | ≥ 30 | model |
-| Transimpedance change at 167 µA on 70 µA DC | own row | 0.739 | 0.808 | 1.15 | % | ≤ 2 | transistors |
-| Follower peak over quiescent current | own row | 1.16 | 1.34 | 1.55 | ratio | ≥ 1.1 | transistors |
-| Follower gain change at that peak | own row | 0.174 | 0.480 | 0.954 | % | ≤ 1 | transistors |
-| Driver output impedance | 10 to 13 MHz, own row | 9.80 | 10.9 | 22.6 | Ω | ≤ 30 | transistors |
-| DC current in the 300 Ω stand-in | own row | 1.03 | 3.38 | 31.8 | µA | ≤ 35 | transistors |
-| DC current, 10 mismatch samples | tt, own row | 3.59 |  | 17.6 | µA | ≤ 70 | transistors |
-| Output common mode from VDD/2 | own row | 1.91 | 3.49 | 3.84 | mV | ≤ 10 | transistors |
+| Conveyor input impedance | 1 to 12 MHz, C0 5 pF in place | 22.8 | 25.9 | 41.7 | Ω | ≤ 60 | transistors |
+| Transimpedance | 10 MHz, test current into SENSE | 1688 | 1992 | 2282 | Ω | 1600 to 2400 | transistors |
+| Input-referred current noise | 10 MHz, sensor removed | 6.65 | 8.07 | 9.60 | pA/√Hz | ≤ 10 | transistors |
+| Wake-up, output common mode | EN to within 10 mV | 0.713 | 0.819 | 1.22 | µs | ≤ 2 | transistors |
+| Wake-up, output amplitude | EN to within 1 % | 1.41 | 1.56 | 1.76 | µs | ≤ 2 | transistors |
+| Power-down supply current | EN low | 0.011 | 0.015 | 0.081 | µA | ≤ 1 | transistors |
+| Supply power | EN high, tone running, 300 Ω, tt | | 8.55 | | mW | ≤ 12 | transistors |
+| Transimpedance in the whole circuit | wake bench, 300 Ω stand-in | 1690 | 1994 | 2277 | Ω | 1600 to 2400 | transistors |
+| Readout at resonance | full sensor, Rm 300 Ω and 1 kΩ, tt | 1991 | | 1992 | Ω | 1600 to 2400 | transistors |
+| Phase margin, TIA differential loop | 1 pF per output | 63.5 | 65.4 | 70.0 | ° | ≥ 45 | transistors |
+| Phase margin, output CMFB |  | 49.4 | 61.1 | 64.0 | ° | ≥ 45 | transistors |
+| Phase margin, conveyor loops | C0 3.75 and 6.25 pF | 62.4 | 68.4 | 76.8 | ° | ≥ 45 | transistors |
+| Phase margin, driver loops and servo |  | 48.9 | 52.1 | 55.8 | ° | ≥ 45 | transistors |
+| Start-up after a supply ramp | 1 µs and 100 µs ramps, EN high | 0.000 |  | 1.34 | µs | ≤ 2 | transistors |
+| Model minus transistors, transimpedance | resonance, 300 Ω | 0.005 | 0.005 | 0.036 | dB | ±0.5 | model |
+| Least cancellation over C0 and f0 | C0 3.75 to 6.25 pF, f0 9.7 to 10.3 MHz, tt | | 36.9 | | dB | ≥ 30 | model |
+| Transimpedance change at 167 µA on 70 µA DC | own row | 0.592 | 0.777 | 1.28 | % | ≤ 2 | transistors |
+| Follower peak over quiescent current | own row | 1.20 | 1.32 | 1.41 | ratio | ≥ 1.1 | transistors |
+| Follower gain change at that peak | own row | 0.072 | 0.302 | 0.804 | % | ≤ 1 | transistors |
+| Follower current-source idle current | own rows, P and N | 257 | 268 | 273 | µA | 250 to 280 | transistors |
+| Driver output impedance | 10 to 13 MHz, own row | 9.69 | 10.8 | 25.1 | Ω | ≤ 30 | transistors |
+| DC current in the 300 Ω stand-in | own row | 0.67 | 3.19 | 31.6 | µA | ≤ 35 | transistors |
+| DC current, 10 mismatch samples | tt, own row | 5.38 |  | 19.4 | µA | ≤ 70 | transistors |
+| Output common mode from VDD/2 | own row | 1.78 | 3.47 | 3.84 | mV | ≤ 10 | transistors |
 
 The drawn core alone (`signoff run signoff/core.toml`, same run) has no DRC violation, matches
 LVS with 585 devices and 23 ports, and reads an input impedance of 15.2 to 37.3 Ω (21.4 Ω at tt, the highest at ff_hot) on its extraction.
@@ -129,9 +130,9 @@ or 63, and the sweeps page lists each such search.
 
 | Corner | Code 0 | Code 63 | LSB | C0 that the model trims, in 0.25 pF steps |
 |---|---|---|---|---|
-| tt | 3.54 pF | 6.68 pF | 49.9 fF | 3.75 to 6.25 pF, whole range |
+| tt | 3.54 pF | 6.69 pF | 49.9 fF | 3.75 to 6.25 pF, whole range |
 | ss_cold | 4.09 pF | 7.72 pF | 57.6 fF | 4.25 to 6.25 pF |
-| ss_hot | 4.07 pF | 7.68 pF | 57.2 fF | 4.25 to 6.25 pF |
+| ss_hot | 4.07 pF | 7.68 pF | 57.3 fF | 4.25 to 6.25 pF |
 | ff_cold | 3.07 pF | 5.80 pF | 43.4 fF | 3.75 to 5.75 pF |
 | ff_hot | 3.05 pF | 5.76 pF | 43.0 fF | 3.75 to 5.75 pF |
 
@@ -139,15 +140,15 @@ or 63, and the sweeps page lists each such search.
 
 The noise row excludes the sensor. With the noiseless sensor model in place at its series
 resonance (9.986 MHz), where the motional branch is Rm alone, the input-referred noise reads as
-follows (noise bench, CI run of 2026-12-23, 49 minutes on 8 cores).
+follows (noise bench, CI run of 2026-12-23, 33 minutes on 8 cores).
 
 | Corner | Rm 300 Ω | Rm 1 kΩ | Sensor removed |
 |---|---|---|---|
-| tt | 24.7 pA/√Hz | 12.0 pA/√Hz | 8.12 pA/√Hz |
-| ss_cold | 19.6 pA/√Hz | 9.6 pA/√Hz | 6.72 pA/√Hz |
-| ss_hot | 26.3 pA/√Hz | 12.6 pA/√Hz | 8.51 pA/√Hz |
-| ff_cold | 22.0 pA/√Hz | 11.1 pA/√Hz | 7.67 pA/√Hz |
-| ff_hot | 29.3 pA/√Hz | 14.5 pA/√Hz | 9.64 pA/√Hz |
+| tt | 23.9 pA/√Hz | 11.7 pA/√Hz | 8.07 pA/√Hz |
+| ss_cold | 18.2 pA/√Hz | 9.2 pA/√Hz | 6.65 pA/√Hz |
+| ss_hot | 25.3 pA/√Hz | 12.2 pA/√Hz | 8.46 pA/√Hz |
+| ff_cold | 21.4 pA/√Hz | 10.9 pA/√Hz | 7.62 pA/√Hz |
+| ff_hot | 28.5 pA/√Hz | 14.2 pA/√Hz | 9.60 pA/√Hz |
 
 For comparison, the sensor's own noise is 7.4 pA/√Hz at 300 Ω and 4.1 pA/√Hz at 1 kΩ.
 
@@ -157,18 +158,18 @@ sources, and a lower gate-line filter corner would reduce it.
 
 ## Output common mode and DC offset
 
-After wake-up with the motional branch as 300 Ω (wake bench, CI run of 2026-12-23, 49 minutes on 8 cores):
+After wake-up with the motional branch as 300 Ω (wake bench, CI run of 2026-12-23, 33 minutes on 8 cores):
 
 | Corner | Output common mode from VDD/2 | Differential DC offset | DC current in the 300 Ω |
 |---|---|---|---|
-| tt | 3.5 mV | −9.4 mV | 3.4 µA |
-| ss_cold | 3.5 mV | −87.8 mV | 31.8 µA |
-| ss_hot | 1.9 mV | −17.8 mV | 1.3 µA |
-| ff_cold | 3.8 mV | −15.2 mV | 1.0 µA |
-| ff_hot | 2.8 mV | +41.3 mV | 29.8 µA |
+| tt | 3.5 mV | −9.2 mV | 3.2 µA |
+| ss_cold | 3.1 mV | −90.3 mV | 31.6 µA |
+| ss_hot | 1.8 mV | −18.0 mV | 0.8 µA |
+| ff_cold | 3.8 mV | −15.9 mV | 0.7 µA |
+| ff_hot | 2.8 mV | +39.4 mV | 27.4 µA |
 
 The differential DC offset follows the DC current in the 300 Ω stand-in, which the conveyor passes
-to the TIA like the signal (31.8 µA at about 2.2 kΩ is most of the offset at ss_cold). With the
+to the TIA like the signal (31.6 µA at about 2.2 kΩ is most of the offset at ss_cold). With the
 real sensor, Cm blocks that path, and the offset is the TIA's and the conveyor's own.
 
 ## Model
@@ -179,22 +180,21 @@ fitted by the model bench from AC simulations of the blocks at the same corner, 
 core. The bench then runs the whole circuit and the model at the sensor's resonance with the
 motional branch as 300 Ω.
 
-The figures below are from `make sweeps` (model bench at each corner), and the CI run's model
-bench printed the same model minus transistors at every corner.
+The figures below are from the model bench of the CI run above, one run a corner.
 
 | Corner | Transistors | Model | Model minus transistors | TIA fit | Conveyor gain fit |
 |---|---|---|---|---|---|
-| tt | 1993.0 Ω | 1994.1 Ω | +0.005 dB | 2020 Ω | 0.980 |
-| ss_cold | 2197.5 Ω | 2205.5 Ω | +0.032 dB | 2232 Ω | 0.985 |
-| ss_hot | 2276.2 Ω | 2285.2 Ω | +0.034 dB | 2321 Ω | 0.977 |
-| ff_cold | 1689.4 Ω | 1690.7 Ω | +0.007 dB | 1713 Ω | 0.982 |
-| ff_hot | 1721.7 Ω | 1723.1 Ω | +0.007 dB | 1770 Ω | 0.965 |
+| tt | 1994.1 Ω | 1995.2 Ω | +0.005 dB | 2021 Ω | 0.980 |
+| ss_cold | 2199.4 Ω | 2208.2 Ω | +0.035 dB | 2235 Ω | 0.986 |
+| ss_hot | 2276.6 Ω | 2286.0 Ω | +0.036 dB | 2323 Ω | 0.977 |
+| ff_cold | 1689.9 Ω | 1691.3 Ω | +0.007 dB | 1713 Ω | 0.982 |
+| ff_hot | 1719.5 Ω | 1720.9 Ω | +0.007 dB | 1768 Ω | 0.964 |
 
 The least cancellation that the model leaves after the full trim search over C0 3.75 to 6.25 pF
-in 11 steps and f0 at 9.7, 10.0 and 10.3 MHz is 36.8 dB at tt (trim_range, at least 30 dB).
+in 11 steps and f0 at 9.7, 10.0 and 10.3 MHz is 36.9 dB at tt (trim_range, at least 30 dB).
 
 - The model picks a code one or two LSB below the transistors at the same C0 (29 against 31 at
-  5 pF, 4 against 5 at 3.75 pF, tt), and its cancellation after trim is deeper (48.7 against
+  5 pF, 4 against 5 at 3.75 pF, tt), and its cancellation after trim is deeper (49.1 against
   43.1 dB at 5 pF). The transistor circuit has a small current into A in phase with EXC_N,
   through the driver's bias nodes, which the model leaves out.
 - The model's wake-up is one delay and one time constant fitted to the output amplitude of the
@@ -226,12 +226,10 @@ cancellation curve (model). The core's picture is made by `make layout`.
 ## Not met
 
 - The DC current in the 300 Ω stand-in misses the project's own limit of 35 µA at two crossings
-  of the specification's ranges, 40.5 µA at ss, −40 °C with the passives low and 48.0 µA at ff,
+  of the specification's ranges, 40.7 µA at ss, −40 °C with the passives low and 45.5 µA at ff,
   85 °C with the passives high (wake bench, `signoff sim` with the crossings configuration). It is
   met at the five corners. The regulation amplifier at A has a DC gain of about 10, and a higher
   gain or an offset servo is the fix.
-- The followers' idle current spreads from 242 µA (ss_cold) to 291 µA (ff_hot) against the design
-  window of 250 to 280 µA. No row moves with it.
-- The stretch rows are missed and gate nothing: noise reads 9.64 pA/√Hz at ff_hot against the
+- The stretch rows are missed and gate nothing: noise reads 9.60 pA/√Hz at ff_hot against the
   5 pA/√Hz stretch, and cancellation 39.2 dB at ss_hot against the 40 dB stretch.
 - At the capacitance corners the array's span does not cover the whole C0 range (see Array span).
