@@ -59,7 +59,7 @@ and so are the own rows. Both planted circuit faults are caught (the divider swi
 switch on bit 4's select by trim_range), and the layout fault by LVS. Both configurations end in
 SIGNOFF PASS. One item of the project's own stays in `signoff/pending`, outside what signoff
 judges: the DC current in the 300 Ω at two crossings of the specification's ranges, which no
-corner of the run reaches (40.7 and 45.5 µA against 35 µA, from `signoff sim` runs with the
+corner of the run reaches (40.7 and 45.7 µA against 35 µA, from `signoff sim` runs with the
 crossings configuration). The followers' idle current, pending before, now holds its 250 to
 280 µA window at every corner (257 to 273 µA, own rows driver_idle_p and driver_idle_n). The model's
 tuning-range sweeps are in `doc/sweeps.md`, and the design's failures, their causes and fixes in

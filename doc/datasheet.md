@@ -226,7 +226,7 @@ cancellation curve (model). The core's picture is made by `make layout`.
 ## Not met
 
 - The DC current in the 300 Ω stand-in misses the project's own limit of 35 µA at two crossings
-  of the specification's ranges, 40.7 µA at ss, −40 °C with the passives low and 45.5 µA at ff,
+  of the specification's ranges, 40.7 µA at ss, −40 °C with the passives low and 45.7 µA at ff,
   85 °C with the passives high (wake bench, `signoff sim` with the crossings configuration). It is
   met at the five corners. The regulation amplifier at A has a DC gain of about 10, and a higher
   gain or an offset servo is the fix.

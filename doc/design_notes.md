@@ -278,8 +278,9 @@ keeps 62 mV of Vds at ss_cold, and the input device XPAA 0.26 V of Vsd at ff_hot
   at A, by a cascoded regulation amplifier or a slow offset servo, and either changes the
   conveyor's architecture.
 - The cascoded bias mirrors of the driver idle current (below) moved ib_cnv as well. Since then
-  idc reads 31.6 µA at ss_cold and 27.3 µA at ff_hot, and 40.7 and 45.5 µA at the two crossings
-  (wake bench, `signoff sim`, extracted core).
+  idc reads 31.6 µA at ss_cold and 27.4 µA at ff_hot (CI run of commit 3bdb548), and 40.7 and
+  45.7 µA at the two crossings (wake bench, `signoff sim` with the crossings configuration,
+  extracted core).
 
 ## Driver idle current
 
@@ -358,8 +359,8 @@ the extracted core, with `signoff sim signoff/crossings/soarelle_crossings.toml 
 | zin | 48.8 ohm | 42.6 ohm | 41.1 ohm | ≤ 60 ohm |
 | tz | 1686 ohm | 1610 ohm | 2342 ohm | 1600 to 2400 ohm |
 | noise | 9.70 pA/√Hz | 7.69 pA/√Hz | 8.59 pA/√Hz | ≤ 10 pA/√Hz |
-| wake_cm, wake_amp | 0.63, 1.56 µs | 1.10, 1.86 µs | 0.83, 1.77 µs | ≤ 2 µs |
-| idc (own row) | 14.9 µA | 40.7 µA | 45.5 µA | ≤ 35 µA |
+| wake_cm, wake_amp | 0.64, 1.56 µs | 1.11, 1.86 µs | 0.83, 1.76 µs | ≤ 2 µs |
+| idc (own row) | 15.0 µA | 40.7 µA | 45.7 µA | ≤ 35 µA |
 | swing_b (own row) | 1.63 % | 1.92 % | 0.95 % | ≤ 2 % |
 | zout (own row) | 17.9 ohm | 28.2 ohm | 13.8 ohm | ≤ 30 ohm |
 | pd | 0.075 µA | 0.009 µA | 0.078 µA | ≤ 1 µA |
@@ -367,8 +368,8 @@ the extracted core, with `signoff sim signoff/crossings/soarelle_crossings.toml 
 - tz read 1598.5 ohm at ss_cold with low passives, with Rf at 2.14 kohm. Rf is now 0.9 % longer,
   and the three tz figures above are from the longer Rf. The same change reads 2279 ohm at ss_hot.
 - idc misses at two crossings for the cause given under the DC current in the 300 ohm above, and
-  stays in the pending list. After the cascoded bias mirrors (third attempt under the driver idle
-  current) only the wake bench was run again at the three crossings (its wake_cm, wake_amp and
+  stays in the pending list. After the cascoded bias mirrors and the 50 µA class-AB line (under
+  the driver idle current) only the wake bench was run again at the three crossings (its wake_cm, wake_amp and
   idc figures above). The other figures are from before them.
 - The first cut read zin 127 ohm at ff, 85 °C and 1.62 V, and tz 1572 ohm at ss_cold with low
   passives, both from the spread of VQ.
