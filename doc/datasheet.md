@@ -61,7 +61,7 @@ corner).
 ## Electrical characteristics
 
 The transistor figures (source "transistors") come from one run of `signoff run signoff/soarelle.toml` in a clean clone
-(`make test`, CI run of 2026-12-23, 33 minutes on 8 cores). The core (array, dummy and conveyor) is simulated from its extracted
+(`make test`, clean-clone CI run of commit 3bdb548 on 2026-12-23, 33 minutes on 8 cores). The core (array, dummy and conveyor) is simulated from its extracted
 layout with capacitance. The bias tree, driver and TIA are schematics with junction areas and
 estimated wire loads. Min and max are over the five corners, and typ is tt. Model figures come
 from the model bench of the same run or from `make sweeps`.
@@ -140,7 +140,7 @@ or 63, and the sweeps page lists each such search.
 
 The noise row excludes the sensor. With the noiseless sensor model in place at its series
 resonance (9.986 MHz), where the motional branch is Rm alone, the input-referred noise reads as
-follows (noise bench, CI run of 2026-12-23, 33 minutes on 8 cores).
+follows (noise bench, clean-clone CI run of commit 3bdb548 on 2026-12-23, 33 minutes on 8 cores).
 
 | Corner | Rm 300 Ω | Rm 1 kΩ | Sensor removed |
 |---|---|---|---|
@@ -158,7 +158,7 @@ sources, and a lower gate-line filter corner would reduce it.
 
 ## Output common mode and DC offset
 
-After wake-up with the motional branch as 300 Ω (wake bench, CI run of 2026-12-23, 33 minutes on 8 cores):
+After wake-up with the motional branch as 300 Ω (wake bench, clean-clone CI run of commit 3bdb548 on 2026-12-23, 33 minutes on 8 cores):
 
 | Corner | Output common mode from VDD/2 | Differential DC offset | DC current in the 300 Ω |
 |---|---|---|---|

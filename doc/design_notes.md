@@ -287,7 +287,8 @@ keeps 62 mV of Vds at ss_cold, and the input device XPAA 0.26 V of Vsd at ff_hot
 The followers' current sources idled at 242 µA at ss_cold, 271 µA at tt and 291 µA at ff_hot
 (operating point, schematic), against the 250 to 280 µA window of the architecture's Driver
 section. The window is taken on the source alone, since its current is the input device's and
-sets the follower's noise; the class-AB source adds about 40 µA beside the loop. Three parts added
+sets the follower's noise; the class-AB source adds about 50 µA beside the loop (40 µA until the
+class-AB change at the end of this section). Three parts added
 up, each a mirror whose output drain moved with the supply and process while its diode stayed at
 one Vgs:
 
@@ -315,8 +316,10 @@ Attempts, each measured with an operating point at the five corners:
    at ff_hot, with XPB at w = 66.1 to centre them. The vq mirror XNR0 and XNR1 has no cascode,
    because pr sits at 0.15 V at ss_cold; its units are narrowed to w = 3.64 for the 10 % that its
    higher drain adds, and vq reads 0.339 to 0.448 V (0.336 to 0.443 V before). Taken. The gate area on ib_drv
-   grows by a quarter, and wake_amp reads 1.57 µs at tt, 1.41 µs at ss_cold and 1.66 µs at
-   ff_hot (`signoff sim signoff/soarelle.toml wake --corner NAME`).
+   grows by a quarter, and wake_amp read 1.57 µs at tt, 1.41 µs at ss_cold and 1.66 µs at
+   ff_hot (`signoff sim signoff/soarelle.toml wake --corner NAME`, with the class-AB line still
+   at 40 µA). After the class-AB change below, the clean-clone CI run of commit 3bdb548 read the
+   sources at 257 to 273 µA and wake_amp at 1.41 to 1.76 µs, the highest at ff_cold.
 
 The own rows driver_idle_p and driver_idle_n (classab bench) hold the window at every corner.
 A bigger boost for ib_drv (60 µA in place of 30 µA) was also tried with the third attempt and
