@@ -51,12 +51,17 @@ plots:
 	signoff sim $(CONFIG) tz zin noise wake readout --corner tt --samples 0 -j $(JOBS) --out build/plots
 	python3 doc/plots.py
 
-# drawn core, its GDS in build/layout/ and its picture in doc/
+# drawn leaves, each GDS in build/layout/ and its picture in doc/
+LEAVES := $(patsubst layout/%.tcl,%,$(wildcard layout/soarelle_*.tcl))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout: gds
-	$(PYTHON_EXE) layout/picture.py build/layout/soarelle_core.gds doc/core_layout.png
+	for leaf in $(LEAVES); do \
+		$(PYTHON_EXE) layout/picture.py build/layout/$$leaf.gds doc/$${leaf#soarelle_}_layout.png || exit 1; \
+	done
 
 gds:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/soarelle_core.tcl
+	for leaf in $(LEAVES); do $(MAGIC) layout/$$leaf.tcl || exit 1; done
 
 # real-number model, built once and given its parameter file at run time
 MODEL_SOURCES := model/soarelle_model.sv model/harness.cpp
