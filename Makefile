@@ -4,16 +4,20 @@ BENCHES := tz zin noise wake pd power readout pretrim stab startup swing classab
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
+SHELL := /bin/bash
 
 .PHONY: all test trim unit plots layout gds model sweeps
 
 # whole circuit at typical, every bench once, no mismatch samples
-# signoff sim exits 1 for a missed row, so the job prints its verdict and goes on; make test is
-# the gate.
-all:
-	@signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS); \
-	status=$$?; [ $$status -le 1 ] || exit $$status; \
-	[ $$status -eq 0 ] || echo "make: signoff sim exit 1, some row above is missed or not measured"
+# signoff sim exits 1 for a missed row and for a row that was not measured. A missed row is a
+# figure, so the job prints it and goes on (make test is the gate); a row that was not measured
+# means a bench did not run, and fails the job.
+all: gds model
+	@mkdir -p build; \
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) 2>&1 | tee build/all.log; \
+	status=$${PIPESTATUS[0]}; [ $$status -le 1 ] || exit $$status; \
+	if grep -q ', not measured' build/all.log; then echo "make: a row above was not measured"; exit 1; fi; \
+	[ $$status -eq 0 ] || echo "make: some row above is missed"
 
 unit:
 	python3 -m pytest -q tests
@@ -25,7 +29,7 @@ test: unit gds
 
 # production trim search and the cancellation it leaves, at one corner; MODEL=1 runs the same
 # search on the model, with the parameters that the model bench fits at that corner
-trim:
+trim: gds
 ifeq ($(MODEL),1)
 	$(MAKE) build/sweeps/$(CORNER).params
 	python3 -m model.trim build/sweeps/$(CORNER).params --folder build/trim_model/$(CORNER)
@@ -36,7 +40,9 @@ endif
 # tuning-range sweeps on the model at every corner, into doc/sweeps.md
 SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-sweeps: $(SWEEP_CORNERS:%=build/sweeps/%.params)
+sweeps: build/sweeps/sweeps.csv
+
+build/sweeps/sweeps.csv: $(SWEEP_CORNERS:%=build/sweeps/%.params)
 	python3 -m model.sweeps $^ $(SWEEP_CORNERS:%=--corner %) --out doc/sweeps.md \
 		--csv build/sweeps/sweeps.csv --folder build/sweeps/runs
 
@@ -46,8 +52,8 @@ build/sweeps/%.params: gds model
 	-signoff sim $(CONFIG) model --corner $* --samples 0 --out build/sweeps/$*
 	cp build/sweeps/$*/spec/model/$*/model_parameters.txt $@
 
-# datasheet curves in doc/, from the typical corner; the cancellation curve needs make sweeps first
-plots:
+# datasheet curves in doc/, from the typical corner; the cancellation curve comes from the sweeps
+plots: gds build/sweeps/sweeps.csv
 	signoff sim $(CONFIG) tz zin noise wake readout --corner tt --samples 0 -j $(JOBS) --out build/plots
 	python3 doc/plots.py
 

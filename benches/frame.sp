@@ -4,9 +4,9 @@ vdd VDD 0 pwl(0 {vdd*supply_start} {ramp} {vdd})
 ibias 0 IBIAS dc 10u
 
 * EXCITATION FROM 50 OHM
-vexc_p exc_p_source 0 dc {vdd/2} ac {ac_p} sin({vdd/2} {amp_p} {frequency})
+vexc_p exc_p_source 0 dc {vdd/2} ac {ac_on*amp_p} sin({vdd/2} {amp_p} {frequency})
 rexc_p exc_p_source EXC_P 50
-vexc_n exc_n_source 0 dc {vdd/2} ac {ac_n} 180 sin({vdd/2} {-amp_n} {frequency})
+vexc_n exc_n_source 0 dc {vdd/2} ac {ac_on*drive_n*amp_n} 180 sin({vdd/2} {-drive_n*amp_n} {frequency})
 rexc_n exc_n_source EXC_N 50
 
 * ENABLE AND TRIM THROUGH 100 OHM
@@ -30,7 +30,9 @@ cadc_p OUT_P 0 1p
 cadc_n OUT_N 0 1p
 
 * DEFAULTS
-* A deck sets its own values after this file, since the last .param wins.
-.param code=30 amp_p=50m amp_n=50m ac_p=0 ac_n=0 frequency=10e6
+* A deck sets its own values after this file, since the last .param wins. A deck that needs
+* EXC_N off sets drive_n=0, so the amplitudes stay the bench's own (--at amp_n=49.5m reaches
+* every run).
+.param code=30 amp_p=50m amp_n=50m drive_n=1 ac_on=0 frequency=10e6
 .param en_start=1 en_end=1 t_en=1u supply_start=1 ramp=1n
-.param c0=5p rm=300
+.param c0=5p rm=300 lm=12.7m cm=20f

@@ -4,7 +4,7 @@ from pathlib import Path
 from meas import MeasureError
 from meas.fit import fit_fundamental
 from meas.wave import read_table
-from trim.tester import FIT_FROM, RUN_TIME, SPICE_NUMBER
+from trim.tester import FIT_FROM, RUN_TIME, SPICE_NUMBER, fitted_cancellation
 
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "soarelle_model"
@@ -52,8 +52,11 @@ def sensor_arguments(sensor):
 class Model:
     """Runs of the real-number model in one folder, one process a run."""
 
-    def __init__(self, params_path, folder, binary=None):
+    def __init__(self, params_path, folder, binary=None, excitation=None):
         self.params = Path(params_path).resolve()
+        excitation = excitation or {}
+        self.amp_p = spice_value(excitation["amp_p"]) if "amp_p" in excitation else AMPLITUDE
+        self.amp_n = spice_value(excitation["amp_n"]) if "amp_n" in excitation else AMPLITUDE
         self.folder = Path(folder)
         self.binary = Path(binary) if binary is not None else BINARY
         if not self.binary.is_file():
@@ -86,5 +89,9 @@ class Model:
                 "outp": columns["outp"], "outn": columns["outn"], "irm": columns["irm"]}
 
     def output(self, name, code, frequency, sensor, both_phases):
-        run = self.run(name, code, frequency, sensor, amp_n=AMPLITUDE if both_phases else 0.0, stop=RUN_TIME)
+        run = self.run(name, code, frequency, sensor, amp_p=self.amp_p, amp_n=self.amp_n if both_phases else 0.0,
+                       stop=RUN_TIME)
         return fit_fundamental(run["time"], run["out"], frequency, FIT_FROM, RUN_TIME)
+
+    def cancellation(self, name, code, frequency, sensor):
+        return fitted_cancellation(self, name, code, frequency, sensor)

@@ -32,11 +32,8 @@ def resonance(lm, cm):
 def cancellation(model, code, c0):
     sensor = f"sensor_open c0={c0:.6g}"
     try:
-        single = model.output(f"single_{picofarads(c0)}p_code{code}", code, CHECK_FREQUENCY, sensor, False)
-        both = model.output(f"both_{picofarads(c0)}p_code{code}", code, CHECK_FREQUENCY, sensor, True)
-        if not both.amplitude > 0:
-            raise MeasureError("the residual fit gave no amplitude")
-        return {"code": code, "cancel_db": float(20 * np.log10(single.amplitude / both.amplitude)), "error": ""}
+        cancel_db = model.cancellation(f"{picofarads(c0)}p_code{code}", code, CHECK_FREQUENCY, sensor)
+        return {"code": code, "cancel_db": float(cancel_db), "error": ""}
     except MeasureError as error:
         return {"code": code, "cancel_db": None, "error": str(error)}
 

@@ -8,7 +8,7 @@ from pathlib import Path
 from meas import MeasureError
 from model.run import Model
 from trim.search import TrimError
-from trim.tester import print_figures, sensor_values, trim_and_check
+from trim.tester import excitation_values, print_figures, sensor_values, trim_and_check
 
 
 def main(argv=None):
@@ -18,7 +18,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
     Path(options.folder).mkdir(parents=True, exist_ok=True)
     try:
-        figures = trim_and_check(Model(options.params, options.folder), sensor_values(os.environ))
+        figures = trim_and_check(Model(options.params, options.folder, excitation=excitation_values(os.environ)),
+                                 sensor_values(os.environ))
     except (MeasureError, TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -6,6 +6,7 @@ import pytest
 from meas.fit import Tone
 from model import bench, characterize
 from trim.search import TrimError
+from trim.tester import fitted_cancellation
 
 UNIT = 46e-15
 FIXED = 3.6e-12
@@ -27,6 +28,9 @@ class StandIn:
         c0 = float(re.search(r"c0=([0-9.]+)p", sensor).group(1)) * 1e-12
         residual = c0 - self.fixed - code * UNIT if both_phases else c0
         return Tone(abs(residual) * 1e9, 0.3 if residual >= 0 else 0.3 + np.pi, 0.9, 0.0)
+
+    def cancellation(self, name, code, frequency, sensor):
+        return fitted_cancellation(self, name, code, frequency, sensor)
 
 
 def expected_range():

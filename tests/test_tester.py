@@ -1,10 +1,13 @@
+import re
+
 import numpy as np
 import pytest
 
 from meas import MeasureError
 from meas.fit import fit_fundamental, fit_tone
 from trim.search import Search, TrimError
-from trim.tester import FIT_FROM, RUN_TIME, TRIM_FREQUENCY, sensor_values
+from trim.tester import (CHECK_FREQUENCY, FIT_FROM, RUN_TIME, TRIM_FREQUENCY, Bench, check_ratio,
+                         excitation_values, sensor_values, trim_and_check)
 
 from tests.test_search import FIXED, UNIT, Array
 
@@ -51,3 +54,71 @@ def test_missing_waveform_still_fails():
     reference = fit_fundamental(time, value, TRIM_FREQUENCY, FIT_FROM, RUN_TIME)
     with pytest.raises(TrimError, match="missing waveform"):
         Search(lambda: reference, array.measure).run()
+
+
+# EXCITATION FROM THE BENCH
+
+def test_excitation_follows_signoff_parameters():
+    assert excitation_values({}) == {"amp_p": "50m", "amp_n": "50m"}
+    assert excitation_values({"SIGNOFF_AMP_N": "0.0495"}) == {"amp_p": "50m", "amp_n": "0.0495"}
+    with pytest.raises(MeasureError, match="SIGNOFF_AMP_P"):
+        excitation_values({"SIGNOFF_AMP_P": "half"})
+
+
+def spice(text):
+    scale = {"m": 1e-3, "p": 1e-12, "f": 1e-15}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+class IdealMacro(Bench):
+    """The tester's decks run on an ideal array: the output is the net capacitive current at A."""
+
+    def __init__(self, folder, excitation=None):
+        for name in ("header.spice", "netlist.spice"):
+            (folder / name).write_text("* empty\n")
+        super().__init__(folder, folder / "header.spice", folder / "netlist.spice", excitation)
+        self.runs = []
+
+    def simulate(self, name, deck):
+        values = dict(re.findall(r"\b(code|amp_p|amp_n|drive_n|c0|frequency)=(\S+)", deck))
+        self.runs.append((name, values))
+        c0, code = spice(values["c0"]), int(values["code"])
+        amp_p, amp_n = spice(values["amp_p"]), spice(values["amp_n"])
+        compensation = FIXED + code * UNIT
+        if "ac lin" in deck:
+            single = 1e9 * c0 * amp_p
+            both = 1e9 * abs(c0 * amp_p - compensation * amp_n)
+            return f"single = {single:.6e}\nboth = {both:.6e}\n"
+        residual = c0 * amp_p - compensation * amp_n * int(values["drive_n"])
+        time = np.arange(0, RUN_TIME + 0.25e-9, 0.25e-9)
+        out = 1e9 * residual * np.cos(2 * np.pi * spice(values["frequency"]) * time + 0.3)
+        rows = "\n".join(f"{t:.9e} {v:.9e} 0" for t, v in zip(time, out))
+        (self.folder / f"{name}.txt").write_text("time outp outn\n" + rows + "\n")
+        return ""
+
+
+def test_trim_sees_the_benchs_excitation(tmp_path):
+    # With EXC_N 1 % low the array must give 1 % more capacitance: 5 pF at 50 mV needs code 30.4,
+    # at 49.5 mV code 31.5, so a tester that forced 50 mV would pick 30 and leave about 31 dB.
+    sensor = sensor_values({})
+    nominal = trim_and_check(IdealMacro(tmp_path), sensor)
+    low = IdealMacro(tmp_path, excitation_values({"SIGNOFF_AMP_N": "49.5m"}))
+    figures = trim_and_check(low, sensor)
+    assert nominal["code"] == 30
+    assert figures["code"] == 32
+    assert figures["cancel_db"] == pytest.approx(20 * np.log10(5.0 / abs(5.0 - (3.6 + 32 * 0.046) * 0.99)), abs=0.01)
+    for name, values in low.runs:
+        assert values["amp_p"] == "50m" and values["amp_n"] == "49.5m", name
+    assert {values["drive_n"] for name, values in low.runs if name == "trim_reference"} == {"0"}
+
+
+def test_check_ratio_reads_the_printed_amplitudes():
+    assert check_ratio("noise\nsingle = 3.1e-02\nboth = 3.1e-04\n") == pytest.approx(40)
+    assert check_ratio("single = 3.1e-04\nboth = 3.1e-02\n") == pytest.approx(-40)
+
+
+@pytest.mark.parametrize("log", ["", "single = 3.1e-02\n", "single = 0\nboth = 1e-3\n",
+                                 "single = 1e-2\nboth = 0.000e+00\n", "single = nan\nboth = 1e-3\n"])
+def test_check_without_both_amplitudes_fails(log):
+    with pytest.raises(MeasureError, match="check"):
+        check_ratio(log)
