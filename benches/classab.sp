@@ -17,6 +17,8 @@ cload_n load_n 0 {cload}
 * 160 pF draws about 1.3 times the quiescent current at the peak of the 50 mV tone.
 .param cload=160p
 
+.options klu
+
 .control
 save v(EXC_P) v(EXC_N) v(drive_p) v(drive_n) i(vout_p) i(vout_n)
 set wr_singlescale

@@ -10,6 +10,8 @@ xsensor DRIVE SENSE sensor_dc c0={c0}
 
 * The window opens 3 us after EN falls, five times the slowest power-down time constant of 0.6 us,
 * so charge left on coupled gates is not missed.
+.options klu
+
 .control
 save i(vdd)
 tran 1n 6u 0 2n

@@ -9,6 +9,8 @@ xsensor DRIVE SENSE sensor c0={c0} rm={rm}
 * series resonance of 12.7 mH and 20 fF
 .param frequency=9.986269e6
 
+.options klu
+
 .control
 save v(OUT_P) v(OUT_N) v.xsensor.vmeter#branch
 tran 0.5n 25u 0 1n

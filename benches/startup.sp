@@ -9,11 +9,15 @@ xsensor DRIVE SENSE sensor_dc c0={c0}
 * EN follows the supply, since its source steps only at t_en, after the run.
 .param supply_start=0 ramp=1u t_en=1 amp_p=0 amp_n=0
 
-* Trapezoidal steps of 20 ns ring point to point in the supply current, so gear is used.
+* Trapezoidal steps of 20 ns ring point to point in the supply current, so gear is used. The run
+* ends 22 us after the ramp, since the figure looks 20 us past its end.
 .option method=gear
+.options klu
+.tran 5n {ramp+22u} 0 20n
+
 .control
 save v(VDD) v(OUT_P) v(OUT_N) i(vdd)
-tran 5n 125u 0 20n
+run
 let vdd = v(VDD)
 let outp = v(OUT_P)
 let outn = v(OUT_N)

@@ -10,6 +10,8 @@ itest 0 test_in dc 0 sin({idc} {ipeak} {frequency})
 vtest test_in SENSE 0
 .param amp_p=0 amp_n=0 idc=0 ipeak=10u
 
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

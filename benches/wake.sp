@@ -8,6 +8,8 @@ xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 EXC_P EXC_N IBIAS DRIVE SENSE 
 xsensor DRIVE SENSE sensor_dc c0={c0}
 .param en_start=0 en_end=1 t_en=1u
 
+.options klu
+
 .control
 save v(VDD) v(EN) v(OUT_P) v(OUT_N) v.xsensor.vmeter#branch v(xdut.xloops.in_p) v(xdut.xloops.in_n)
 tran 0.5n 9.2u 0 1n
