@@ -53,15 +53,4 @@ XNG nr enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XPU pg enable VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNO vocm enable_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ESTIMATED WIRE LOADS
-CW0 enable VSS 50f
-CW1 enable_b VSS 50f
-CW2 pg VSS 30f
-CW3 IBIAS VSS 20f
-CW4 nr VSS 20f
-CW5 ib_drv VSS 50f
-CW6 ib_cnv VSS 50f
-CW7 ib_tia VSS 50f
-CW8 vocm VSS 50f
-CW9 kick_b VSS 20f
 .ends soarelle_bias
