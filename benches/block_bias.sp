@@ -23,6 +23,10 @@ xnb_cnv cnv_in cnv_in 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 vtia ib_tia tia_in 0
 xnref_tia tia_in tia_in 0 0 sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
+* Gear integration, because the trapezoidal rule rings from one time step to the next on the
+* currents in the 0 V sources, by 0.4 uA either way of the mean.
+.options method=gear
+
 * The boost pulse ends about 0.15 us after EN and the lines settle within 0.8 us, so the mean is
 * taken from 2.2 to 3.2 us.
 .control
