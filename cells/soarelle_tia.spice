@@ -68,16 +68,4 @@ XPOFF2 pcasc en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XPOFF3 cmfb_o en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPOFF4 cm_dummy en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ESTIMATED WIRE LOADS
-CW1 OUT_P VSS 50f
-CW2 OUT_N VSS 50f
-CW3 in_p VSS 30f
-CW4 in_n VSS 30f
-CW5 dp_i VSS 30f
-CW6 dn_i VSS 30f
-CW7 tail VSS 30f
-CW8 pbias VSS 30f
-CW9 ib_tia VSS 20f
-CW10 cm VSS 20f
-CW11 cmfb_o VSS 20f
 .ends soarelle_tia
