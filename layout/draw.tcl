@@ -104,12 +104,13 @@ proc device_size {kind w l nf} {
 # brought out through the guard ring at the centre line. Sources are strapped on metal2 at a
 # quarter of the finger height and leave on the left, drains at minus a quarter and leave on the
 # right. A single finger keeps both straps on its centre line. The body is taken from the left
-# guard ring.
+# guard ring. With its gate contacts alternating, the generator holds the finger pitch at
+# 0.48 um for every length up to 0.19 um.
 proc mos_wires {kind w l nf nets x y half_width half_height} {
     lassign $nets drain gate source body
     set finger [expr {$w / double($nf)}]
     set interleaved [expr {$nf > 1 && $l < 0.26}]
-    set pitch [expr {$l + ($interleaved ? 0.33 : 0.29)}]
+    set pitch [expr {$interleaved ? max($l, 0.19) + 0.29 : $l + 0.29}]
     set gate_offset [expr {[string match p* $kind] ? 0.32 : 0.275}]
     set pad_half [expr {max(0.145, ($l - 0.04) / 2.0)}]
     set gate_y [expr {$finger / 2.0 + $gate_offset}]
