@@ -37,9 +37,11 @@ XNSP sink_p ib_tia VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=10.15 as=10.
 * FEEDBACK NETWORK
 * Rf is about 2.2 kohm rather than 1.94 kohm, because the loop gain of about 50 at 10 MHz and the
 * conveyor's loss at A take a few percent off the transimpedance. Slow transistors with
-* low-resistance passives at -40 C set the low end (1.61 kohm with the 3.45 um Rf).
-XRFP in_p OUT_N VSS sky130_fd_pr__res_high_po w=0.69 l=3.56 $ 3.45 um left the drawn TIA at 1712 ohm at ff_cold
-XRFN in_n OUT_P VSS sky130_fd_pr__res_high_po w=0.69 l=3.56
+* low-resistance passives at -40 C set the low end of the macro. The length sits between the TIA
+* alone at ff_cold, which read 1712 ohm at 3.45 um against its own row's 1720, and the macro at
+* ss_hot, which read 2339 ohm at 3.56 um against 2400.
+XRFP in_p OUT_N VSS sky130_fd_pr__res_high_po w=0.69 l=3.51
+XRFN in_n OUT_P VSS sky130_fd_pr__res_high_po w=0.69 l=3.51
 XCFP in_p OUT_N sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.22 pF lead against the input capacitance
 XCFN in_n OUT_P sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 

@@ -159,10 +159,10 @@ set cascode_row {
 # Feedback pairs between dummies tied to VSS, then the CMFB sense group. XRFN is named from its
 # output end, so the tracks run in_p, OUT_N, OUT_P, in_n.
 set feedback_row {
-    {XRFD1 r069 0.69 3.56 1 {VSS VSS VSS}}
-    {XRFP r069 0.69 3.56 1 {in_p OUT_N VSS}}
-    {XRFN r069 0.69 3.56 1 {OUT_P in_n VSS}}
-    {XRFD2 r069 0.69 3.56 1 {VSS VSS VSS}}
+    {XRFD1 r069 0.69 3.51 1 {VSS VSS VSS}}
+    {XRFP r069 0.69 3.51 1 {in_p OUT_N VSS}}
+    {XRFN r069 0.69 3.51 1 {OUT_P in_n VSS}}
+    {XRFD2 r069 0.69 3.51 1 {VSS VSS VSS}}
     {XCFD1 mim 11 11 1 {VSS VSS}}
     {XCFP mim 11 11 1 {in_p OUT_N}}
     {XCFN mim 11 11 1 {in_n OUT_P}}

@@ -376,3 +376,15 @@ the extracted core, with `signoff sim signoff/crossings/soarelle_crossings.toml 
   idc figures above). The other figures are from before them.
 - The first cut read zin 127 ohm at ff, 85 °C and 1.62 V, and tz 1572 ohm at ss_cold with low
   passives, both from the spread of VQ.
+
+## Trim at the bench's own excitation
+
+The trim tester wrote EXC_N at 50 mV into every deck, and the pretrim deck set it back to 50 mV
+for its second run, whatever amplitude the bench gave. With EXC_N 1 % low the array must supply
+1 % more capacitance, so a tester that assumes 50 mV lands one code short and reports a figure for
+an excitation that the bench does not have. The tester now reads SIGNOFF_AMP_P and SIGNOFF_AMP_N
+like the sensor's values, and every deck turns EXC_N off with `drive_n=0`, so the amplitudes stay
+the bench's own. A unit test runs the tester's decks on an ideal array and picks code 30 at 50 mV
+and code 32 at 49.5 mV. On the transistors, with the core extracted, the own row cancel_exc_n_low
+reads code 32 and 46.3 dB at tt (`signoff sim signoff/soarelle.toml cancel --corner tt --at
+amp_n=49.5m`).
