@@ -37,7 +37,7 @@ wrdata classab_quiescent.txt isp isn iqp iqn
 alterparam amp_p=5m
 alterparam amp_n=5m
 reset
-tran 0.25n 3u 0 0.25n
+tran 0.25n 3u 0 0.5n
 let excp = v(EXC_P)
 let excn = v(EXC_N)
 let drvp = v(drive_p)
@@ -49,7 +49,7 @@ wrdata classab_small.txt excp excn drvp drvn ioutp ioutn
 alterparam amp_p=50m
 alterparam amp_n=50m
 reset
-tran 0.25n 3u 0 0.25n
+tran 0.25n 3u 0 0.5n
 let excp = v(EXC_P)
 let excn = v(EXC_N)
 let drvp = v(drive_p)

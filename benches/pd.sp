@@ -14,7 +14,7 @@ xsensor DRIVE SENSE sensor_dc c0={c0}
 
 .control
 save i(vdd)
-tran 1n 6u 0 2n
+tran 1n 6u 0 4n
 meas tran supply avg i(vdd) from=5u to=6u
 let ipd_ua = -supply*1e6
 print ipd_ua

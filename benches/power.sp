@@ -11,7 +11,7 @@ xsensor DRIVE SENSE sensor_dc c0={c0}
 
 .control
 save i(vdd) v(VDD)
-tran 1n 3u 0 2n
+tran 1n 3u 0 4n
 let power = -i(vdd)*v(VDD)
 meas tran average_power avg power from=2u to=3u
 let p_mw = average_power*1e3

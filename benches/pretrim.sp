@@ -9,19 +9,18 @@ xsensor DRIVE SENSE sensor_open c0={c0}
 .param code=30 ac_on=1
 
 * The ratio of a linear response at one frequency, so AC at the operating point stands for the
-* transient. At tt the two agreed within 0.3 dB (design notes, run time).
+* transient. EXC_N is switched by its AC magnitude, because a reset would load the netlist again.
 .control
 save v(OUT_P) v(OUT_N)
+let exc_n = @vexc_n[acmag]
 
 * EXC_P ALONE
-alterparam drive_n=0
-reset
+alter @vexc_n[acmag] = 0
 ac lin 1 10e6 10e6
 let single = mag(v(OUT_P) - v(OUT_N))
 
 * BOTH PHASES
-alterparam drive_n=1
-reset
+alter @vexc_n[acmag] = $&exc_n
 ac lin 1 10e6 10e6
 let both = mag(v(OUT_P) - v(OUT_N))
 let pretrim_db = 20 * log10(ac1.single / both)

@@ -18,7 +18,7 @@ set wr_vecnames
 save v(OUT_P) v(OUT_N) i(vtest)
 
 * SMALL SIGNAL
-tran 0.5n 3u 0 1n
+tran 0.5n 3u 0 2n
 let outp = v(OUT_P)
 let outn = v(OUT_N)
 let itest = i(vtest)
@@ -28,7 +28,7 @@ wrdata swing_small.txt outp outn itest
 alterparam idc=70u
 alterparam ipeak=167u
 reset
-tran 0.5n 3u 0 1n
+tran 0.5n 3u 0 2n
 let outp = v(OUT_P)
 let outn = v(OUT_N)
 let itest = i(vtest)

@@ -7,7 +7,12 @@ that shows it. Rows 1 to 10 come from the first review of the plan and row 11 fr
 Rows 12 to 24 come from the review of the first cut, which ran its benches at the five corners and
 at the crossings. Rows 25 to 32 come from a reading of the designed DC level and the class-AB
 driver before they were built, worked by hand on single-device sweeps of the PDK's models, with no
-run of the macro or its blocks. The figures that the design reaches are in the README.
+run of the macro or its blocks. Rows 33 to 41 come from the review of the drawn core and the
+model, which ran CI on a fresh clone, seven cases of its own and the trim over temperature and
+supply (rows 25 to 32 and 36 of that review in the plan's design review). Rows 42 to 45 come from
+a reading of the bias-line filters for the noise with the sensor in place before they were built,
+checked by hand and by single-device runs of the PDK's models, with no run of the macro. The
+figures that the design reaches are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -221,3 +226,102 @@ run of the macro or its blocks. The figures that the design reaches are in the R
      - false figure
      - None needed, because the time constant holds. VQ must stay at or below 0.47 V.
      - ``cancel`` and ``pretrim`` at ss_hot
+   * - 33
+     - With the noiseless sensor at 300 ohm at its series resonance the input noise reads 23.9
+       pA/rtHz at tt and 28.5 at ff_hot, against 9.6 with the sensor removed. Bias noise that
+       filters at 0.5 to 2.5 MHz let through reaches DRIVE through the followers' sources and A
+       through the conveyor's tail and load currents, and the 300 ohm turns it into input current.
+     - degrades the figure a user meets
+     - The driver's source, class-AB and replica lines filtered at 250 kHz or lower on their own
+       capacitors, bypassed during the precharge. Budget 3 nV/rtHz on DRIVE and 5 nV/rtHz on A.
+     - own row ``noise_in_300`` (``noise.in_300_pa``, at most 22 pA/rtHz at every corner)
+   * - 34
+     - A limit of 12 pA/rtHz for that figure lies below its floor. With every bias term removed the
+       gate-bias resistor, the followers' devices, the bench's 50 ohm and the regulation
+       amplifier at A still sum to about 21.3 pA/rtHz at ff_hot.
+     - unreachable row
+     - Limit 22 pA/rtHz, and the amplifier's noise at A named as the next floor.
+     - own row ``noise_in_300``
+   * - 35
+     - Filtering the follower gate networks at 250 kHz puts their time constant near 0.86 µs at
+       ss, and a tone error frozen at the precharge release then decays too slowly
+       (wake_phase_amp near 3.1 µs).
+     - blocks wake rows
+     - The gate networks keep their corner near 750 kHz; only the bias lines upstream are
+       filtered lower.
+     - ``wake_amp``; own rows ``wake_phase_amp``, ``idc_phase`` at ss_cold and ss_hot
+   * - 36
+     - The tester and the pretrim deck forced EXC_N to 50 mV. With EXC_N 1 % low the tester picked
+       code 31, reported 43.1 dB and left 35.7 dB.
+     - false figure
+     - The tester and every deck take the amplitudes, C0, Lm, Cm and Rm from the bench's
+       parameters; a deck turns EXC_N off with ``drive_n=0``.
+     - ``tests/test_tester.py`` (code 30 at 50 mV, 32 at 49.5 mV); own row ``cancel_exc_n_low``
+   * - 37
+     - CI used 240 core-minutes and 41 minutes on 8 cores, about CI's limit on a 2-core machine,
+       and three more extracted leaves slow every transient.
+     - CI cannot land
+     - Single-frequency ratios by AC (pretrim and the check at the picked code), KLU in the
+       transient decks, runs no longer than their figures need, and a budget of 160
+       core-minutes.
+     - ``.ci/run`` prints its CPU time and fails above 160 core-minutes; CPU table in the design
+       notes
+   * - 38
+     - Extraction renames devices, and the classab bench read the followers' currents by instance
+       name, so four own rows would void once the driver is drawn.
+     - false failure
+     - The source and class-AB currents leave the driver through port pairs that the parent
+       joins, and the bench reads them through 0 V sources.
+     - own rows ``classab_peak``, ``classab_gain``, ``driver_idle_p``, ``driver_idle_n`` on the
+       drawn driver
+   * - 39
+     - A macro configuration with the top-level netlist alone as its schematic leaves four leaves
+       undefined, so its LVS and its row fail.
+     - blocks sign-off
+     - The macro's schematic is every file under ``cells/``.
+     - the assembled macro's LVS, which is not built yet (``signoff/pending``)
+   * - 40
+     - The README opened with prose where its table of results belongs.
+     - misses a document requirement
+     - A results table in the opening: row, limit, worst corner and figure, margin, extracted or
+       schematic, and the run.
+     - README
+   * - 41
+     - On a fresh clone ``make`` simulated nothing, because no target built the core's GDS. Every
+       row read "not measured" and it exited 0. ``make trim`` and ``make plots`` failed the same
+       way.
+     - the main job does not run
+     - ``make``, ``make trim`` and ``make plots`` build the layouts and the model first, and
+       ``make`` fails when a row is not measured.
+     - ``make`` in a fresh clone with an empty HOME (design notes, run time)
+   * - 42
+     - Setting the conveyor's tail and load filters by their corner does not remove their noise:
+       pbf carries 4.15 pF with its gates, so its corner is already near 265 kHz at ff_hot, and
+       the 6.0 pA/rtHz are the resistor's own noise above the corner, sqrt(4kT/R)/(2 pi f C).
+     - blocks the noise row at ff_hot
+     - Size each filter by its noise at 10 MHz. Longer resistors and larger capacitors were run
+       and broke the wake rows, because the tail line settles late at ss_cold (design notes).
+       The conveyor is unchanged, and the noise row stays listed.
+     - ``noise_in_300`` at ff_hot; ``wake_amp`` at ss_cold
+   * - 43
+     - vq already sees 16.7 kohm of R_rep in series with its filter and 2 pF of gates, so its time
+       constant is 0.61 to 0.92 µs. A capacitor sized from the nominal 400 kHz label takes it to
+       1.36 µs at ss_hot, and a 3 mV kick at release is still 1.5 mV at 2 µs.
+     - risks wake rows
+     - vq's capacitors are kept.
+     - ``wake_amp`` and ``wake_phase_amp`` at ss_hot
+   * - 44
+     - Doubling the coupling capacitance at the same gate-bias time constant doubles the charge
+       that the 60 µA line pull-up moves in the precharge (47 pC at ss_cold), so the slew ends
+       near 0.75 µs and the gate error at release grows to an estimated 27 mV.
+     - risks wake rows
+     - FIX_44
+     - ``wake_amp`` and ``wake_phase_amp`` at ss_cold
+   * - 45
+     - The driver's comment said that the precharge timer also fires after a supply ramp with EN
+       tied high. After a 100 µs ramp the timer capacitor lags EN by only 25 to 30 mV, so pre
+       never rises. No row fails, because every time constant is far below the ramp and the
+       start-up bench has no tone.
+     - wrong statement
+     - The comment is corrected.
+     - ``startup`` at the 100 µs ramp

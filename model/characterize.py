@@ -16,7 +16,7 @@ from meas.fit import fit_fundamental
 from meas.settle import rising_edge
 from meas.wave import read_table
 from model import fit
-from trim.tester import UPPER_LEVELS
+from trim.tester import UPPER_LEVELS, supply_voltage
 
 ROOT = Path(__file__).resolve().parent.parent
 NOMINAL_CODE = 30
@@ -170,13 +170,6 @@ wrdata reference.txt en outp outn irm
 .endc
 .end
 """
-
-
-def supply_voltage(header):
-    found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", Path(header).read_text())
-    if len(found) != 1:
-        raise MeasureError(f"{header}: expected one '.param vdd=' line, found {len(found)}")
-    return float(found[0])
 
 
 def trim_lines(vdd):

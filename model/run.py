@@ -4,13 +4,11 @@ from pathlib import Path
 from meas import MeasureError
 from meas.fit import fit_fundamental
 from meas.wave import read_table
-from trim.tester import FIT_FROM, RUN_TIME, SPICE_NUMBER, fitted_cancellation
+from trim.tester import FIT_FROM, RUN_TIME, fitted_cancellation, spice_value
 
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "soarelle_model"
 AMPLITUDE = 0.05
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-         "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 # subcircuit of benches/sensor.sp, the binary's +sensor and the values each takes
 SENSORS = {
@@ -18,14 +16,6 @@ SENSORS = {
     "sensor_open": ("open", {"c0": "c0"}),
     "sensor_dc": ("dc", {"c0": "c0", "rdc": "rm"}),
 }
-
-
-def spice_value(text):
-    match = SPICE_NUMBER.fullmatch(text)
-    if not match:
-        raise MeasureError(f"{text!r} is not a SPICE number")
-    mantissa, exponent, suffix = match.groups()
-    return float(mantissa + (exponent or "")) * SCALE.get((suffix or "").lower(), 1.0)
 
 
 def sensor_arguments(sensor):

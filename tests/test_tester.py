@@ -6,8 +6,8 @@ import pytest
 from meas import MeasureError
 from meas.fit import fit_fundamental, fit_tone
 from trim.search import Search, TrimError
-from trim.tester import (CHECK_FREQUENCY, FIT_FROM, RUN_TIME, TRIM_FREQUENCY, Bench, check_ratio,
-                         excitation_values, sensor_values, trim_and_check)
+from trim.tester import (FIT_FROM, RUN_TIME, TRIM_FREQUENCY, Bench, Session, check_ratio, excitation_values,
+                         sensor_values, trim_and_check)
 
 from tests.test_search import FIXED, UNIT, Array
 
@@ -70,31 +70,58 @@ def spice(text):
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
 
+class IdealSession:
+    """Stands for the tester's pipe-mode ngspice: an ideal array whose output is the net current at A."""
+
+    def __init__(self, folder, name, deck):
+        self.folder, self.deck, self.blocks = folder, deck, []
+        values = dict(re.findall(r"\b(c0|amp_p)=(\S+)", deck))
+        self.c0, self.amp_p = spice(values["c0"]), spice(values["amp_p"])
+
+    def command(self, lines):
+        self.blocks.append(lines)
+        text = "\n".join(lines)
+        trims = dict(re.findall(r"alter vtrim(\d) dc = (\S+)", text))
+        if not trims:
+            return ""
+        code = sum(1 << int(bit) for bit, value in trims.items() if float(value) > 0)
+        start, amplitude, frequency = re.search(r"alter @vexc_n\[sin\] = \[ (\S+) (\S+) (\S+) \]", text).groups()
+        residual = self.c0 * self.amp_p + (FIXED + code * UNIT) * float(amplitude)
+        time = np.arange(0, RUN_TIME + 0.25e-9, 0.25e-9)
+        out = 1e9 * residual * np.cos(2 * np.pi * float(frequency) * time + 0.3)
+        rows = "\n".join(f"{t:.9e} {v:.9e} 0" for t, v in zip(time, out))
+        name = re.search(r"wrdata (\S+) ", text).group(1)
+        (self.folder / name).write_text("time out_p out_n\n" + rows + "\n")
+        return ""
+
+    def close(self):
+        pass
+
+
 class IdealMacro(Bench):
-    """The tester's decks run on an ideal array: the output is the net capacitive current at A."""
+    """The tester's runs on an ideal array: the search through IdealSession, the AC check here."""
+
+    sessions = IdealSession
 
     def __init__(self, folder, excitation=None):
-        for name in ("header.spice", "netlist.spice"):
-            (folder / name).write_text("* empty\n")
+        (folder / "header.spice").write_text(".param vdd=1.8\n")
+        (folder / "netlist.spice").write_text("* empty\n")
         super().__init__(folder, folder / "header.spice", folder / "netlist.spice", excitation)
-        self.runs = []
+        self.checks = []
+
+    def session_for(self, frequency, sensor):
+        session = super().session_for(frequency, sensor)
+        self.last_session = session
+        return session
 
     def simulate(self, name, deck):
-        values = dict(re.findall(r"\b(code|amp_p|amp_n|drive_n|c0|frequency)=(\S+)", deck))
-        self.runs.append((name, values))
+        values = dict(re.findall(r"\b(code|amp_p|amp_n|c0)=(\S+)", deck))
+        self.checks.append(values)
         c0, code = spice(values["c0"]), int(values["code"])
         amp_p, amp_n = spice(values["amp_p"]), spice(values["amp_n"])
-        compensation = FIXED + code * UNIT
-        if "ac lin" in deck:
-            single = 1e9 * c0 * amp_p
-            both = 1e9 * abs(c0 * amp_p - compensation * amp_n)
-            return f"single = {single:.6e}\nboth = {both:.6e}\n"
-        residual = c0 * amp_p - compensation * amp_n * int(values["drive_n"])
-        time = np.arange(0, RUN_TIME + 0.25e-9, 0.25e-9)
-        out = 1e9 * residual * np.cos(2 * np.pi * spice(values["frequency"]) * time + 0.3)
-        rows = "\n".join(f"{t:.9e} {v:.9e} 0" for t, v in zip(time, out))
-        (self.folder / f"{name}.txt").write_text("time outp outn\n" + rows + "\n")
-        return ""
+        single = 1e9 * c0 * amp_p
+        both = 1e9 * abs(c0 * amp_p - (FIXED + code * UNIT) * amp_n)
+        return f"single = {single:.6e}\nboth = {both:.6e}\n"
 
 
 def test_trim_sees_the_benchs_excitation(tmp_path):
@@ -107,9 +134,24 @@ def test_trim_sees_the_benchs_excitation(tmp_path):
     assert nominal["code"] == 30
     assert figures["code"] == 32
     assert figures["cancel_db"] == pytest.approx(20 * np.log10(5.0 / abs(5.0 - (3.6 + 32 * 0.046) * 0.99)), abs=0.01)
-    for name, values in low.runs:
-        assert values["amp_p"] == "50m" and values["amp_n"] == "49.5m", name
-    assert {values["drive_n"] for name, values in low.runs if name == "trim_reference"} == {"0"}
+    assert low.checks == [{"code": "32", "amp_p": "50m", "amp_n": "49.5m", "c0": "5p"}]
+
+    # every transient of the search runs in one session, EXC_N off for the reference only
+    amplitudes = [re.search(r"\[ \S+ (\S+) ", line).group(1) for lines in low.last_session.blocks
+                  for line in lines if line.startswith("alter @vexc_n")]
+    assert amplitudes[0] == "0" and set(amplitudes[1:]) == {"-0.0495"}
+    assert len(amplitudes) == figures["transients"]
+
+
+def test_session_block_fails_on_an_ngspice_error(tmp_path):
+    deck = tmp_path / "broken.sp"
+    session = Session(tmp_path, "broken", "Broken deck\nr1 a 0 1k\n.end\n")
+    try:
+        assert "No. of Data Rows" not in session.command(["set wr_vecnames"])
+        with pytest.raises(MeasureError, match="block 2"):
+            session.command(["tran 1n 10n", "wrdata missing.txt v(nowhere)"])
+    finally:
+        session.close()
 
 
 def test_check_ratio_reads_the_printed_amplitudes():

@@ -24,7 +24,10 @@ SENSOR_DEFAULTS = {"c0": "5p", "rm": "300", "lm": "12.7m", "cm": "20f"}
 EXCITATION_DEFAULTS = {"amp_p": "50m", "amp_n": "50m"}
 SPICE_NUMBER = re.compile(r"[+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkgt])?", re.IGNORECASE)
 
-DECK = """Soarelle trim step {name}
+# The search's transients run in one ngspice process in pipe mode, so the macro is loaded once and
+# each step only alters the trim and EXC_N sources. Loading the extracted macro costs more than
+# the transient itself.
+SESSION_DECK = """Soarelle trim search {name}
 .include "{header}"
 .include "{netlist}"
 {upper}
@@ -33,23 +36,14 @@ DECK = """Soarelle trim step {name}
 
 xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 EXC_P EXC_N IBIAS DRIVE SENSE OUT_P OUT_N soarelle
 xsensor DRIVE SENSE {sensor}
-.param code={code} amp_p={amp_p} amp_n={amp_n} drive_n={drive_n} frequency={frequency}
+.param code=0 amp_p={amp_p} amp_n={amp_n} drive_n=1 frequency={frequency}
 .options klu
-
-.control
-save v(OUT_P) v(OUT_N)
-tran 0.5n {stop} 0 1n
-let outp = v(OUT_P)
-let outn = v(OUT_N)
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.txt outp outn
-.endc
 .end
 """
 
 # The check at the picked code is the ratio of a linear response at one frequency, so it runs as
-# AC at the operating point (design notes, run time).
+# AC at the operating point (design notes, run time). EXC_N is switched by its AC magnitude,
+# because a reset would load the netlist again.
 CHECK_DECK = """Soarelle trim check {name}
 .include "{header}"
 .include "{netlist}"
@@ -63,12 +57,11 @@ xsensor DRIVE SENSE {sensor}
 
 .control
 save v(OUT_P) v(OUT_N)
-alterparam drive_n=0
-reset
+let exc_n = @vexc_n[acmag]
+alter @vexc_n[acmag] = 0
 ac lin 1 {frequency} {frequency}
 let single = mag(v(OUT_P) - v(OUT_N))
-alterparam drive_n=1
-reset
+alter @vexc_n[acmag] = $&exc_n
 ac lin 1 {frequency} {frequency}
 let both = mag(v(OUT_P) - v(OUT_N))
 let single = ac1.single
@@ -77,10 +70,73 @@ print single both
 .end
 """
 CHECK_VALUE = re.compile(r"(?m)^(single|both)\s*=\s*(\S+)\s*$")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_value(text):
+    match = SPICE_NUMBER.fullmatch(text)
+    if not match:
+        raise MeasureError(f"{text!r} is not a SPICE number")
+    mantissa, exponent, suffix = match.groups()
+    return float(mantissa + (exponent or "")) * SCALE.get((suffix or "").lower(), 1.0)
+
+
+def supply_voltage(header):
+    found = re.findall(r"(?im)^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$", Path(header).read_text())
+    if len(found) != 1:
+        raise MeasureError(f"{header}: expected one '.param vdd=' line, found {len(found)}")
+    return float(found[0])
+
+
+class Session:
+    """One ngspice process in pipe mode on one deck; each command block ends at an echoed marker."""
+
+    def __init__(self, folder, name, deck):
+        self.folder, self.name = Path(folder), name
+        (self.folder / f"{name}.sp").write_text(deck)
+        self.log = (self.folder / f"{name}.log").open("w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, text=True, bufsize=1,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.blocks = 0
+
+    def command(self, lines):
+        self.blocks += 1
+        marker = f"end of block {self.blocks}"
+        try:
+            self.process.stdin.write("".join(f"{line}\n" for line in lines + [f"echo {marker}"]))
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise MeasureError(f"{self.name}: ngspice has exited; see {self.log.name}") from None
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            self.log.flush()
+            raise MeasureError(f"{self.name}: ngspice ended before block {self.blocks} was done; see {self.log.name}")
+        self.log.flush()
+        text = "".join(output)
+        if re.search(r"(?m)^\s*Error", text):
+            raise MeasureError(f"{self.name}: ngspice failed in block {self.blocks}; see {self.log.name}")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
 
 
 class Bench:
-    """Transient runs of the whole macro in one folder, one ngspice process a run."""
+    """Runs of the whole macro in one folder: a pipe-mode session for the search, a deck for the check."""
+
+    sessions = Session
 
     def __init__(self, folder, header, netlist, excitation=None):
         self.folder, self.header, self.netlist = Path(folder), Path(header), Path(netlist)
@@ -91,11 +147,36 @@ class Bench:
         defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", self.netlist.read_text()))
         self.upper = "\n".join(f'.include "{ROOT / level}"' for level in UPPER_LEVELS
                                if Path(level).stem.lower() not in {name.lower() for name in defined})
+        self.vdd = supply_voltage(self.header)
+        self.session, self.session_key = None, None
 
-    def deck(self, name, code, frequency, sensor, both_phases):
-        return DECK.format(name=name, header=self.header, netlist=self.netlist, upper=self.upper, root=ROOT,
-                           sensor=sensor, code=code, drive_n=1 if both_phases else 0,
-                           frequency=f"{frequency:g}", stop=f"{RUN_TIME:g}", **self.excitation)
+    def session_for(self, frequency, sensor):
+        if self.session_key != (frequency, sensor):
+            self.close()
+            deck = SESSION_DECK.format(name=f"{frequency / 1e6:g} MHz", header=self.header, netlist=self.netlist,
+                                       upper=self.upper, root=ROOT, sensor=sensor, frequency=f"{frequency:g}",
+                                       **self.excitation)
+            self.session = self.sessions(self.folder, f"session_{len(list(self.folder.glob('session_*.sp')))}", deck)
+            self.session_key = (frequency, sensor)
+            self.session.command(["set wr_singlescale", "set wr_vecnames", "save out_p out_n"])
+        return self.session
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+            self.session, self.session_key = None, None
+
+    def output(self, name, code, frequency, sensor, both_phases):
+        session = self.session_for(frequency, sensor)
+        amplitude = -spice_value(self.excitation["amp_n"]) if both_phases else 0.0
+        lines = [f"alter vtrim{bit} dc = {self.vdd * ((code >> bit) & 1):g}" for bit in range(6)]
+        lines += [f"alter @vexc_n[sin] = [ {self.vdd / 2:g} {amplitude:g} {frequency:g} ]",
+                  f"tran 0.5n {RUN_TIME:g} 0 1n", f"wrdata {name}.txt out_p out_n", "destroy all"]
+        table_path = self.folder / f"{name}.txt"
+        table_path.unlink(missing_ok=True)
+        session.command(lines)
+        table = read_table(table_path, ["out_p", "out_n"])
+        return fit_fundamental(table["time"], table["out_p"] - table["out_n"], frequency, FIT_FROM, RUN_TIME)
 
     def check_deck(self, name, code, frequency, sensor):
         return CHECK_DECK.format(name=name, header=self.header, netlist=self.netlist, upper=self.upper,
@@ -114,12 +195,8 @@ class Bench:
             raise MeasureError(f"{name}: ngspice failed (exit {result.returncode}); see {log}")
         return text
 
-    def output(self, name, code, frequency, sensor, both_phases):
-        self.simulate(name, self.deck(name, code, frequency, sensor, both_phases))
-        table = read_table(self.folder / f"{name}.txt", ["outp", "outn"])
-        return fit_fundamental(table["time"], table["outp"] - table["outn"], frequency, FIT_FROM, RUN_TIME)
-
     def cancellation(self, name, code, frequency, sensor):
+        self.close()
         log = self.simulate(name, self.check_deck(name, code, frequency, sensor))
         return check_ratio(log)
 
@@ -193,7 +270,10 @@ def main(argv=None):
     try:
         bench = Bench(os.environ.get("SIGNOFF_DIR", "."), os.environ["SIGNOFF_HEADER"],
                       os.environ["SIGNOFF_NETLIST"], excitation_values(os.environ))
-        figures = trim_and_check(bench, sensor_values(os.environ))
+        try:
+            figures = trim_and_check(bench, sensor_values(os.environ))
+        finally:
+            bench.close()
     except KeyError as missing:
         print(f"cancel: {missing} is not set; run this through signoff", file=sys.stderr)
         return 2

@@ -388,3 +388,34 @@ the bench's own. A unit test runs the tester's decks on an ideal array and picks
 and code 32 at 49.5 mV. On the transistors, with the core extracted, the own row cancel_exc_n_low
 reads code 32 and 46.3 dB at tt (`signoff sim signoff/soarelle.toml cancel --corner tt --at
 amp_n=49.5m`).
+
+## Conveyor tail and load filters for the noise with the sensor in place
+
+A contribution run of the sensor-in-place noise at ff_hot (the noise deck with the 300 ohm run
+first and its contributions written, `signoff sim` on the schematic) read 29.4 pA/√Hz, with the
+conveyor's share at 22.3: the tail and load filter resistors XRPF and XRLF at 7.1 and 6.8, the
+load replica's XNRC at 4.2, each load degeneration resistor at 3.9, each load device at 3.7, the A
+sink at 3.7 and the tail mirror XNBP at 3.7. Every variant below was run the same way, and the
+wake bench at ss_cold on the schematic (wake_amp 1.71 µs before any change).
+
+| Variant | XRPF, pbf | XRLF, ldf | in_300 at ff_hot | wake_amp at ss_cold |
+|---|---|---|---|---|
+| before | 0.35 × 160, 2.1 pF | 0.35 × 80, 2.1 pF | 29.38 pA/√Hz | 1.71 µs |
+| 1, filters sized by their noise | 0.35 × 17.5, 38 pF | 0.35 × 32, 21 pF | 29.14 | 3.56 µs |
+| 2, the tail line alone | 0.35 × 17.5, 38 pF | as before | 28.88 | not run |
+| 3, half the capacitance | 0.35 × 55, 12.6 pF | 0.35 × 66, 8.4 pF | 29.22 | not run |
+| 4, longer resistors | 0.35 × 200 | 0.35 × 170 | 28.17 | 2.11 µs |
+| 5, longer still | 0.35 × 300 | 0.35 × 300 | 27.49 | 2.15 µs |
+| 6, the load line alone | as before | 0.35 × 170 | 28.47 | 1.91 µs |
+
+- A large capacitor removes the filter resistor's own term but grounds the load and tail gates
+  at 10 MHz. The load degeneration resistors then rose from 3.9 to 4.9 pA/√Hz each, and the
+  vq terms rose with them, so the total moved by 0.2 to 0.5 pA/√Hz.
+- A longer resistor on the same capacitor lowers both its own term and what the line brings from
+  upstream, at no cost in area, but it adds its time constant to a wake-up that has no room for
+  it. At ss_cold the tail line pbf leaves VDD only 0.4 µs after enable and settles near 0.6 µs,
+  the load line ld starts only once the tail has settled, and the bypass opens at 0.78 µs while
+  ldf is still 50 mV short (variant 6, lines probed in a copy of the wake deck).
+- None was taken. Lowering the conveyor's line noise first needs a faster tail line at enable,
+  for example a pull-down on pbf that is several times stronger while the bypass runs, which
+  changes the conveyor and needs its own review. The row stays listed in `signoff/pending`.
