@@ -21,6 +21,7 @@ from trim.tester import UPPER_LEVELS, supply_voltage
 ROOT = Path(__file__).resolve().parent.parent
 NOMINAL_CODE = 30
 CODES = range(64)
+MEASURED_CODES = [0] + [1 << bit for bit in range(6)]
 REFERENCE_FREQUENCY = 9.986269e6
 REFERENCE_SENSOR = "sensor_dc c0=5p rdc=300"
 REFERENCE_STOP = 5e-6
@@ -221,7 +222,7 @@ class Run:
 
 def start_blocks(folder, header, netlist):
     deck = BLOCK_DECK.format(header=header, netlist=netlist, root=ROOT, sensor=REFERENCE_SENSOR,
-                             code=NOMINAL_CODE, codes=" ".join(str(code) for code in CODES),
+                             code=NOMINAL_CODE, codes=" ".join(str(code) for code in MEASURED_CODES),
                              bits=trim_lines(supply_voltage(header)))
     return Run(folder, "blocks", deck)
 
@@ -289,12 +290,28 @@ def driver_fits(folder, side):
             fit.fit_series_rl(f"driver_{side}_zout", frequency, impedance, TONE_BAND))
 
 
-def array_fit(folder, code):
+def array_admittance(folder, code):
     frequency, run = complex_columns(folder / f"array_{code}.txt", ["vn", "va", "ia"])
     across = run["vn"] - run["va"]
     if np.any(across == 0):
         raise MeasureError(f"array code {code}: no voltage across the array")
-    return fit.fit_series_rc(f"array_{code}", frequency, run["ia"] / across, WIDE_BAND)
+    return frequency, run["ia"] / across
+
+
+def array_fit(folder, code):
+    """Series RC of the array at a code, from code 0 and the single bits.
+
+    With drive_n and A both held, each bit's branch adds its own admittance, so only code 0 and the
+    six single bits are simulated and the other codes are their sums (design notes, run time).
+    """
+    frequency, base = array_admittance(folder, 0)
+    admittance = base.copy()
+    for bit in range(6):
+        if code >> bit & 1:
+            bit_frequency, single = array_admittance(folder, 1 << bit)
+            same_sweep(frequency, bit_frequency, f"array bit {bit}")
+            admittance += single - base
+    return fit.fit_series_rc(f"array_{code}", frequency, admittance, WIDE_BAND)
 
 
 def conveyor_fits(folder, nominal, off_units, wiring):
