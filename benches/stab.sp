@@ -38,12 +38,16 @@ save v(fp_o) v(fp_i) i(vprobe_fp) v(fn_o) v(fn_i) i(vprobe_fn) v(fq_o) v(fq_i) i
 save v(cm_o) v(cm_i) i(vprobe_cm) v(cmfb_o) v(cmfb_i) i(vprobe_cmfb) v(dp_o) v(dp_i) i(vprobe_dp) v(dn_o) v(dn_i) i(vprobe_dn)
 set wr_singlescale
 set wr_vecnames
-* C0 3.75 pF with code 0, then C0 6.25 pF with code 63
+* C0 3.75 pF with code 0, then C0 6.25 pF with code 63, altered in place because a reset would
+* load the netlist again
+let supply = @vdd[pwl]
+let full = supply[1]
 foreach condition 1 2
   if $condition = 2
-    alterparam c0=6.25p
-    alterparam code=63
-    reset
+    alter @c.xsensor.c0[capacitance] = 6.25p
+    foreach bit 0 1 2 3 4 5
+      alter vtrim{$bit} dc = $&full
+    end
   end
 
   * SINGLE-ENDED LOOPS
