@@ -4,12 +4,18 @@ Soarelle follower peak source current and large-signal gain into equal bench cap
 
 * TOP LEVEL WITH THE FOLLOWERS BROKEN OUT
 * Each follower drives its own bench capacitor through a 0 V source. The array's driven plates sit
-* on VSS, so the two loads are equal.
+* on VSS, so the two loads are equal. The current sources and class-AB sources are read through
+* 0 V sources between the driver's current ports.
 xbias VDD 0 EN IBIAS enable enable_b vocm ib_drv ib_cnv ib_tia soarelle_bias
-xdriver VDD 0 enable enable_b ib_drv EXC_P EXC_N drive_p drive_n vq fp fp fn fn fq fq sv sv soarelle_driver
+xdriver VDD 0 enable enable_b ib_drv EXC_P EXC_N drive_p drive_n vq fp fp fn fn fq fq sv sv
++ sp_o sp_i sn_o sn_i ap_o an_o soarelle_driver
 xcore VDD 0 enable enable_b ib_cnv vq vocm 0 SENSE in_p in_n TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + ra ra rb rb cm cm soarelle_core
 xtia VDD 0 enable enable_b ib_tia vocm in_p in_n OUT_P OUT_N dp dp dn dn cmfb cmfb soarelle_tia
+vsource_p sp_o sp_i 0
+vsource_n sn_o sn_i 0
+vclassab_p ap_o drive_p 0
+vclassab_n an_o drive_n 0
 vout_p drive_p load_p 0
 vout_n drive_n load_n 0
 cload_p load_p 0 {cload}
@@ -20,17 +26,17 @@ cload_n load_n 0 {cload}
 .options klu
 
 .control
-save v(EXC_P) v(EXC_N) v(drive_p) v(drive_n) i(vout_p) i(vout_n)
+save v(EXC_P) v(EXC_N) v(drive_p) v(drive_n) i(vout_p) i(vout_n) i(vsource_p) i(vsource_n) i(vclassab_p) i(vclassab_n)
 set wr_singlescale
 set wr_vecnames
 * QUIESCENT CURRENTS OF EACH FOLLOWER
 * Its current source alone, which is the input device's current, and with its class-AB source the
 * whole supply, at the operating point.
 op
-let isp = @m.xdriver.xpspa.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspb.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspc.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpspd.msky130_fd_pr__pfet_01v8[id]
-let isn = @m.xdriver.xpsna.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnb.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnc.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpsnd.msky130_fd_pr__pfet_01v8[id]
-let iqp = isp + @m.xdriver.xpap0.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpap1.msky130_fd_pr__pfet_01v8[id]
-let iqn = isn + @m.xdriver.xpan0.msky130_fd_pr__pfet_01v8[id] + @m.xdriver.xpan1.msky130_fd_pr__pfet_01v8[id]
+let isp = i(vsource_p)
+let isn = i(vsource_n)
+let iqp = isp + i(vclassab_p)
+let iqn = isn + i(vclassab_n)
 wrdata classab_quiescent.txt isp isn iqp iqn
 
 * SMALL AND LARGE TONE

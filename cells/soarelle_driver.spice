@@ -1,4 +1,5 @@
 .subckt soarelle_driver VDD VSS en en_b ib_drv EXC_P EXC_N DRIVE drive_n vq fp_o fp_i fn_o fn_i fq_o fq_i sv_o sv_i
++ sp_o sp_i sn_o sn_i ap_o an_o
 
 * BIAS MIRROR
 * The mirrors that set a designed current (the followers' sources and the class-AB bias) are
@@ -144,10 +145,10 @@ XPOFF5 gap en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XPOFF6 gan en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPOFF7 pba en VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNOFF0 ib_drv en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNOFF1 xp en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOFF1 sp_i en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNOFF2 fp_o en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNOFF3 fp_i en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNOFF4 xn en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOFF4 sn_i en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNOFF5 fn_o en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNOFF6 fn_i en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNOFF7 xq en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -163,37 +164,39 @@ XNOFF16 vq en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XNOFF17 sv_o en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * P FOLLOWER
+* The current source's drains leave on sp_o and the class-AB drains on ap_o. The parent joins
+* sp_o to sp_i and ap_o to DRIVE, so a testbench can read each current through a 0 V source.
 * Each follower runs on about 270 uA. The input device is a wide low-threshold device at about
 * 0.35 uA/um with a gm of about 6 mS.
-XPSPA xp pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XPSPB xp pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XPSPC xp pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XPSPD xp pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XNIPA xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XNIPB xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XNIPC xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XNIPD xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XNIPE xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XNIPF xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XNIPG xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XNIPH xp gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XRZP xp zp VSS sky130_fd_pr__res_high_po w=2.85 l=3 $ zero near 150 MHz
+XPSPA sp_o pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XPSPB sp_o pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XPSPC sp_o pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XPSPD sp_o pbp VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XNIPA sp_i gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIPB sp_i gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIPC sp_i gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIPD sp_i gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIPE sp_i gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIPF sp_i gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIPG sp_i gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIPH sp_i gp DRIVE VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XRZP sp_i zp VSS sky130_fd_pr__res_high_po w=2.85 l=3 $ zero near 150 MHz
 XCP zp VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * The level shifter runs at 40 uA, since the class-AB coupling loads its output. The shunt is a
 * low-threshold device, so the source keeps 0.2 V at ss_cold and 1.62 V.
-XNLP0 VDD xp fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNLP0 VDD sp_i fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTP0 fp_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNLP1 VDD xp fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNLP1 VDD sp_i fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTP1 fp_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNLP2 VDD xp fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNLP2 VDD sp_i fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTP2 fp_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNLP3 VDD xp fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNLP3 VDD sp_i fp_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTP3 fp_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNSP DRIVE fp_i VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
 * The class-AB source sits beside the loop, so the current it adds bypasses the input device.
 * Its quasi-floating gate follows fp_i above about 400 kHz and rests on pba below.
-XPAP0 DRIVE gap VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XPAP1 DRIVE gap VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XPAP0 ap_o gap VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XPAP1 ap_o gap VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
 XCAP0 fp_i gap sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCAP1 fp_i gap sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XRAP pba gap VSS sky130_fd_pr__res_high_po w=0.35 l=80
@@ -201,32 +204,32 @@ XNPA pba pre pap VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XRAPP pap gap VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm leaves little of the ripple on fp_i frozen at release
 
 * N FOLLOWER
-* Exact copy of the P follower, so the two gains match.
-XPSNA xn pbn VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XPSNB xn pbn VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XPSNC xn pbn VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XPSND xn pbn VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
-XNINA xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XNINB xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XNINC xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XNIND xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XNINE xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XNINF xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XNING xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XNINH xn gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XRZN xn zn VSS sky130_fd_pr__res_high_po w=2.85 l=3
+* Exact copy of the P follower, so the two gains match. sn_o joins sn_i and an_o joins drive_n.
+XPSNA sn_o pbn VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XPSNB sn_o pbn VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XPSNC sn_o pbn VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XPSND sn_o pbn VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=1 nf=11 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XNINA sn_i gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNINB sn_i gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNINC sn_i gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNIND sn_i gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNINE sn_i gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNINF sn_i gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNING sn_i gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XNINH sn_i gn drive_n VSS sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XRZN sn_i zn VSS sky130_fd_pr__res_high_po w=2.85 l=3
 XCN zn VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XNLN0 VDD xn fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNLN0 VDD sn_i fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTN0 fn_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNLN1 VDD xn fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNLN1 VDD sn_i fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTN1 fn_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNLN2 VDD xn fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNLN2 VDD sn_i fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTN2 fn_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNLN3 VDD xn fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNLN3 VDD sn_i fn_o VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTN3 fn_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNSN drive_n fn_i VSS VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61
-XPAN0 drive_n gan VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
-XPAN1 drive_n gan VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XPAN0 an_o gan VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
+XPAN1 an_o gan VDD VDD sky130_fd_pr__pfet_01v8 w=96 l=0.5 nf=12 ad=15.08 as=15.08 pd=107.8 ps=107.8
 XCAN0 fn_i gan sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCAN1 fn_i gan sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XRAN pba gan VSS sky130_fd_pr__res_high_po w=0.35 l=80
@@ -249,8 +252,8 @@ XPAQ sv_o pba VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=5.8 as=5.8 pd=4
 CW0 DRIVE VSS 50f
 CW1 drive_n VSS 50f
 CW2 vq VSS 20f
-CW3 xp VSS 20f
-CW4 xn VSS 20f
+CW3 sp_i VSS 20f
+CW4 sn_i VSS 20f
 CW5 xq VSS 20f
 CW6 fp_o VSS 20f
 CW7 fn_o VSS 20f

@@ -57,7 +57,8 @@ BLOCK_DECK = """Soarelle block characterization for the real-number model
 
 * LEAF BLOCKS WIRED AS IN THE MACRO
 xbias VDD 0 EN IBIAS enable enable_b vocm ib_drv ib_cnv ib_tia soarelle_bias
-xdriver VDD 0 enable enable_b ib_drv EXC_P EXC_N follower_p follower_n vq fp fp fn fn fq fq sv sv soarelle_driver
+xdriver VDD 0 enable enable_b ib_drv EXC_P EXC_N follower_p follower_n vq fp fp fn fn fq fq sv sv
++ sp sp sn sn follower_p follower_n soarelle_driver
 xcore VDD 0 enable enable_b ib_cnv vq vocm drive_n SENSE core_in_p core_in_n TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + ra ra rb rb cm cm soarelle_core
 xtia VDD 0 enable enable_b ib_tia vocm in_p in_n OUT_P OUT_N dp dp dn dn cmfb cmfb soarelle_tia
