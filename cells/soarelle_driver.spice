@@ -74,8 +74,10 @@ XCV0 vq VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 XCV1 vq VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * PRECHARGE TIMER
-* An RC from en, so the boost and the bias lines' settling do not move it. It also runs after a
-* supply ramp with EN tied high, because the capacitor lags the ramp. pre_b is low while it runs.
+* An RC from en, so the boost and the bias lines' settling do not move it. After a 1 us supply
+* ramp with EN tied high it runs too, because the capacitor lags the ramp. After a 100 us ramp the
+* lag is only 25 to 30 mV and it does not fire, which leaves the gates to settle through their own
+* networks, far faster than the ramp. pre_b is low while it runs.
 XRTM0 en tm1 VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XRTM1 tm1 tmr VSS sky130_fd_pr__res_high_po w=0.35 l=180
 XCTM0 tmr VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
