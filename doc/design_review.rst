@@ -232,9 +232,11 @@ figures that the design reaches are in the README.
        filters at 0.5 to 2.5 MHz let through reaches DRIVE through the followers' sources and A
        through the conveyor's tail and load currents, and the 300 ohm turns it into input current.
      - degrades the figure a user meets
-     - The driver's source, class-AB and replica lines filtered at 250 kHz or lower on their own
-       capacitors, bypassed during the precharge. Budget 3 nV/rtHz on DRIVE and 5 nV/rtHz on A.
-     - own row ``noise_in_300`` (``noise.in_300_pa``, at most 22 pA/rtHz at every corner)
+     - Budget 3 nV/rtHz on DRIVE and 5 nV/rtHz on A. The filters that the plan names were built
+       and run, and each broke a wake row (rows 42 to 44 and the design notes), so none is
+       taken yet.
+     - own row ``noise_in_300`` (``noise.in_300_pa``, at most 22 pA/rtHz at every corner), listed
+       in ``signoff/pending`` at 28.4 pA/rtHz at ff_hot
    * - 34
      - A limit of 12 pA/rtHz for that figure lies below its floor. With every bias term removed the
        gate-bias resistor, the followers' devices, the bench's 50 ohm and the regulation
@@ -299,7 +301,7 @@ figures that the design reaches are in the README.
        pbf carries 4.15 pF with its gates, so its corner is already near 265 kHz at ff_hot, and
        the 6.0 pA/rtHz are the resistor's own noise above the corner, sqrt(4kT/R)/(2 pi f C).
      - blocks the noise row at ff_hot
-     - Size each filter by its noise at 10 MHz. Longer resistors and larger capacitors were run
+     - Size each filter by its noise at 10 MHz. Larger capacitors and longer resistors were run
        and broke the wake rows, because the tail line settles late at ss_cold (design notes).
        The conveyor is unchanged, and the noise row stays listed.
      - ``noise_in_300`` at ff_hot; ``wake_amp`` at ss_cold
@@ -308,14 +310,17 @@ figures that the design reaches are in the README.
        constant is 0.61 to 0.92 µs. A capacitor sized from the nominal 400 kHz label takes it to
        1.36 µs at ss_hot, and a 3 mV kick at release is still 1.5 mV at 2 µs.
      - risks wake rows
-     - vq's capacitors are kept.
+     - vq's capacitors are kept. The filtered driver cut XRFV to 80 kohm with a third capacitor at
+       the same time constant.
      - ``wake_amp`` and ``wake_phase_amp`` at ss_hot
    * - 44
      - Doubling the coupling capacitance at the same gate-bias time constant doubles the charge
        that the 60 µA line pull-up moves in the precharge (47 pC at ss_cold), so the slew ends
        near 0.75 µs and the gate error at release grows to an estimated 27 mV.
      - risks wake rows
-     - FIX_44
+     - The line pull-up held constant at 180 µA (120 µA still read 1.96 µs). With it the filtered
+       driver met the wake rows on its schematic, but not once drawn and extracted (2.11 to 2.20
+       µs at ss_cold), so the filtered driver is not taken yet.
      - ``wake_amp`` and ``wake_phase_amp`` at ss_cold
    * - 45
      - The driver's comment said that the precharge timer also fires after a supply ramp with EN

@@ -20,6 +20,10 @@ is back within 2 µs of enable.
  TRIM[5:0] ─► array switch drivers                    VOCM = VDD/2 ─► CMFB and input CM loop
 ```
 
+## Results
+
+RESULTS_TEXT
+
 ## Ports
 
 | Port | Direction | Description |
@@ -37,33 +41,15 @@ is back within 2 µs of enable.
 
 | Block | File |
 |---|---|
-| Bias tree, enable buffers, wake-up boost, VOCM divider | `cells/soarelle_bias.spice` |
+| Bias tree, enable buffers, wake-up boost, VOCM divider (drawn, `layout/soarelle_bias.tcl`) | `cells/soarelle_bias.spice` |
 | Driver: AC-coupled class-AB flipped-voltage followers for P and N, VQ reference, gate-line servo and replica, precharge timer | `cells/soarelle_driver.spice` |
 | Compensation array, its switch drivers and the B dummy | `cells/soarelle_array.spice` |
 | Regulated-cascode conveyor with the input common-mode loop | `cells/soarelle_conveyor.spice` |
 | Drawn core: array and conveyor (`layout/soarelle_core.tcl`) | `cells/soarelle_core.spice` |
-| Folded-cascode TIA, Rf of 2.15 kΩ in res_high_po, two-stage continuous CMFB | `cells/soarelle_tia.spice` |
+| Folded-cascode TIA, Rf of 2.2 kΩ in res_high_po, two-stage continuous CMFB (drawn, `layout/soarelle_tia.tcl`) | `cells/soarelle_tia.spice` |
 | Top level, with every loop closed through a port pair | `cells/soarelle.spice` |
 
-## Results
-
-The datasheet (`doc/datasheet.md`) gives every figure with its minimum, typical and maximum over
-the corners, from one run of `make test` in a clean clone (`signoff run` on `signoff/core.toml`
-and `signoff/soarelle.toml`, 33 minutes on 8 cores). The macro is simulated with the core
-(array, dummy and conveyor) extracted from its layout with capacitance, and the bias tree, driver
-and TIA as schematics with junction areas and estimated wire loads. signoff labels such a mixed run
-"on the schematic".
-
-In that run every row of the specification is met at every corner, the model's two rows included,
-and so are the own rows. Both planted circuit faults are caught (the divider switch by pd, the MSB
-switch on bit 4's select by trim_range), and the layout fault by LVS. Both configurations end in
-SIGNOFF PASS. One item of the project's own stays in `signoff/pending`, outside what signoff
-judges: the DC current in the 300 Ω at two crossings of the specification's ranges, which no
-corner of the run reaches (40.7 and 45.7 µA against 35 µA, from `signoff sim` runs with the
-crossings configuration). The followers' idle current, pending before, now holds its 250 to
-280 µA window at every corner (257 to 273 µA, own rows driver_idle_p and driver_idle_n). The model's
-tuning-range sweeps are in `doc/sweeps.md`, and the design's failures, their causes and fixes in
-`doc/design_notes.md`.
+## Plots
 
 ![Transimpedance at tt](doc/tz_tt.png)
 
@@ -86,34 +72,52 @@ branch as 300 Ω. The readout plot shows the envelopes of the output and the mot
 the full sensor model as they ring up at resonance, and its figure is fitted over the shaded 20
 to 25 µs.
 
+## Layout
+
+Three of the four leaves are drawn in Magic from the kit's device generators, with the row and
+channel procedures of `layout/draw.tcl`, and pass DRC and LVS. The driver is still a schematic
+with estimated wire loads (`signoff/pending`).
+
+| Leaf | Size | Matching |
+|---|---|---|
+| Core: array, B dummy and conveyor | 558 × 391 µm | array common-centroid in one 25 × 19 grid with a dummy ring, conveyor halves mirrored about its axis |
+| TIA | 131 × 182 µm | cross-coupled input quad, interleaved folding sources and cascodes, Rf and Cf pairs between dummies, matched output tracks |
+| Bias tree | 127 × 89 µm | mirror outputs interleaved with their diode in one row, end dummies |
+
 ![Drawn core](doc/core_layout.png)
 
-The core is 558 × 391 µm. The array of 4.65 µm MIM units is placed common-centroid in one grid of
-25 × 19 with a ring of dummy units, and the device rows of conveyor halves A and B sit above and
-below the array's axis. The picture is made by `make layout` (`layout/picture.py`).
+![Drawn TIA](doc/tia_layout.png)
+
+![Drawn bias tree](doc/bias_layout.png)
+
+The pictures are made by `make layout` (`layout/picture.py`).
 
 ## Use
 
 Soarelle needs ngspice 45, Magic, Verilator 5 with a C++ compiler, the SKY130A PDK under
 `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the sign-off command installed on the
-project's machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the run ends
-in SIGNOFF OPEN at best.
+project's machines. Only a `signoff run` whose last line is SIGNOFF PASS is signed off.
 
 ```
-make          # every bench once at typical, without mismatch samples, printing its figures
+make          # draws the leaves, builds the model, runs every bench once at typical
 make test     # unit tests, then signoff run on each configuration in signoff/, then the pending list
 ```
 
-`make plots` remakes the plots above and needs matplotlib, and its cancellation curve needs
-`make sweeps` first. `make layout` draws the core in
-Magic (`build/layout/soarelle_core.gds`) and remakes its picture with `$PYTHON_EXE`, which has the
-klayout module; `make gds` draws it alone, as `make test` does. `make trim CORNER=ss_cold` runs the
-production trim search and the cancellation it leaves at one corner, and `make trim MODEL=1
-CORNER=ss_cold` runs the same search on the model with the parameters that the model bench fits
-there. `make model` builds the real-number model (`model/soarelle_model.sv`) with Verilator, and
-`make sweeps` runs the model bench at every corner and the tuning-range sweeps on the model into
-`doc/sweeps.md`. The search is in `trim/` and
-its measurement code in `meas/`. A bench runs at the crossings of the specification's ranges with
+`make` prints every figure and its row. It fails when a bench gives no figure, and goes on past a
+missed row, because `make test` is the gate. `make test` runs `signoff run` on
+`signoff/core.toml` (the drawn core alone), `signoff/blocks.toml` (the drawn TIA and bias tree
+alone) and `signoff/soarelle.toml` (the whole macro on the extracted leaves), and `.ci/run` calls
+it and prints its own CPU time against a budget of 160 core-minutes.
+
+`make layout` draws every leaf in Magic (`build/layout/`) and remakes its picture with
+`$PYTHON_EXE`, which has the klayout module; `make gds` draws them alone. `make plots` remakes the
+plots above and needs matplotlib; it runs the model sweeps first for the cancellation curve.
+`make trim CORNER=ss_cold` runs the production trim search and the cancellation it leaves at one
+corner, and `make trim MODEL=1 CORNER=ss_cold` runs the same search on the model with the
+parameters that the model bench fits there. `make model` builds the real-number model
+(`model/soarelle_model.sv`) with Verilator, and `make sweeps` runs the model bench at every corner
+and the tuning-range sweeps on the model into `doc/sweeps.md`. The search is in `trim/` and its
+measurement code in `meas/`. A bench runs at the crossings of the specification's ranges with
 `signoff sim signoff/crossings/soarelle_crossings.toml BENCH --corner NAME --samples 0`.
 
 ## Layout of the repository
@@ -126,6 +130,6 @@ its measurement code in `meas/`. A bench runs at the crossings of the specificat
 | `trim/` | production trim search, run as the `cancel` bench |
 | `model/` | real-number model, its Verilator harness, the model bench with its block fits, the sweeps |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `layout/` | Magic script of the drawn core and its picture generator |
+| `layout/` | Magic scripts of the drawn leaves, their shared procedures and the picture generator |
 | `tests/` | unit tests of the measurement and trim code, own cases and planted faults |
 | `doc/` | datasheet, model sweeps, design review table, design notes and plots |

@@ -419,3 +419,107 @@ wake bench at ss_cold on the schematic (wake_amp 1.71 µs before any change).
 - None was taken. Lowering the conveyor's line noise first needs a faster tail line at enable,
   for example a pull-down on pbf that is several times stronger while the bypass runs, which
   changes the conveyor and needs its own review. The row stays listed in `signoff/pending`.
+
+## Drawing the bias tree and the TIA
+
+Both leaves are drawn with the row and channel procedures that the core's script used, now shared
+in `layout/draw.tcl`. The move left the core's GDS unchanged (a KLayout XOR over every layer found
+no difference).
+
+- The first MIM wiring broke two rules: metal3 that is not the bottom plate must keep 1.34 µm from
+  the MIM layer (capm.11), and the bottom plate's own stub must keep 0.4 µm from the wide plate
+  (met3.3d). The top plate now drops to metal3 1.4 µm out, in a 1 µm margin left of each unit,
+  and the bottom-plate stub sits 0.6 µm out. The top plate cannot leave on the right, where the
+  generator puts the bottom plate's metal4 strip.
+- The bias bench's read currents alternated between 9.51 and 10.26 µA from one time step to the
+  next at ss_cold under the trapezoidal rule, around the right mean. The deck uses Gear.
+- The pg mirror's units with two fingers made the widest row. One finger a unit gives a leaf of
+  127 × 89 µm, 11 % smaller. On its extracted layout each output reads within 1.16 % of IBIAS at
+  every corner (own row bias_currents, `signoff run signoff/blocks.toml`).
+- The MOS wiring assumed a finger pitch of l + 0.33 µm for interleaved fingers, but the generator
+  keeps 0.48 µm up to l = 0.19 µm. With the TIA's 0.18 µm input pair the vias sat off the
+  stripes (16 KLayout and 224 Magic m1.2 errors). The pitch is now max(l, 0.19) + 0.29 µm.
+- In the first TIA layout each row's track order followed the first appearance of its nets, so
+  OUT_P and OUT_N had other neighbours and lengths (99.7 against 104.6 fF). Each pair now sits
+  between matching neighbours and its tracks run the full row length. The outputs match within
+  1.3 % and in_p and in_n within 0.3 %.
+- A floating 1 A test source read 4038 ohm, twice Rf, because each side took the whole current.
+  The TIA bench drives 0.5 A, the ±i/2 that the conveyor hands over.
+- The TIA alone read 1712 ohm at ff_cold on its extracted layout against its own row's 1720
+  ohm, because Rf is low there and nothing of the conveyor's loss is present. Rf at 3.56 µm gave
+  1756 ohm there but 2339 ohm for the whole macro at ss_hot against 2400. At 3.51 µm the TIA
+  alone reads 1736 ohm at ff_cold and the macro 2313 ohm at ss_hot (`signoff sim`, core, bias tree
+  and TIA extracted).
+
+## Filtered and drawn driver, not taken
+
+The driver's bias lines were filtered for the noise with the sensor in place, and the result was
+drawn. Neither is in the macro yet, because the drawn driver misses the wake-up at ss_cold.
+
+- The source gate lines pbp and pbn got 100 kohm into three 31 µm units (near 210 kHz), the
+  replica's line 200 kohm into one unit, each with an NMOS bypass on pre. The pbd mirror went to
+  100 µA so it slews the larger capacitors. vq's XRFV went from 110 to 80 kohm with a third
+  capacitor at the same time constant, and a new 1.5 MHz filter keeps the reference mirror's
+  noise off vq. The gate-bias resistors were halved with ten coupling units a side.
+- A filter on the level-shifter sinks' gate took the bias tree's kick, so ib_drv and everything
+  after it started 0.5 µs late (wake_amp 4.4 µs at ss_cold). Removed.
+- A filtered class-AB line (160 kohm, 3.9 pF) took the charge that fp_i pushes onto the class-AB
+  gates at enable, and wake_amp read 3.6 µs at ff_hot. The class-AB gates rest on pba as before.
+- Twice the coupling charge on the line pull-up's 120 µA left the line 146 mV high at release and
+  wake_amp at 2.26 µs at ss_cold. At 180 µA, held constant, it read 1.71 to 1.86 µs.
+- In the drawn driver the alphabetical spine order put gap beside gn, which gave a 0.72 %
+  systematic P/N gain error; an order with each pair between quiet nets gives 0.096 % and 0.084°
+  over 10 samples. The drawn wiring cost the N follower loop 9° (43.4°), and a second lead
+  capacitor a follower brought it to 61.7°.
+- With that driver the noise with the sensor in place read 24.8 pA/√Hz at ff_hot on its
+  schematic and 24.5 with the driver extracted (19.5 at tt), the driver's share falling from 15.0
+  to 10.3. The rest comes from the conveyor (20.8), the TIA (6.7) and the bias tree (4.5).
+- Extracted, wake_amp read 2.11 to 2.20 µs at ss_cold at all four tone phases (1.71 to 1.86 on its
+  schematic), and 1.56 µs at ff_cold. The precharge ends about 0.2 µs later, because the drawn
+  MIM units of the timer are split in two and carry more edge capacitance, and vq, the line and
+  the servo then settle with a tail of about 0.7 µs. A shorter timer (150 µm in place of 180)
+  read 2.21 µs, and a longer one 2.11 to 2.18 µs, so the release time is not the cause. Not
+  taken. The macro keeps the schematic driver with its estimated wire loads, and the noise row
+  and the drawn driver stay in `signoff/pending`.
+
+## Run time
+
+CI had used 240 core-minutes with only the core extracted, about CI's 120 minutes on a 2-core
+machine. Most of it was not simulation: loading the extracted macro with the PDK's models costs
+ngspice 10 to 25 s a run, against about 10 s for a 1.5 µs transient, and every operating point
+needed gmin stepping after a failed direct attempt. The cuts, each checked against the figures it
+touches:
+
+- pretrim and the check at the picked code are AC runs at the operating point. At tt pretrim read
+  35.918 dB by transient and 35.919 dB by AC (`signoff sim signoff/soarelle.toml pretrim --corner
+  tt`, core extracted). EXC_N is switched by its AC magnitude, so the netlist loads once.
+- The trim search runs its transients in one ngspice session in pipe mode, which alters the trim
+  and EXC_N sources between steps. It picks the same codes with the same figures as separate
+  runs (code 31, 43.104 dB, and code 32, 46.296 dB with EXC_N 1 % low, at tt).
+- The noise and stability decks alter C0, Rm and the trim sources in place of a reset. Their
+  figures are unchanged (in_300 28.432 against 28.433 pA/√Hz at ff_hot; the stability sweeps at
+  ss_cold identical to the last digit).
+- `.options noopiter` sends every operating point straight to gmin stepping, which every one of
+  them needed. The stability sweeps moved by 2e-7 and ran 20 % faster.
+- KLU in the transient decks, and a maximum step of 2 ns in wake, readout and swing, 0.5 ns in
+  classab and 4 ns in pd and power. At the binding corners wake_amp moved by 0.002 µs (ss_cold,
+  ff_cold), classab_gain by 0.00001 % at tt, and swing, pd and power not in their printed digits.
+  readout's tz_res_ohm moved by 8 ohm against a margin near 400 ohm; its printed motional current
+  moved by 13 %, because a coarse step damps the high-Q ring-up, and it has no row.
+- The start-up run ends 22 µs after the ramp, which its figure needs, in place of 125 µs.
+- The model bench simulates the array at code 0 and at each single bit and sums the branch
+  admittances for the other codes, since drive_n and A are both held. Against all 64 simulated
+  codes at tt the sum differs by at most 0.043 % in admittance and 0.016 % in fitted
+  capacitance. Its block deck had spent 160 of its 200 s in 69 operating points.
+- The fault and the configurations of the drawn leaves aim at short rows: the layout faults fail
+  LVS, and the leaves' own rows are AC runs or one short transient.
+
+CPU_TABLE
+
+## The main job on a fresh clone
+
+On a fresh clone `make` drew no layout, so every row read "not measured" and it still exited 0.
+`make`, `make trim` and `make plots` now build the leaves' GDS and the model first, and `make`
+fails when a row is not measured while it still goes on past a missed row. In a fresh clone with an
+empty HOME, `make JOBS=4` ran every bench at tt with every row measured and exited 0, in 342 s
+and 20 core-minutes (commit 10b373b, before the driver's current ports).
