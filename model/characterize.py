@@ -29,6 +29,7 @@ ENABLE_TIME = 1e-6
 FINAL_WINDOW = 1e-6           # last whole periods of the reference run
 WAKE_WINDOW = 3e-6            # after enable
 KICK_LIMIT = 0.5              # offset excursion, in final amplitudes, that voids a period's amplitude
+QUIET_LIMIT = 0.1             # amplitude, in final amplitudes, of a period before the output wakes
 DRIVER_BAND = (1e6, 30e6)
 WIDE_BAND = (1e6, 30e6)
 # R + jwL holds for the followers and the conveyor only near the tone, because the conveyor's
@@ -383,6 +384,11 @@ def reference_figures(folder):
     middles, amplitudes, offsets = fit.envelope(time, output, REFERENCE_FREQUENCY, enable, enable + WAKE_WINDOW)
     # Periods where the output still kicks from its wake-up offset hold no tone amplitude.
     calm = np.abs(offsets - final.offset) < KICK_LIMIT * final.amplitude
+    # A burst before the output wakes is no part of the rise that a delay and one time constant
+    # describe, so the envelope starts at the last quiet period (ff_cold showed 12 % at 0.35 us).
+    quiet = np.nonzero(calm & (amplitudes < QUIET_LIMIT * final.amplitude))[0]
+    if quiet.size:
+        calm[:quiet[-1]] = False
     wake = fit.fit_wake("wake", middles[calm] - enable, amplitudes[calm] / final.amplitude,
                         1 / REFERENCE_FREQUENCY)
     inside = time >= REFERENCE_STOP - FINAL_WINDOW

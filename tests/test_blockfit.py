@@ -203,12 +203,15 @@ def test_netlist_without_the_core_fails(tmp_path):
 
 # TRANSISTOR REFERENCE
 
-def reference_run(path, transimpedance=1990.0, delay=0.35e-6, tau=60e-9, sign=1.0, stop=5e-6):
+def reference_run(path, transimpedance=1990.0, delay=0.35e-6, tau=60e-9, sign=1.0, stop=5e-6, burst=None):
     frequency = characterize.REFERENCE_FREQUENCY
     time = np.arange(0, stop + 0.25e-9, 0.5e-9)
     enable = characterize.ENABLE_TIME
     current = 117e-6 * np.cos(2 * np.pi * frequency * time) + 10e-6
     share = fit.wake_envelope(time - enable, delay, tau)
+    if burst is not None:
+        at, size = burst
+        share = share + np.where(np.abs(time - enable - at) < 0.05e-6, size, 0.0)
     output = sign * transimpedance * share * 117e-6 * np.cos(2 * np.pi * frequency * time - 0.08)
     common = 0.9 + 0.0 * time
     rows = [" time en outp outn irm"]
@@ -224,6 +227,14 @@ def test_reference_figures_of_a_known_run(tmp_path):
     assert figures["vocm_v"] == pytest.approx(0.9, abs=1e-9)
     assert figures["wake"].values["delay_s"] == pytest.approx(0.35e-6, rel=0.05)
     assert figures["wake"].values["tau_s"] == pytest.approx(60e-9, rel=0.15)
+
+
+def test_burst_before_the_wake_is_left_out(tmp_path):
+    # two periods of 15 % well before the rise, then quiet, as ff_cold showed
+    reference_run(tmp_path / "reference.txt", delay=0.6e-6, burst=(0.3e-6, 0.15))
+    wake = characterize.reference_figures(tmp_path)["wake"]
+    assert wake.values["delay_s"] == pytest.approx(0.6e-6, rel=0.05)
+    assert wake.values["tau_s"] == pytest.approx(60e-9, rel=0.15)
 
 
 def test_reference_sees_a_factor_of_two_and_a_swapped_sign(tmp_path):
