@@ -16,14 +16,15 @@ def rows_of(config):
     return rows + data.get("spec", [])
 
 
-def limit_text(row):
+def limit_text(row, unit):
     parts = []
     if "min" in row:
         parts.append(f"≥ {row['min']:g}")
     if "max" in row:
         parts.append(f"≤ {row['max']:g}")
-    text = " and ".join(parts) if parts else "printed"
-    return text + (" (stretch)" if row.get("stretch") else "")
+    if not parts:
+        return "printed"
+    return " and ".join(parts) + f" {unit}" + (", stretch" if row.get("stretch") else "")
 
 
 def margin(row, value):
@@ -44,7 +45,7 @@ def table(config, values_path):
     for row in rows_of(config):
         records = values.get(row["name"])
         if not records:
-            lines.append(f"| {row['name']} | {limit_text(row)} | not measured | | | |")
+            lines.append(f"| {row['name']} | {limit_text(row, row.get('unit', ''))} | not measured | | | |")
             continue
         scored = [(margin(row, float(record["value"])), record) for record in records]
         if scored[0][0] is None:
@@ -53,8 +54,10 @@ def table(config, values_path):
             worst_margin, worst = min(scored, key=lambda item: item[0])
         unit = row.get("unit", worst["unit"])
         netlist = "extracted" if all(record["netlist"] == "layout" for record in records) else "schematic"
+        if row["figure"].startswith("model."):
+            netlist = "model"
         shown = "" if worst_margin is None else f"{worst_margin:.3g} {unit}"
-        lines.append(f"| {row['name']} | {limit_text(row)} {unit} | {worst['where']} | {float(worst['value']):.4g} {unit} "
+        lines.append(f"| {row['name']} | {limit_text(row, unit)} | {worst['where']} | {float(worst['value']):.4g} {unit} "
                      f"| {shown} | {netlist} |")
     return lines
 

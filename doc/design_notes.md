@@ -482,6 +482,27 @@ drawn. Neither is in the macro yet, because the drawn driver misses the wake-up 
   taken. The macro keeps the schematic driver with its estimated wire loads, and the noise row
   and the drawn driver stay in `signoff/pending`.
 
+## First clean-clone run with the drawn bias tree and TIA
+
+The first `.ci/run` in a clean clone with the bias tree and the TIA extracted (commit 38683d2,
+1124 s, 125.6 core-minutes) failed two items, both new with the drawn leaves:
+
+- The model bench stopped at ff_cold with a poor wake-up fit (2.61 % rms against 2 %). The
+  output showed a burst of 12 % of its final amplitude at 0.35 µs after enable, one period long,
+  then went quiet again before it woke at 0.5 µs, and a delay with one time constant cannot hold
+  that. The fit now starts at the last quiet period (below 10 % of the final amplitude) before the
+  rise, and reads 0.57 % rms at ff_cold on the same run. A unit test plants such a burst.
+- The planted divider fault no longer failed pd, because it patched the bias tree's schematic and
+  the macro now simulates the bias tree from its layout. The same slip is now planted in the
+  layout script, and pd reads 23.6 µA at ff_hot with it.
+- Start-up after a 1 µs supply ramp at ss_cold reads 1.985 µs against 2 µs with the bias tree
+  extracted, against 1.30 µs with it as a schematic and 1.32 µs with only the TIA extracted
+  (`signoff sim signoff/soarelle.toml startup --corner ss_cold --at ramp=1u`, each variant in a
+  copy). The supply current reaches its final value with a tail of about a microsecond, 1.2 %
+  short at 1.8 µs after the ramp, where the schematic has settled by 1.5 µs. KLU, the shorter run
+  and noopiter were each taken out and changed nothing. The row is met with 15 ns to spare, and
+  the cause in the drawn bias tree is not found yet.
+
 ## Run time
 
 CI had used 240 core-minutes with only the core extracted, about CI's 120 minutes on a 2-core
