@@ -24,11 +24,7 @@ SENSOR_DEFAULTS = {"c0": "5p", "rm": "300", "lm": "12.7m", "cm": "20f"}
 EXCITATION_DEFAULTS = {"amp_p": "50m", "amp_n": "50m"}
 SPICE_NUMBER = re.compile(r"[+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|[fpnumkgt])?", re.IGNORECASE)
 
-# The search's transients run in one ngspice process in pipe mode, so the macro is loaded once and
-# each step only alters the trim and EXC_N sources. Loading the extracted macro costs more than
-# the transient itself.
-SESSION_DECK = """Soarelle trim search {name}
-.include "{header}"
+MACRO = """.include "{header}"
 .include "{netlist}"
 {upper}
 .include "{root}/benches/frame.sp"
@@ -36,7 +32,13 @@ SESSION_DECK = """Soarelle trim search {name}
 
 xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 EXC_P EXC_N IBIAS DRIVE SENSE OUT_P OUT_N soarelle
 xsensor DRIVE SENSE {sensor}
-.param code=0 amp_p={amp_p} amp_n={amp_n} drive_n=1 frequency={frequency}
+"""
+
+# The search's transients run in one ngspice process in pipe mode, so the macro is loaded once and
+# each step only alters the trim and EXC_N sources. Loading the extracted macro costs more than
+# the transient itself.
+SESSION_DECK = """Soarelle trim search {name}
+""" + MACRO + """.param code=0 amp_p={amp_p} amp_n={amp_n} drive_n=1 frequency={frequency}
 .options klu
 .end
 """
@@ -45,15 +47,7 @@ xsensor DRIVE SENSE {sensor}
 # AC at the operating point (design notes, run time). EXC_N is switched by its AC magnitude,
 # because a reset would load the netlist again.
 CHECK_DECK = """Soarelle trim check {name}
-.include "{header}"
-.include "{netlist}"
-{upper}
-.include "{root}/benches/frame.sp"
-.include "{root}/benches/sensor.sp"
-
-xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 EXC_P EXC_N IBIAS DRIVE SENSE OUT_P OUT_N soarelle
-xsensor DRIVE SENSE {sensor}
-.param code={code} amp_p={amp_p} amp_n={amp_n} ac_on=1
+""" + MACRO + """.param code={code} amp_p={amp_p} amp_n={amp_n} ac_on=1
 
 .control
 save v(OUT_P) v(OUT_N)

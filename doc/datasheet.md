@@ -246,7 +246,7 @@ are in `doc/sweeps.md`, with their command and date.
 The curves are made by `make plots` (`doc/plots.py`) from `signoff sim` runs of the tz, zin,
 noise, wake and readout benches at tt, and from `make sweeps` for the cancellation curve (model).
 The plots shown were made before the TIA and the bias tree were drawn, with only the core
-extracted and Rf 2 % shorter, and were not remade. The leaves' pictures are made by `make layout`.
+extracted and Rf at 3.45 µm in place of 3.51, and were not remade. The leaves' pictures are made by `make layout`.
 
 ## Not met
 
