@@ -521,7 +521,8 @@ touches:
   figures are unchanged (in_300 28.432 against 28.433 pA/√Hz at ff_hot; the stability sweeps at
   ss_cold identical to the last digit).
 - `.options noopiter` sends every operating point straight to gmin stepping, which every one of
-  them needed. The stability sweeps moved by 2e-7 and ran 20 % faster.
+  them needed. In a cut-down copy of the stability deck at ss_cold the sweeps moved by 2e-7 and
+  ran 20 % faster.
 - KLU in the transient decks, and a maximum step of 2 ns in wake, readout and swing, 0.5 ns in
   classab and 4 ns in pd and power. At the binding corners wake_amp moved by 0.002 µs (ss_cold,
   ff_cold), classab_gain by 0.00001 % at tt, and swing, pd and power not in their printed digits.
@@ -535,7 +536,35 @@ touches:
 - The fault and the configurations of the drawn leaves aim at short rows: the layout faults fail
   LVS, and the leaves' own rows are AC runs or one short transient.
 
-CPU_TABLE
+The table gives each bench's CPU time (user plus system) for one run at tt, before the cuts
+(commit c1291b8, only the core extracted) and after them (commit 55aed92 and later, the core,
+the TIA and the bias tree extracted), each timed around `signoff sim signoff/soarelle.toml BENCH
+--corner tt --samples 0` while four such streams shared the machine, and multiplied by the runs
+that CI makes. A run of cancel is one trim search with its check. The shared machine makes every
+figure read high: the whole clean-clone `.ci/run` of commit 55aed92, with the three
+configurations, their DRC, LVS and extraction and the faults, used 135.3 core-minutes, and the
+same run before the model's wake fit was mended 125.6. Two benches got slower: stab, from 160 to
+258 s a run, and the AC decks tz, zin, zout and noise by a few seconds, since the TIA and the
+bias tree are extracted; stab's cause was not looked into.
+
+| Bench | Runs in CI | Before, s a run | After, s a run | Before, core-minutes in CI | After, core-minutes in CI |
+|---|---|---|---|---|---|
+| cancel | 16 | 211 | 160 | 52.8 | 42.7 |
+| wake | 21 | 144 | 75 | 50.4 | 26.3 |
+| model | 6 | 263 | 156 | 26.3 | 15.6 |
+| pretrim | 35 | 51 | 23 | 29.5 | 13.4 |
+| startup | 10 | 81 | 46 | 13.5 | 7.6 |
+| classab | 5 | 177 | 112 | 14.8 | 9.4 |
+| stab | 5 | 160 | 258 | 13.3 | 21.5 |
+| readout | 2 | 291 | 127 | 9.7 | 4.2 |
+| swing | 5 | 108 | 56 | 9.0 | 4.6 |
+| pd | 10 | 50 | 38 | 8.3 | 6.3 |
+| noise | 5 | 25 | 33 | 2.1 | 2.8 |
+| zin | 5 | 20 | 26 | 1.7 | 2.2 |
+| tz | 5 | 22 | 24 | 1.9 | 2.0 |
+| zout | 5 | 20 | 25 | 1.7 | 2.1 |
+| power | 1 | 36 | 33 | 0.6 | 0.5 |
+| all benches | | | | 236 | 161 |
 
 ## The main job on a fresh clone
 
