@@ -295,7 +295,7 @@ figures that the design reaches are in the README.
      - the main job does not run
      - ``make``, ``make trim`` and ``make plots`` build the layouts and the model first, and
        ``make`` fails when a row is not measured.
-     - ``make`` in a fresh clone with an empty HOME (design notes, run time)
+     - ``make`` in a fresh clone with an empty HOME (design notes, the main job on a fresh clone)
    * - 42
      - Setting the conveyor's tail and load filters by their corner does not remove their noise:
        pbf carries 4.15 pF with its gates, so its corner is already near 265 kHz at ff_hot, and
