@@ -540,7 +540,8 @@ The table gives each bench's CPU time (user plus system) for one run at tt, befo
 (commit c1291b8, only the core extracted) and after them (commit 55aed92 and later, the core,
 the TIA and the bias tree extracted), each timed around `signoff sim signoff/soarelle.toml BENCH
 --corner tt --samples 0` while four such streams shared the machine, and multiplied by the runs
-that CI makes. A run of cancel is one trim search with its check. The shared machine makes every
+that CI makes. A run of cancel is one trim search with its check. The before figures of cancel
+and model come from an earlier timing of the same commit, under the same kind of load. The shared machine makes every
 figure read high: the whole clean-clone `.ci/run` of commit 55aed92, with the three
 configurations, their DRC, LVS and extraction and the faults, used 135.3 core-minutes, and the
 same run before the model's wake fit was mended 125.6. Two benches got slower: stab, from 160 to
