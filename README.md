@@ -26,8 +26,8 @@ Every figure below comes from one clean-clone run of `.ci/run` (commit 55aed92 o
 20 minutes and 135 core-minutes on 8 cores), which runs `signoff run` on each configuration in
 `signoff/`. In the whole macro (`signoff/soarelle.toml`) the core, the TIA and the bias tree are
 simulated from their extracted layouts and the driver from its schematic with estimated wire
-loads, which signoff labels "schematic"; model and trim_range are the model's. The last three rows are the drawn leaves alone, on their
-extracted layouts. The worst corner is the one with the least margin; a negative margin is a missed
+loads, which signoff labels "schematic"; model and trim_range are the model's. The last three
+rows are the drawn leaves alone, on their extracted layouts. The worst corner is the one with the least margin; a negative margin is a missed
 row. The table is made by `python3 doc/results.py signoff/soarelle.toml signoff/core.toml
 signoff/blocks.toml` from that run's `build/signoff/`.
 
@@ -80,7 +80,7 @@ in place at 300 Ω, which reads 28.4 pA/√Hz at ff_hot against 22; its three at
 `doc/design_notes.md`. The driver is not drawn yet, and `signoff/pending` lists it with the
 assembled macro and the DC current at two crossings. The four planted faults are caught: the
 divider switch in the drawn bias tree by pd, the MSB switch on bit 4's select by trim_range, the
-core's dummy ring on A and the TIA's mirror unit on ib_cnv by LVS. Start-up after a 1 µs ramp at
+core's dummy ring on A and the bias tree's TIA mirror unit on ib_cnv by LVS. Start-up after a 1 µs ramp at
 ss_cold has 15 ns of margin since the bias tree is extracted (design notes). The datasheet
 (`doc/datasheet.md`) gives each figure with its minimum, typical and maximum.
 
