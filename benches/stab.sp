@@ -41,7 +41,7 @@ set wr_vecnames
 * C0 3.75 pF with code 0, then C0 6.25 pF with code 63, altered in place because a reset would
 * load the netlist again
 let supply = @vdd[pwl]
-let full = supply[1]
+let full = supply[3]
 foreach condition 1 2
   if $condition = 2
     alter @c.xsensor.c0[capacitance] = 6.25p

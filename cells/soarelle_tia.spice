@@ -37,7 +37,7 @@ XNSP sink_p ib_tia VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=2 nf=6 ad=10.15 as=10.
 * FEEDBACK NETWORK
 * Rf is about 2.2 kohm rather than 1.94 kohm, because the loop gain of about 50 at 10 MHz and the
 * conveyor's loss at A take a few percent off the transimpedance. Slow transistors with
-* low-resistance passives at -40 C set the low end of the macro. The length sits between the TIA
+* low-resistance passives at -40 C set the macro's low end at the crossings. The length sits between the TIA
 * alone at ff_cold, which read 1712 ohm at 3.45 um against its own row's 1720, and the macro at
 * ss_hot, which read 2339 ohm at 3.56 um against 2400.
 XRFP in_p OUT_N VSS sky130_fd_pr__res_high_po w=0.69 l=3.51

@@ -475,9 +475,10 @@ drawn. Neither is in the macro yet, because the drawn driver misses the wake-up 
   schematic and 24.5 with the driver extracted (19.5 at tt), the driver's share falling from 15.0
   to 10.3. The rest comes from the conveyor (20.8), the TIA (6.7) and the bias tree (4.5).
 - Extracted, wake_amp read 2.11 to 2.20 µs at ss_cold at all four tone phases (1.71 to 1.86 on its
-  schematic), and 1.56 µs at ff_cold. The precharge ends about 0.2 µs later, because the drawn
-  MIM units of the timer are split in two and carry more edge capacitance, and vq, the line and
-  the servo then settle with a tail of about 0.7 µs. A shorter timer (150 µm in place of 180)
+  schematic), and 1.56 µs at ff_cold. The precharge ends about 0.2 µs later (2.27 against 2.03
+  µs), and vq, the line and the servo then settle with a tail of about 0.7 µs. Why the timer runs
+  long was not established; its MIM units are drawn as two halves each, since the generator
+  stops at 30 µm, which adds edge capacitance. A shorter timer (150 µm in place of 180)
   read 2.21 µs, and a longer one 2.11 to 2.18 µs, so the release time is not the cause. Not
   taken. The macro keeps the schematic driver with its estimated wire loads, and the noise row
   and the drawn driver stay in `signoff/pending`.
