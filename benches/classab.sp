@@ -40,10 +40,22 @@ let iqn = isn + i(vclassab_n)
 wrdata classab_quiescent.txt isp isn iqp iqn
 
 * SMALL AND LARGE TONE
-alterparam amp_p=5m
-alterparam amp_n=5m
-reset
-tran 0.25n 3u 0 0.5n
+* The amplitudes are altered on the sources, with EXC_N's sign kept, because a reset would load
+* the netlist again. Their values are held in variables, which outlive the plot of each run.
+let tone_p = @vexc_p[sin]
+let tone_n = @vexc_n[sin]
+let offset = tone_p[0]
+let tone_frequency = tone_p[2]
+let sign_n = tone_n[1] / mag(tone_n[1])
+let small_n = 5m * sign_n
+let large_n = 50m * sign_n
+set offset = $&offset
+set tone_frequency = $&tone_frequency
+set small_n = $&small_n
+set large_n = $&large_n
+alter @vexc_p[sin] = [ $offset 5m $tone_frequency ]
+alter @vexc_n[sin] = [ $offset $small_n $tone_frequency ]
+tran 0.25n 3u 0 1n
 let excp = v(EXC_P)
 let excn = v(EXC_N)
 let drvp = v(drive_p)
@@ -52,10 +64,9 @@ let ioutp = i(vout_p)
 let ioutn = i(vout_n)
 wrdata classab_small.txt excp excn drvp drvn ioutp ioutn
 
-alterparam amp_p=50m
-alterparam amp_n=50m
-reset
-tran 0.25n 3u 0 0.5n
+alter @vexc_p[sin] = [ $offset 50m $tone_frequency ]
+alter @vexc_n[sin] = [ $offset $large_n $tone_frequency ]
+tran 0.25n 3u 0 1n
 let excp = v(EXC_P)
 let excn = v(EXC_N)
 let drvp = v(drive_p)

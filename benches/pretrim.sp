@@ -8,6 +8,8 @@ xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 EXC_P EXC_N IBIAS DRIVE SENSE 
 xsensor DRIVE SENSE sensor_open c0={c0}
 .param code=30 ac_on=1
 
+.options klu
+
 * The ratio of a linear response at one frequency, so AC at the operating point stands for the
 * transient. EXC_N is switched by its AC magnitude, because a reset would load the netlist again.
 .control

@@ -13,7 +13,7 @@ xsensor DRIVE SENSE sensor c0={c0} rm={rm}
 
 .control
 save v(OUT_P) v(OUT_N) v.xsensor.vmeter#branch
-tran 0.5n 25u 0 2n
+tran 0.5n 12u 0 2n
 let outp = v(OUT_P)
 let outn = v(OUT_N)
 let imotional = v.xsensor.vmeter#branch

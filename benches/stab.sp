@@ -33,6 +33,8 @@ vprobe_dn dn_i dn_o dc 0 ac 0
 iprobe_dn 0 dn_o dc 0 ac 0
 .param c0=3.75p code=0
 
+.options klu
+
 .control
 save v(fp_o) v(fp_i) i(vprobe_fp) v(fn_o) v(fn_i) i(vprobe_fn) v(fq_o) v(fq_i) i(vprobe_fq) v(sv_o) v(sv_i) i(vprobe_sv) v(ra_o) v(ra_i) i(vprobe_ra) v(rb_o) v(rb_i) i(vprobe_rb)
 save v(cm_o) v(cm_i) i(vprobe_cm) v(cmfb_o) v(cmfb_i) i(vprobe_cmfb) v(dp_o) v(dp_i) i(vprobe_dp) v(dn_o) v(dn_i) i(vprobe_dn)

@@ -10,10 +10,11 @@ xsensor DRIVE SENSE sensor_dc c0={c0}
 .param supply_start=0 ramp=1u t_en=1 amp_p=0 amp_n=0
 
 * Trapezoidal steps of 20 ns ring point to point in the supply current, so gear is used. The run
-* ends 22 us after the ramp, since the figure looks 20 us past its end.
+* ends 22 us after the ramp, since the figure looks 20 us past its end. A slow ramp takes steps of
+* a two-thousandth of its length, which its figure does not resolve.
 .option method=gear
 .options klu
-.tran 5n {ramp+22u} 0 20n
+.tran 5n {ramp+22u} 0 {max(20n, ramp/2000)}
 
 .control
 save v(VDD) v(OUT_P) v(OUT_N) i(vdd)

@@ -25,9 +25,10 @@ let itest = i(vtest)
 wrdata swing_small.txt outp outn itest
 
 * LARGE SIGNAL
-alterparam idc=70u
-alterparam ipeak=167u
-reset
+* Altered on the source, because a reset would load the netlist again
+let test_tone = @itest[sin]
+let test_frequency = test_tone[2]
+alter @itest[sin] = [ 70u 167u $&test_frequency ]
 tran 0.5n 3u 0 2n
 let outp = v(OUT_P)
 let outn = v(OUT_N)

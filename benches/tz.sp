@@ -6,6 +6,8 @@ Soarelle transimpedance, test current into SENSE, sensor removed
 xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 EXC_P EXC_N IBIAS DRIVE SENSE OUT_P OUT_N soarelle
 itest 0 SENSE dc 0 ac 1
 
+.options klu
+
 .control
 save v(OUT_P) v(OUT_N)
 ac lin 3 9e6 11e6

@@ -12,7 +12,7 @@ xsensor DRIVE SENSE sensor_dc c0={c0}
 
 .control
 save v(VDD) v(EN) v(OUT_P) v(OUT_N) v.xsensor.vmeter#branch v(xdut.xloops.in_p) v(xdut.xloops.in_n)
-tran 0.5n 9.2u 0 2n
+tran 0.5n 7.2u 0 2n
 let en = v(EN)
 let vdd = v(VDD)
 let outp = v(OUT_P)

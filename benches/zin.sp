@@ -8,6 +8,8 @@ xdut VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 EXC_P EXC_N IBIAS DRIVE SENSE 
 xsensor DRIVE SENSE sensor_open c0={c0}
 itest 0 SENSE dc 0 ac 1
 
+.options klu
+
 .control
 save v(SENSE)
 ac dec 20 1e6 12e6

@@ -19,16 +19,22 @@ itest_p 0 DRIVE dc 0 ac 0
 itest_n 0 drive_n dc 0 ac 0
 .param c0=3.75p code=0
 
+.options klu
+
 .control
 save v(out_p) v(out_n) i(vout_p) i(vout_n)
 set wr_singlescale
 set wr_vecnames
-* C0 3.75 pF with code 0, then C0 6.25 pF with code 63
+* C0 3.75 pF with code 0, then C0 6.25 pF with code 63, altered in place because a reset would
+* load the netlist again
+let supply = @vdd[pwl]
+let full = supply[3]
 foreach condition 1 2
   if $condition = 2
-    alterparam c0=6.25p
-    alterparam code=63
-    reset
+    alter @c.xsensor.c0[capacitance] = 6.25p
+    foreach bit 0 1 2 3 4 5
+      alter vtrim{$bit} dc = $&full
+    end
   end
 
   alter @itest_p[acmag] = 1

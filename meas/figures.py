@@ -10,7 +10,7 @@ from meas.fit import fit_fundamental, fit_harmonics, fit_tone, in_phase
 from meas.settle import settle_time
 from meas.wave import read_table, uniform
 
-READOUT_WINDOW = (20e-6, 25e-6)
+READOUT_WINDOW = (7e-6, 12e-6)
 STARTUP_LATER = 20e-6
 STARTUP_CM_TOLERANCE = 10e-3
 STARTUP_CURRENT_TOLERANCE = 0.01

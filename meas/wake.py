@@ -11,7 +11,7 @@ from meas.settle import final_value, rising_edge, running, settle_time
 from meas.wave import read_table
 
 COLUMNS = ["en", "outp", "outn", "irm", "inp", "inn", "vdd"]
-FINAL_FROM, FINAL_TO = 6e-6, 8e-6    # after enable
+FINAL_FROM, FINAL_TO = 4e-6, 6e-6    # after enable
 CM_TOLERANCE = 10e-3
 AMPLITUDE_TOLERANCE = 0.01
 

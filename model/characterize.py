@@ -162,7 +162,7 @@ xsensor DRIVE SENSE {sensor}
 
 .control
 save v(EN) v(OUT_P) v(OUT_N) v.xsensor.vmeter#branch
-tran 0.5n {stop} 0 1n
+tran 0.5n {stop} 0 2n
 let en = v(EN)
 let outp = v(OUT_P)
 let outn = v(OUT_N)

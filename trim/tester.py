@@ -48,6 +48,7 @@ SESSION_DECK = """Soarelle trim search {name}
 # because a reset would load the netlist again.
 CHECK_DECK = """Soarelle trim check {name}
 """ + MACRO + """.param code={code} amp_p={amp_p} amp_n={amp_n} ac_on=1
+.options klu
 
 .control
 save v(OUT_P) v(OUT_N)
@@ -165,7 +166,7 @@ class Bench:
         amplitude = -spice_value(self.excitation["amp_n"]) if both_phases else 0.0
         lines = [f"alter vtrim{bit} dc = {self.vdd * ((code >> bit) & 1):g}" for bit in range(6)]
         lines += [f"alter @vexc_n[sin] = [ {self.vdd / 2:g} {amplitude:g} {frequency:g} ]",
-                  f"tran 0.5n {RUN_TIME:g} 0 1n", f"wrdata {name}.txt out_p out_n", "destroy all"]
+                  f"tran 0.5n {RUN_TIME:g} 0 2n", f"wrdata {name}.txt out_p out_n", "destroy all"]
         table_path = self.folder / f"{name}.txt"
         table_path.unlink(missing_ok=True)
         session.command(lines)
