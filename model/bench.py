@@ -27,7 +27,7 @@ def figure(name, value):
 
 def model_transimpedance(model):
     """The model's in-phase output over the current in the 300 ohm, run as the transistor reference."""
-    run = model.run("reference", characterize.NOMINAL_CODE, characterize.REFERENCE_FREQUENCY,
+    run = model.run("model_reference", characterize.NOMINAL_CODE, characterize.REFERENCE_FREQUENCY,
                     characterize.REFERENCE_SENSOR, stop=characterize.REFERENCE_STOP,
                     t_en=characterize.ENABLE_TIME)
     for name in ("time", "out", "irm"):

@@ -575,3 +575,65 @@ On a fresh clone `make` drew no layout, so every row read "not measured" and it 
 fails when a row is not measured while it still goes on past a missed row. In a fresh clone with an
 empty HOME, `make JOBS=4` ran every bench at tt with every row measured and exited 0, in 342 s
 and 20 core-minutes (commit 10b373b, before the driver's current ports).
+
+## CI over its CPU budget
+
+CI failed on commit 009ddd3 at 186.7 core-minutes against its budget of 160, in 1629 s. The
+136.3 core-minutes that we had measured came from a clean-clone run on a lightly loaded machine.
+The same configuration, run again here while other work kept two cores busy, used 183.6
+core-minutes for `signoff run signoff/soarelle.toml` alone. CPU time per run grows when every core
+is busy, and CI keeps every core busy, so the budget has to hold under load. Most of the second
+round of cuts removes work that a run repeats, and each was checked against every corner of the
+previous full run:
+
+- stab, tz, zin, zout, pretrim and the trim check use KLU. Every figure is identical. An
+  operating point of the macro took 6.1 s with KLU against 12.3 s with the default solver, and
+  stab solves 36 of them.
+- classab, swing and zout alter their sources in place of `alterparam` and `reset`, which loaded
+  the netlist again. The figures are identical.
+- classab steps at up to 1 ns in place of 0.5 ns. classab_gain moved by at most 0.004 % (ff_hot,
+  margin 0.20 %) and classab_peak by at most 0.0004 (margin 0.095).
+- The trim search's transients step at up to 2 ns in place of 1 ns. Every one of the 16 searches
+  picked the same code, so cancel is unchanged at every corner and sample. At tt the tones moved
+  by at most 0.04 per mille of the reference, against 2.4 per mille between the best code and its
+  nearest neighbour at the tightest corner.
+- wake takes its final values 4 to 6 µs after enable in place of 6 to 8 µs, and ends at 7.2 µs in
+  place of 9.2 µs. wake_phase_amp moved by 0.011 µs at ss_cold (margin 0.205 µs) and idc by at
+  most 0.05 µA. A window at 3 to 5 µs moved wake_phase_amp by 0.10 µs, because the amplitude at
+  ss_cold still drifts by a fraction of a percent there, so it was not taken.
+- readout fits 7 to 12 µs in place of 20 to 25 µs and ends at 12 µs. function_tt moved by 2.4 ohm
+  (margin 389 ohm). The motional current is still ringing up there, but the in-phase ratio is not.
+- The model's transistor reference steps at up to 2 ns. model moved by at most 0.0003 dB.
+- startup steps at up to a two-thousandth of the ramp, 50 ns for the 100 µs ramp. Unchanged.
+
+A shorter trim transient (1.2 µs, fitted from 0.6 µs) was tried and not taken. The transistor
+search picked the same codes at tt and ss_hot, but the model's trim_range moved from 36.85 to
+47.46 dB. The fit window sets how much of the motional branch's own ring at 10 MHz leaks into the
+13 MHz tone, which is a property of the tester and not a step size.
+
+After the cuts the soarelle configuration used 105.8 plus 2.1 core-minutes in 18.8 minutes, under
+the same load. The table sums the wall-clock time of each bench's runs in the two full runs
+(commits 009ddd3 and b527c97), which stands close to their CPU time with every core busy. The
+model bench runs its two simulations side by side, so its CPU time is nearer twice its wall time.
+
+| Bench | Runs | Before, minutes | After, minutes |
+|---|---|---|---|
+| cancel | 16 | 54.7 | 31.3 |
+| wake | 21 | 39.1 | 21.3 |
+| stab | 5 | 34.2 | 24.7 |
+| classab | 5 | 22.6 | 10.2 |
+| model | 5 | 14.3 | 12.8 |
+| startup | 10 | 11.2 | 6.1 |
+| pretrim | 35 | 8.3 | 4.9 |
+| swing | 5 | 6.6 | 6.2 |
+| readout | 2 | 5.9 | 3.7 |
+| pd | 5 | 4.0 | 4.6 |
+| noise | 5 | 2.8 | 2.9 |
+| zin | 5 | 1.8 | 0.9 |
+| tz | 5 | 1.3 | 0.8 |
+| zout | 5 | 1.2 | 1.1 |
+| power | 1 | 0.4 | 0.5 |
+
+The model's own run at resonance wrote its table under the name of the transistor reference's,
+in the same folder. No figure read it afterwards, but a look at the folder showed the model's
+waveform as the transistors'; the model's run is now named model_reference.
