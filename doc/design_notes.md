@@ -501,8 +501,8 @@ The first `.ci/run` in a clean clone with the bias tree and the TIA extracted (c
   (`signoff sim signoff/soarelle.toml startup --corner ss_cold --at ramp=1u`, each variant in a
   copy). The supply current reaches its final value with a tail of about a microsecond, 1.2 %
   short at 1.8 µs after the ramp, where the schematic has settled by 1.5 µs. KLU, the shorter run
-  and noopiter were each taken out and changed nothing. The row is met with 15 ns to spare, and
-  the cause in the drawn bias tree is not found yet.
+  and noopiter were each taken out and changed nothing. The row was met with 15 ns to spare. The
+  cause was found later (start-up held back by the boost copies, below).
 
 ## Run time
 
@@ -637,3 +637,43 @@ model bench runs its two simulations side by side, so its CPU time is nearer twi
 The model's own run at resonance wrote its table under the name of the transistor reference's,
 in the same folder. No figure read it afterwards, but a look at the folder showed the model's
 waveform as the transistors'; the model's run is now named model_reference.
+
+## Start-up held back by the boost copies
+
+The slow start-up with the bias tree extracted came from pg. The three boost copies were w 48
+l 2 each, so pg carried about 2.6 pF of their gates beside the 0.9 pF of the real copies, and
+pg moves on the 10 uA of its diode. After a fast supply ramp with EN high, and at enable, pg
+reached its level late, and the extracted wiring added to it. We compared the supply current and
+the bias, driver and core nodes of the extracted bias tree against its schematic at ss_cold
+(`startup --at ramp=1u`, both in one folder with saved nodes): the bias lines and the driver's
+gates arrived later, and the supply current came within 1 % only 2 µs after the ramp. With the
+boost copies shrunk in the extracted netlist alone, start-up read 1.42 µs.
+
+The boost copies are now w 7 l 0.5 (about 30 uA at tt, 23 at ss_cold, 29 at ff_hot), since their
+current need not match the reference. With the bias tree drawn again and extracted:
+
+| Figure | Before | After |
+|---|---|---|
+| startup, ss_cold, 1 µs ramp | 1.985 µs | 1.452 µs |
+| wake_amp, ff_cold | 1.858 µs | 1.266 µs |
+| wake_amp, ss_cold | 1.619 µs | 1.066 µs |
+| wake_amp, tt | 1.564 µs | 1.159 µs |
+| noise (sensor removed), ff_hot | 9.570 pA/√Hz | 9.672 pA/√Hz |
+| noise with the sensor at 300 ohm, ff_hot | 28.43 pA/√Hz | 30.57 pA/√Hz |
+
+The large gates had also filtered pg, by accident, near 2 MHz. Without them the bias tree's
+share of the noise at ff_hot rose from 1.11 to 1.79 pA/√Hz with the sensor removed, and more with
+the sensor in place. Three ways to get the filtering back were tried on the bias tree's schematic,
+and each cost start-up more than it gained:
+
+- 2.6 pF from pg to VDD: start-up 4.76 µs, because the capacitor drags pg up with the ramp.
+- The three copies on their own gate line pgf behind 100 kohm, with 1 pF to VDD: noise 9.54 and
+  27.66 pA/√Hz, start-up 4.85 µs. With the 1 pF to VSS, start-up 3.24 µs. With 200 kohm and no
+  capacitor, noise 9.56 and 27.96 pA/√Hz and start-up 3.56 µs.
+
+A filter on the bias lines delays every block's bias past the precharge, so it would need a
+bypass while the precharge runs, and the bias tree has no precharge signal. The shorter boost
+copies are kept, because they give every wake and start-up row 0.4 to 0.6 µs of margin, while
+noise stays met at 9.67 against 10 pA/√Hz. The noise with the sensor in place was not met
+before either, and the wake margin now leaves room for the filters that had been turned down for
+their wake-up cost.
