@@ -12,7 +12,7 @@ xdriver VDD 0 enable enable_b ib_drv EXC_P EXC_N out_p out_n vq fp fp fn fn fq f
 xcore VDD 0 enable enable_b ib_cnv vq vocm drive_n SENSE in_p in_n TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + ra ra rb rb cm cm soarelle_core
 xtia VDD 0 enable enable_b ib_tia vocm in_p in_n OUT_P OUT_N dp dp dn dn cmfb cmfb soarelle_tia
-xsensor DRIVE SENSE sensor c0={c0}
+xsensor DRIVE SENSE sensor c0={c0} rm={rm} lm={lm} cm={cm}
 vout_p out_p DRIVE 0
 vout_n out_n drive_n 0
 itest_p 0 DRIVE dc 0 ac 0

@@ -12,12 +12,12 @@ import matplotlib.pyplot as plt
 from matplotlib.ticker import NullFormatter
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from meas.figures import READOUT_WINDOW  # noqa: E402
 from meas.wave import read_table  # noqa: E402
 
 RUNS = Path("build/plots/spec")
 OUT = Path("doc")
 DPI = 110
-PERIOD = 1e6 / 9.986269e6  # one period of the readout tone in µs
 
 
 def megahertz_axis(axis, ticks):
@@ -56,27 +56,29 @@ def wake():
     bottom.plot(time, 1e3 * (table["outp"] - table["outn"]), linewidth=0.4)
     bottom.set_ylabel("OUT_P - OUT_N (mV)")
     bottom.set_xlabel("time (µs)")
-    top.set_title("Wake-up, motional branch as 300 ohm, tt (extracted core)", fontsize=10)
+    top.set_title("Wake-up, motional branch as 300 ohm, tt (extracted layout)", fontsize=10)
     save(figure, "wake_tt.png")
 
 
 def readout():
     curves = []
     for rm in (300, 1000):
-        table = read_table(RUNS / f"readout/tt_rm_{rm}/readout.txt", ["outp", "outn", "imotional"])
+        table = read_table(RUNS / f"readout/tt_rm_{rm}/readout.txt", ["outp", "outn", "imotional", "tone_frequency"])
         curves.append((rm, table))
     figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     for axis, (rm, table) in zip(axes, curves):
         time = table["time"] * 1e6
-        middle, high, low = envelope(time, 1e3 * (table["outp"] - table["outn"]), PERIOD)
+        period = 1e6 / table["tone_frequency"][0]
+        middle, high, low = envelope(time, 1e3 * (table["outp"] - table["outn"]), period)
         axis.fill_between(middle, low, high, linewidth=0, alpha=0.6, label="OUT_P - OUT_N (mV)")
-        middle, high, low = envelope(time, 1e6 * table["imotional"], PERIOD)
+        middle, high, low = envelope(time, 1e6 * table["imotional"], period)
         axis.fill_between(middle, low, high, linewidth=0, alpha=0.6, label="motional current (µA)")
         axis.set_ylabel(f"Rm {rm} ohm")
-        axis.axvspan(20, 25, color="0.9", zorder=0)
+        axis.axvspan(*(1e6 * edge for edge in READOUT_WINDOW), color="0.9", zorder=0)
     axes[0].legend(loc="upper left", fontsize=8)
-    axes[0].set_title("Ring-up of the full sensor at resonance, tt (extracted core); fit over 20 to 25 µs",
-                      fontsize=10)
+    start, stop = (1e6 * edge for edge in READOUT_WINDOW)
+    axes[0].set_title("Ring-up of the full sensor at resonance, tt (extracted layout); "
+                      f"fit over {start:g} to {stop:g} µs", fontsize=10)
     axes[1].set_xlabel("time (µs)")
     save(figure, "readout_tt.png")
 
@@ -93,7 +95,7 @@ def transimpedance():
     bottom.set_xlabel("frequency (MHz)")
     for axis in (top, bottom):
         megahertz_axis(axis, [1, 2, 5, 10, 20, 30])
-    top.set_title("Transimpedance, SENSE to OUT_P - OUT_N, tt (extracted core)", fontsize=10)
+    top.set_title("Transimpedance, SENSE to OUT_P - OUT_N, tt (extracted layout)", fontsize=10)
     save(figure, "tz_tt.png")
 
 
@@ -105,7 +107,7 @@ def input_impedance():
     axis.set_xlabel("frequency (MHz)")
     megahertz_axis(axis, [1, 2, 5, 10, 12])
     axis.set_ylim(bottom=0)
-    axis.set_title("Input impedance at SENSE, C0 5 pF, motional branch open, tt (extracted core)",
+    axis.set_title("Input impedance at SENSE, C0 5 pF, motional branch open, tt (extracted layout)",
                    fontsize=10)
     save(figure, "zin_tt.png")
 
@@ -118,7 +120,7 @@ def noise():
     axis.set_xlabel("frequency (MHz)")
     megahertz_axis(axis, [1, 2, 5, 10, 20, 30])
     axis.set_ylim(bottom=0)
-    axis.set_title("Input-referred current noise, sensor removed, tt (extracted core)", fontsize=10)
+    axis.set_title("Input-referred current noise, sensor removed, tt (extracted layout)", fontsize=10)
     save(figure, "noise_tt.png")
 
 

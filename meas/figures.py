@@ -16,8 +16,12 @@ STARTUP_CM_TOLERANCE = 10e-3
 STARTUP_CURRENT_TOLERANCE = 0.01
 
 
-def readout(folder, frequency):
-    table = read_table(folder / "readout.txt", ["outp", "outn", "imotional"])
+def readout(folder):
+    """Transimpedance at the tone the deck drove, which it writes beside the waveforms."""
+    table = read_table(folder / "readout.txt", ["outp", "outn", "imotional", "tone_frequency"])
+    frequency = float(table["tone_frequency"][0])
+    if not frequency > 0:
+        raise MeasureError("the readout run gives no tone frequency")
     output = fit_tone(table["time"], table["outp"] - table["outn"], frequency, *READOUT_WINDOW)
     current = fit_tone(table["time"], table["imotional"], frequency, *READOUT_WINDOW)
     if not current.amplitude > 0:
@@ -89,7 +93,7 @@ def main(argv=None):
     options = parser.parse_args(argv)
     folder = run_folder()
     measures = {
-        "readout": lambda: readout(folder, options.frequency),
+        "readout": lambda: readout(folder),
         "pretrim": lambda: {"pretrim_db": cancellation(folder, options.frequency, 1.0e-6, 2.0e-6)},
         "swing": lambda: swing(folder, options.frequency),
         "startup": lambda: startup(folder),

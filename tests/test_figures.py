@@ -56,20 +56,27 @@ def readout_run(folder, tz=1940.0, current=50e-6, sign=1.0, quadrature=0.02):
     phase = 2 * np.pi * FREQUENCY * time
     motional = current * envelope * np.cos(phase)
     output = sign * tz * motional + quadrature * envelope * np.sin(phase)
-    write(folder / "readout.txt", ["time", "outp", "outn", "imotional"],
-          [time, 0.9 + output / 2, 0.9 - output / 2, motional])
+    write(folder / "readout.txt", ["time", "outp", "outn", "imotional", "tone_frequency"],
+          [time, 0.9 + output / 2, 0.9 - output / 2, motional, np.full_like(time, FREQUENCY)])
 
 
 def test_readout_in_phase_ratio(tmp_path):
     readout_run(tmp_path)
-    assert readout(tmp_path, FREQUENCY)["tz_res_ohm"] == pytest.approx(1940, rel=2e-3)
+    assert readout(tmp_path)["tz_res_ohm"] == pytest.approx(1940, rel=2e-3)
 
 
 def test_readout_factor_and_sign(tmp_path):
     readout_run(tmp_path, tz=3880.0)
-    assert readout(tmp_path, FREQUENCY)["tz_res_ohm"] == pytest.approx(3880, rel=2e-3)
+    assert readout(tmp_path)["tz_res_ohm"] == pytest.approx(3880, rel=2e-3)
     readout_run(tmp_path, sign=-1.0)
-    assert readout(tmp_path, FREQUENCY)["tz_res_ohm"] == pytest.approx(-1940, rel=2e-3)
+    assert readout(tmp_path)["tz_res_ohm"] == pytest.approx(-1940, rel=2e-3)
+
+
+def test_readout_without_its_frequency_fails(tmp_path):
+    time = np.arange(0, 25e-6, 0.5e-9)
+    write(tmp_path / "readout.txt", ["time", "outp", "outn", "imotional"], [time, time, time, time])
+    with pytest.raises(MeasureError):
+        readout(tmp_path)
 
 
 def cancellation_run(folder, single, both):
