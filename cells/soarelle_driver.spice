@@ -250,24 +250,4 @@ XNTQ0 fq_o ib_drv VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.5
 XNSQ sv_o fq_i VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10.67 l=0.5 ad=3.094 as=3.094 pd=21.92 ps=21.92
 XPAQ sv_o pba VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45
 
-* ESTIMATED WIRE LOADS
-CW0 DRIVE VSS 50f
-CW1 drive_n VSS 50f
-CW2 vq VSS 20f
-CW3 sp_i VSS 20f
-CW4 sn_i VSS 20f
-CW5 xq VSS 20f
-CW6 fp_o VSS 20f
-CW7 fn_o VSS 20f
-CW8 fq_o VSS 20f
-CW9 pbd VSS 20f
-CW10 ib_drv VSS 20f
-CW11 line VSS 50f
-CW12 gp VSS 20f
-CW13 gn VSS 20f
-CW14 sv_o VSS 20f
-CW15 so VSS 20f
-CW16 vrr VSS 20f
-CW17 gap VSS 20f
-CW18 gan VSS 20f
 .ends soarelle_driver

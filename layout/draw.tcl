@@ -222,14 +222,20 @@ proc mim_wires {nets x y half_width} {
 set track_pitch 0.6
 set device_gap 2.0
 
+# Tracks follow the order in which nets first appear in the row, except that the nets of a
+# script's track_order list, where it sets one, come first and in that list's order.
 proc row_nets {devices} {
+    global track_order
     set nets {}
     foreach device $devices {
         foreach net [lindex $device 5] {
             if {$net ni $nets} { lappend nets $net }
         }
     }
-    return $nets
+    if {![info exists track_order]} { return $nets }
+    set first [lmap net $track_order { if {$net ni $nets} continue; set net }]
+    set rest [lmap net $nets { if {$net in $first} continue; set net }]
+    return [concat $first $rest]
 }
 
 proc row_height {devices} {
