@@ -65,8 +65,6 @@ set clamp_row {
     {XPOFF1 pfet 1 0.15 1 {pbp en VDD VDD}}
     {XPOFF2 pfet 1 0.15 1 {pbn en VDD VDD}}
     {XPOFF3 pfet 1 0.15 1 {pbq en VDD VDD}}
-    {XPOFF5 pfet 1 0.15 1 {gap en VDD VDD}}
-    {XPOFF6 pfet 1 0.15 1 {gan en VDD VDD}}
     {XPOFF7 pfet 1 0.15 1 {pba en VDD VDD}}
     {XPOFF4 pfet 1 0.15 1 {pr en VDD VDD}}
     {XNOFF0 nfet 1 0.15 1 {ib_drv en_b VSS VSS}}
@@ -152,6 +150,9 @@ set source_row {
     {XPDUM4 pfet 88 1 11 {VDD VDD VDD VDD}}
 }
 
+# The class-AB gates' own network (clamps, precharge switches and bias resistors) closes this row,
+# so gap and gan need no trunk. Each gate takes fp_i or fn_i through a capacitive divider, and
+# with their wires across the spine the N loop lost 4 deg at ff_hot (44.8 deg).
 set classab_row {
     {XPDUM5 pfet 96 0.5 12 {VDD VDD VDD VDD}}
     {XPAP0 pfet 96 0.5 12 {ap_o gap VDD VDD}}
@@ -162,6 +163,14 @@ set classab_row {
     {XPAP1 pfet 96 0.5 12 {ap_o gap VDD VDD}}
     {XPDUM6 pfet 96 0.5 12 {VDD VDD VDD VDD}}
     {XPAQ pfet 32 0.5 4 {sv_o pba VDD VDD}}
+    {XPOFF5 pfet 1 0.15 1 {gap en VDD VDD}}
+    {XPOFF6 pfet 1 0.15 1 {gan en VDD VDD}}
+    {XNPA nfet 1 0.15 1 {pba pre pap VSS}}
+    {XRAPP r035 0.35 20 1 {pap gap VSS}}
+    {XRAPN r035 0.35 20 1 {pan gan VSS}}
+    {XNPN nfet 1 0.15 1 {pba pre pan VSS}}
+    {XRAP r035h 0.35 80 1 {pba gap VSS}}
+    {XRAN r035h 0.35 80 1 {pba gan VSS}}
 }
 
 set input_row {
@@ -235,11 +244,6 @@ set long_resistor_row_a {
     {XRFV r035h 0.35 110 1 {vrr vq VSS}}
 }
 
-set long_resistor_row_b {
-    {XRAP r035h 0.35 80 1 {pba gap VSS}}
-    {XRAN r035h 0.35 80 1 {pba gan VSS}}
-}
-
 set timer_resistor_row_a {
     {XRTM0 r035h 0.35 180 1 {en tm1 VSS}}
     {XRSN r035h 0.35 200 1 {pre swn VSS}}
@@ -264,10 +268,6 @@ set gate_resistor_row {
     {XRDUM2 r069 0.69 43 1 {VSS VSS VSS}}
     {XPGN plvt 4 0.5 1 {line swp pgn line}}
     {XNGN nlvt 4 0.5 1 {line swn pgn VSS}}
-    {XNPA nfet 1 0.15 1 {pba pre pap VSS}}
-    {XRAPP r035 0.35 20 1 {pap gap VSS}}
-    {XRAPN r035 0.35 20 1 {pan gan VSS}}
-    {XNPN nfet 1 0.15 1 {pba pre pan VSS}}
     {XRPB r069 0.69 30 1 {pbt pbd VSS}}
     {XRZQ r285 2.85 12 1 {xq zq VSS}}
 }
@@ -367,7 +367,7 @@ set driver_ports {
 }
 set driver_rows [list $clamp_row $switch_row $nmos_mirror_row $cascode_row $pmos_mirror_row \
     $source_row $classab_row $input_row $shift_row $follower_capacitor_row $replica_row \
-    $long_resistor_row_a $long_resistor_row_b $timer_resistor_row_a $timer_resistor_row_b \
+    $long_resistor_row_a $timer_resistor_row_a $timer_resistor_row_b \
     $gate_resistor_row $reference_resistor_row $coupling_row_a $coupling_row_b \
     $filter_capacitor_row $reference_capacitor_row]
 
