@@ -677,3 +677,48 @@ copies are kept, because they give every wake and start-up row 0.4 to 0.6 µs of
 noise stays met at 9.67 against 10 pA/√Hz. The noise with the sensor in place was not met
 before either, and the wake margin now leaves room for the filters that had been turned down for
 their wake-up cost.
+
+## Drawing the driver
+
+`layout/soarelle_driver.tcl` draws the driver as it stands, with the procedures of
+`layout/draw.tcl`. The P and N inputs, sources, class-AB sources and level shifters alternate
+ABBA in shared rows between end dummies. The ten coupling capacitors are drawn as half units in
+a checkerboard, so P and N share one centroid (five whole units a side cannot). The gate-bias and
+precharge resistors are mirrored between dummies, and DRIVE and drive_n leave on neighbouring
+tracks of equal length. DRC is clean, LVS matches 188 devices and 24 ports, and the leaf is
+451 × 486 µm, mostly empty because of the long timer resistors. Alone (`signoff/blocks.toml`) it
+reads 0.064 % and 0.074° of P/N mismatch at worst over 10 samples, and the planted coupling unit
+on the N gate fails LVS.
+
+- With the tracks in order of first use, sn_o ran between pbp and pbn and put 18 fF on pbp alone,
+  a 0.16 % systematic gain error. A mirrored track order gives each P net the neighbours of its N
+  twin.
+- pgn's trunk ran beside fq_i and carried 10 fF more than pgp (0.13 %). The precharge switches
+  now sit beside their resistors, so neither net needs a trunk.
+- The N follower loop read 44.8° at ff_hot, because the class-AB gate's wiring (gan, 478 fF)
+  weakens its divider from fn_i. With the class-AB gate network moved into the class-AB row it
+  reads 46.3°. A second lead capacitor a follower gives 63.7° at ff_hot and 64.2° at ss_cold, with
+  classab, zout, wake at ff_cold and noise at ff_hot met, but it was tried too late to take.
+
+With the driver extracted and the old boost copies, wake_amp read 2.11 µs at ss_cold. The
+wiring spread over the timer chain (294 fF on tmr moves the end of the precharge by 115 ns), the
+servo and reference chain and the bias lines lengthened a tail of about 1 µs; removing any one
+group of wiring in the netlist did not restore it, removing all did. After the boost copies were
+shortened the same layout reads 1.14 to 1.16 µs at ss_cold at all four tone phases, and start-up
+1.62 µs.
+
+The full sensor-side run with the driver extracted (commit 18badf6) failed in two places, so the
+macro still simulates the driver's schematic:
+
+- The model bench's trim search on the model failed at 21 of 33 points at tt (code 10 is no
+  strict minimum at C0 4 pF and 9.7 MHz), and the bench gave no value at 3 of 5 corners. The
+  fitted driver of the extracted layout differs (its gain is 3 % lower, because gp and gn carry
+  about 800 fF of wiring each), and the cause in the fits was not looked into.
+- The extracted driver has 710 instances, since every finger is extracted as a device, and the
+  macro's equations rise from 6169 to 8621. Its operating points failed dynamic gmin stepping
+  and took 3059 iterations of true gmin stepping. Source stepping (`gminsteps=0`) gave the same
+  stability margins in a quarter of the time, but the zout operating point at ss_cold then did
+  not converge, and the configuration used 155 core-minutes under load.
+
+Wider fingers in the drawn leaves would cut the instance count, and the model's driver fit needs
+a look before the extracted driver can go into the macro.
