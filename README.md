@@ -135,21 +135,25 @@ to 25 µs.
 
 ## Layout
 
-Three of the four leaves are drawn in Magic from the kit's device generators, with the row and
-channel procedures of `layout/draw.tcl`, and pass DRC and LVS. The driver is still a schematic
-with estimated wire loads (`signoff/pending`).
+All four leaves are drawn in Magic from the kit's device generators, with the row and channel
+procedures of `layout/draw.tcl`, and pass DRC and LVS. The macro simulates the core, the TIA and
+the bias tree from their layouts and still simulates the driver's schematic, because with the
+driver extracted the model bench's trim search fails (`signoff/pending`, design notes).
 
 | Leaf | Size | Matching |
 |---|---|---|
 | Core: array, B dummy and conveyor | 558 × 391 µm | array common-centroid in one 25 × 19 grid with a dummy ring, conveyor halves mirrored about its axis |
 | TIA | 131 × 182 µm | cross-coupled input quad, interleaved folding sources and cascodes, Rf and Cf pairs between dummies, matched output tracks |
 | Bias tree | 127 × 89 µm | mirror outputs interleaved with their diode in one row, end dummies |
+| Driver | 451 × 486 µm | P and N followers ABBA in shared rows with end dummies, coupling capacitors in one half-unit checkerboard, mirrored resistors and track order |
 
 ![Drawn core](doc/core_layout.png)
 
 ![Drawn TIA](doc/tia_layout.png)
 
 ![Drawn bias tree](doc/bias_layout.png)
+
+![Drawn driver](doc/driver_layout.png)
 
 The pictures are made by `make layout` (`layout/picture.py`).
 
@@ -166,8 +170,8 @@ make test     # unit tests, then signoff run on each configuration in signoff/, 
 
 `make` prints every figure and its row. It fails when a bench gives no figure, and goes on past a
 missed row, because `make test` is the gate. `make test` runs `signoff run` on
-`signoff/core.toml` (the drawn core alone), `signoff/blocks.toml` (the drawn TIA and bias tree
-alone) and `signoff/soarelle.toml` (the whole macro on the extracted leaves), and `.ci/run` calls
+`signoff/core.toml` (the drawn core alone), `signoff/blocks.toml` (the drawn TIA, bias tree and
+driver alone) and `signoff/soarelle.toml` (the whole macro on the extracted leaves), and `.ci/run` calls
 it and prints its own CPU time against a budget of 160 core-minutes.
 
 `make layout` draws every leaf in Magic (`build/layout/`) and remakes its picture with
