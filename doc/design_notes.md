@@ -640,6 +640,9 @@ waveform as the transistors'; the model's run is now named model_reference.
 
 ## Start-up held back by the boost copies
 
+The change below was reverted before the session closed. With it, the clean-clone CI run failed the model bench's wake-up fit (13 % rms at 3 of 5 corners), because the wake-up became too fast for a delay and one time constant. It waits for a model fit that handles that.
+
+
 The slow start-up with the bias tree extracted came from pg. The three boost copies were w 48
 l 2 each, so pg carried about 2.6 pF of their gates beside the 0.9 pF of the real copies, and
 pg moves on the 10 uA of its diode. After a fast supply ramp with EN high, and at enable, pg
