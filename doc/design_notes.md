@@ -714,9 +714,9 @@ The full sensor-side run with the driver extracted (commit 18badf6) failed in tw
 macro still simulates the driver's schematic:
 
 - The model bench's trim search on the model failed at 21 of 33 points at tt (code 10 is no
-  strict minimum at C0 4 pF and 9.7 MHz), and the bench gave no value at 3 of 5 corners. The
-  fitted driver of the extracted layout differs (its gain is 3 % lower, because gp and gn carry
-  about 800 fF of wiring each), and the cause in the fits was not looked into.
+  strict minimum at C0 4 pF and 9.7 MHz), and the bench gave no value at 3 of 5 corners. That run
+  also carried the short boost copies, which failed the model bench in CI with the driver's
+  schematic too, so the drawn driver's share of this failure is not known.
 - The extracted driver has 710 instances, since every finger is extracted as a device, and the
   macro's equations rise from 6169 to 8621. Its operating points failed dynamic gmin stepping
   and took 3059 iterations of true gmin stepping. Source stepping (`gminsteps=0`) gave the same
