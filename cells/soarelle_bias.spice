@@ -26,6 +26,8 @@ XPOT ib_tia pg VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58
 * WAKE-UP BOOST
 * For about 0.15 us after enable each line gets another 30 uA from a switched mirror, which
 * charges the block's own mirror gates quickly. The pulse ends when dly falls through the NAND.
+* The boost copies are short, since their current need not match. With w 48 l 2 their gates held
+* pg back on its 10 uA after a fast supply ramp, and start-up read 1.985 us at ss_cold.
 XPDL dly enable VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNDL dly enable VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slow discharge sets the pulse length
 XCDL dly VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -33,11 +35,11 @@ XPK1 kick_b enable VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XPK2 kick_b dly VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNK1 kick_b enable nk VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNK2 nk dly VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPBD bk_drv pg VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 30 uA
+XPBD bk_drv pg VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ about 30 uA
 XPSD ib_drv kick_b bk_drv VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPBC bk_cnv pg VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XPBC bk_cnv pg VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XPSC ib_cnv kick_b bk_cnv VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPBT bk_tia pg VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XPBT bk_tia pg VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XPST ib_tia kick_b bk_tia VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VOCM DIVIDER

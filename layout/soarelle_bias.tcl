@@ -1,27 +1,20 @@
 source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # PG MIRROR
-# Sizes follow cells/soarelle_bias.spice, in the row format of draw.tcl. The diode XPD, its three
-# 10 uA copies and the 30 uA boost copies are all units of w 16 l 2, so XPBD, XPBC and XPBT are
-# three units each. The copies sit on either side of the diode, the boost units outside them, with
-# a dummy at each end. The boost switches close the row, which keeps bk_drv, bk_cnv and bk_tia in
-# its channel.
+# Sizes follow cells/soarelle_bias.spice, in the row format of draw.tcl. The diode XPD and its
+# three 10 uA copies are units of w 16 l 2, with the copies on either side of the diode and a
+# dummy at each end. The short boost copies and their switches close the row, which keeps bk_drv,
+# bk_cnv and bk_tia in its channel.
 set pg_mirror {
     {XPDUM1 pfet 16 2 1 {VDD VDD VDD VDD}}
-    {XPBD1 pfet 16 2 1 {bk_drv pg VDD VDD}}
-    {XPBC1 pfet 16 2 1 {bk_cnv pg VDD VDD}}
-    {XPBT1 pfet 16 2 1 {bk_tia pg VDD VDD}}
-    {XPBD2 pfet 16 2 1 {bk_drv pg VDD VDD}}
-    {XPBC2 pfet 16 2 1 {bk_cnv pg VDD VDD}}
     {XPOT pfet 16 2 1 {ib_tia pg VDD VDD}}
     {XPOD pfet 16 2 1 {ib_drv pg VDD VDD}}
     {XPD pfet 16 2 1 {pg pg VDD VDD}}
     {XPOC pfet 16 2 1 {ib_cnv pg VDD VDD}}
-    {XPBT2 pfet 16 2 1 {bk_tia pg VDD VDD}}
-    {XPBD3 pfet 16 2 1 {bk_drv pg VDD VDD}}
-    {XPBC3 pfet 16 2 1 {bk_cnv pg VDD VDD}}
-    {XPBT3 pfet 16 2 1 {bk_tia pg VDD VDD}}
     {XPDUM2 pfet 16 2 1 {VDD VDD VDD VDD}}
+    {XPBD pfet 7 0.5 1 {bk_drv pg VDD VDD}}
+    {XPBC pfet 7 0.5 1 {bk_cnv pg VDD VDD}}
+    {XPBT pfet 7 0.5 1 {bk_tia pg VDD VDD}}
     {XPSD pfet 1 0.15 1 {ib_drv kick_b bk_drv VDD}}
     {XPSC pfet 1 0.15 1 {ib_cnv kick_b bk_cnv VDD}}
     {XPST pfet 1 0.15 1 {ib_tia kick_b bk_tia VDD}}
