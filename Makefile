@@ -6,13 +6,13 @@ JOBS ?= $(shell nproc)
 PYTHON_EXE ?= python3
 SHELL := /bin/bash
 
-.PHONY: all test trim unit plots layout gds model sweeps
+.PHONY: all test trim unit plots layout gds folded model sweeps
 
 # whole circuit at typical, every bench once, no mismatch samples
 # signoff sim exits 1 for a missed row and for a row that was not measured. A missed row is a
 # figure, so the job prints it and goes on (make test is the gate); a row that was not measured
 # means a bench did not run, and fails the job.
-all: gds model
+all: folded model
 	@mkdir -p build; \
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) 2>&1 | tee build/all.log; \
 	status=$${PIPESTATUS[0]}; [ $$status -le 1 ] || exit $$status; \
@@ -22,14 +22,14 @@ all: gds model
 unit:
 	python3 -m pytest -q tests
 
-test: unit gds
+test: unit folded
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 # production trim search and the cancellation it leaves, at one corner; MODEL=1 runs the same
 # search on the model, with the parameters that the model bench fits at that corner
-trim: gds
+trim: folded
 ifeq ($(MODEL),1)
 	$(MAKE) build/sweeps/$(CORNER).params
 	python3 -m model.trim build/sweeps/$(CORNER).params --folder build/trim_model/$(CORNER)
@@ -48,12 +48,12 @@ build/sweeps/sweeps.csv: $(SWEEP_CORNERS:%=build/sweeps/%.params)
 
 # signoff sim exits 1 when a row misses, and the fits are still wanted then; a run that wrote no
 # parameters stops at the copy
-build/sweeps/%.params: gds model
+build/sweeps/%.params: folded model
 	-signoff sim $(CONFIG) model --corner $* --samples 0 --out build/sweeps/$*
 	cp build/sweeps/$*/spec/model/$*/model_parameters.txt $@
 
 # datasheet curves in doc/, from the typical corner; the cancellation curve comes from the sweeps
-plots: gds build/sweeps/sweeps.csv
+plots: folded build/sweeps/sweeps.csv
 	signoff sim $(CONFIG) tz zin noise wake readout --corner tt --samples 0 -j $(JOBS) --out build/plots
 	python3 doc/plots.py
 
@@ -68,6 +68,16 @@ layout: gds
 
 gds:
 	for leaf in $(LEAVES); do $(MAGIC) layout/$$leaf.tcl || exit 1; done
+
+# the netlists that the macro simulates: each leaf extracted by signoff from the configuration that
+# signs it off alone (capacitance only), then its parallel fingers folded into nf devices
+folded: gds
+	signoff extract signoff/blocks.toml soarelle_driver soarelle_tia soarelle_bias
+	signoff extract signoff/core.toml soarelle_core
+	mkdir -p build/folded
+	for leaf in $(LEAVES); do \
+		python3 layout/fold.py build/extracted/$$leaf.spice build/folded/$$leaf.spice || exit 1; \
+	done
 
 # real-number model, built once and given its parameter file at run time
 MODEL_SOURCES := model/soarelle_model.sv model/harness.cpp

@@ -389,8 +389,11 @@ def reference_figures(folder):
     quiet = np.nonzero(calm & (amplitudes < QUIET_LIMIT * final.amplitude))[0]
     if quiet.size:
         calm[:quiet[-1]] = False
-    wake = fit.fit_wake("wake", middles[calm] - enable, amplitudes[calm] / final.amplitude,
-                        1 / REFERENCE_FREQUENCY)
+    # A rise with one time constant never passes its final amplitude. A calm period beside an offset
+    # jump reads above it, because the jump leaks into its tone fit (1.17 at ff_cold, once the bias
+    # tree woke within 0.35 us), so it is taken at the final amplitude.
+    shares = np.minimum(amplitudes[calm] / final.amplitude, 1.0)
+    wake = fit.fit_wake("wake", middles[calm] - enable, shares, 1 / REFERENCE_FREQUENCY)
     inside = time >= REFERENCE_STOP - FINAL_WINDOW
     return {
         "tz_ohm": transimpedance(time, output, table["irm"], REFERENCE_FREQUENCY, REFERENCE_STOP),

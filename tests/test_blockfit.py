@@ -203,7 +203,8 @@ def test_netlist_without_the_core_fails(tmp_path):
 
 # TRANSISTOR REFERENCE
 
-def reference_run(path, transimpedance=1990.0, delay=0.35e-6, tau=60e-9, sign=1.0, stop=5e-6, burst=None):
+def reference_run(path, transimpedance=1990.0, delay=0.35e-6, tau=60e-9, sign=1.0, stop=5e-6, burst=None,
+                  kick=None):
     frequency = characterize.REFERENCE_FREQUENCY
     time = np.arange(0, stop + 0.25e-9, 0.5e-9)
     enable = characterize.ENABLE_TIME
@@ -213,6 +214,10 @@ def reference_run(path, transimpedance=1990.0, delay=0.35e-6, tau=60e-9, sign=1.
         at, size = burst
         share = share + np.where(np.abs(time - enable - at) < 0.05e-6, size, 0.0)
     output = sign * transimpedance * share * 117e-6 * np.cos(2 * np.pi * frequency * time - 0.08)
+    if kick is not None:
+        # a differential offset that swings by `size` final amplitudes and back, over `width`
+        at, size, width = kick
+        output = output + size * transimpedance * 117e-6 * np.exp(-((time - enable - at) / width) ** 2)
     common = 0.9 + 0.0 * time
     rows = [" time en outp outn irm"]
     rows += [f" {t:.10e} {1.8 if t >= enable else 0.0:.4f} {c + o / 2:.10e} {c - o / 2:.10e} {i:.10e}"
@@ -235,6 +240,15 @@ def test_burst_before_the_wake_is_left_out(tmp_path):
     wake = characterize.reference_figures(tmp_path)["wake"]
     assert wake.values["delay_s"] == pytest.approx(0.6e-6, rel=0.05)
     assert wake.values["tau_s"] == pytest.approx(60e-9, rel=0.15)
+
+
+def test_periods_above_the_final_amplitude_beside_a_kick_are_capped(tmp_path):
+    # a fast wake with an offset kick of 1.9 final amplitudes just after it, as ff_cold showed; the
+    # calm periods beside the kick read up to 1.11 of the final amplitude
+    reference_run(tmp_path / "reference.txt", delay=0.3e-6, tau=20e-9, kick=(0.45e-6, 1.9, 0.08e-6))
+    wake = characterize.reference_figures(tmp_path)["wake"]
+    assert wake.values["delay_s"] == pytest.approx(0.3e-6, rel=0.05)
+    assert wake.values["tau_s"] < 60e-9
 
 
 def test_reference_sees_a_factor_of_two_and_a_swapped_sign(tmp_path):

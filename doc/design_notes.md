@@ -640,7 +640,16 @@ waveform as the transistors'; the model's run is now named model_reference.
 
 ## Start-up held back by the boost copies
 
-The change below was reverted before the session closed. With it, the clean-clone CI run failed the model bench's wake-up fit (13 % rms at 3 of 5 corners), because the wake-up became too fast for a delay and one time constant. It waits for a model fit that handles that.
+The change below was first reverted: with it, the clean-clone CI run failed the model bench's
+wake-up fit (13 % rms at 3 of 5 corners). The output now wakes within 0.35 µs at ff_cold, and
+the output offset then kicks by 1.9 final amplitudes for two periods. The kicked periods were
+already left out, but the calm periods beside them read 1.08 and 1.17 of the final amplitude,
+because the offset's jump falls inside their one-period tone fits; the rise of one time constant
+cannot pass 1, so those periods gave a 16.5 % worst error. The fit now takes any period above the
+final amplitude at the final amplitude (`model/characterize.py`, with a unit test of a fast wake
+beside a kick, which failed before). With that the change is taken again: the model bench is met
+at the five corners (worst tz_err 0.041 dB) and trim_range reads 38.28 dB, in the signoff run of
+the sensor-side configuration with the four leaves extracted and folded.
 
 
 The slow start-up with the bias tree extracted came from pg. The three boost copies were w 48
@@ -710,8 +719,7 @@ group of wiring in the netlist did not restore it, removing all did. After the b
 shortened the same layout reads 1.14 to 1.16 µs at ss_cold at all four tone phases, and start-up
 1.62 µs.
 
-The full sensor-side run with the driver extracted (commit 18badf6) failed in two places, so the
-macro still simulates the driver's schematic:
+The full sensor-side run with the driver extracted (commit 18badf6) failed in two places:
 
 - The model bench's trim search on the model failed at 21 of 33 points at tt (code 10 is no
   strict minimum at C0 4 pF and 9.7 MHz), and the bench gave no value at 3 of 5 corners. That run
@@ -723,5 +731,42 @@ macro still simulates the driver's schematic:
   stability margins in a quarter of the time, but the zout operating point at ss_cold then did
   not converge, and the configuration used 155 core-minutes under load.
 
-Wider fingers in the drawn leaves would cut the instance count, and the model's driver fit needs
-a look before the extracted driver can go into the macro.
+Both are mended since (sections "Fingers folded for the macro's simulation" and "Start-up held
+back by the boost copies"): the macro now simulates the four leaves extracted, with their fingers
+folded, and the model bench is met at the five corners.
+
+## Fingers folded for the macro's simulation
+
+Magic writes one instance a finger, so the extracted leaves held 1,338 (core), 710 (driver),
+194 (TIA) and 50 (bias tree) instances, where their schematics use nf. With the driver extracted
+the macro's configuration used 155 core-minutes, and its operating points needed true gmin
+stepping.
+
+With capacitance alone extracted, the fingers of one device join the same four nets, so they are
+parallel. `layout/fold.py` folds each such group into one device with W = N·w, nf = N and the
+fingers' summed AD, AS, PD and PS (a finger drawn the other way round gives its drain area to the
+group's source), and keeps every parasitic capacitor, resistor and capacitor as Magic wrote them.
+`make folded` takes each leaf's netlist from `signoff extract` of the configuration that signs it
+off alone, and `signoff/soarelle.toml` names the folded files as the leaves' `extracted`
+netlists; signoff matches each to its schematic and to Magic's capacitance before a bench runs.
+The leaves fold from 1,660 transistor fingers to 282 devices (the MIM units and resistors stay
+as drawn). The whole signoff run of the sensor-side configuration then took 5 min 9 s on 8 cores
+and 27.0 core-minutes (user plus system), against 107.9 core-minutes under load before with the
+driver's schematic.
+
+| bench at tt (one run each, 8 cores shared) | Magic's netlists | folded |
+|---|---|---|
+| tz: tz_ohm | 2020.046 | 2020.05 |
+| tz: CPU (user) | 35.4 s | 24.3 s |
+| wake: t_cm at t_en 1, 1.025, 1.05, 1.075 µs | 0.905, 0.916, 0.941 (three phases as printed) | the same |
+| wake: amp_final_mv | 234.21 | 234.21 |
+| wake: wake_amp (row) | 1.219 µs | 1.220 µs |
+
+The wake phase at t_en = 1.05 µs read t_amp 1.403 µs on Magic's netlist and 1.173 µs folded: the
+envelope there sits on the 90 % threshold for two periods, so a change in the last digit moves
+the crossing by two periods. The row's worst phase reads 1.40 and 1.24 µs.
+
+The two planted circuit faults of the macro (`divider_switch_phase`, `msb_switch_on_bit4`) had
+patched only the drawing, which LVS refuses, and `signoff extract` then writes no netlist. They
+now patch the schematic and the drawing alike, a slip made in the design and drawn as designed,
+so LVS matches and the macro's rows (pd, trim_range) must catch them.
