@@ -265,9 +265,11 @@ figures that the design reaches are in the README.
      - CI cannot land
      - Single-frequency ratios by AC (pretrim and the check at the picked code), KLU in the
        transient decks, runs no longer than their figures need, and a budget of 160
-       core-minutes.
-     - ``.ci/run`` prints its CPU time and fails above 160 core-minutes; CPU table in the design
-       notes
+       core-minutes. The extracted leaves' fingers are folded into nf devices for the macro's
+       simulation (``make folded``).
+     - ``.ci/run`` prints its CPU time and fails above 160 core-minutes (32.6 in the clean-clone
+       run of commit 94909f9, all four leaves extracted); CPU table in the design notes;
+       ``tests/test_fold.py``
    * - 38
      - Extraction renames devices, and the classab bench read the followers' currents by instance
        name, so four own rows would void once the driver is drawn.

@@ -53,7 +53,11 @@ def table(config, values_path):
         else:
             worst_margin, worst = min(scored, key=lambda item: item[0])
         unit = row.get("unit", worst["unit"])
-        netlist = "extracted" if all(record["netlist"] == "layout" for record in records) else "schematic"
+        # "configured" is the project's own netlists, in this project the leaves' extractions with
+        # their fingers folded (make folded)
+        kinds = {record["netlist"] for record in records}
+        netlist = ("extracted" if kinds == {"layout"} else "extracted, folded" if kinds == {"configured"}
+                   else "schematic")
         if row["figure"].startswith("model."):
             netlist = "model"
         shown = "" if worst_margin is None else f"{worst_margin:.3g} {unit}"

@@ -22,92 +22,69 @@ is back within 2 µs of enable.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit 55aed92 on 2026-12-24,
-20 minutes and 135 core-minutes on 8 cores), which runs `signoff run` on each configuration in
-`signoff/`. In the whole macro (`signoff/soarelle.toml`) the core, the TIA and the bias tree are
-simulated from their extracted layouts and the driver from its schematic with estimated wire
-loads, which signoff labels "schematic"; model and trim_range are the model's. The last three
-rows are the drawn leaves alone, on their extracted layouts. The worst corner is the one with the least margin; a negative margin is a missed
-row. The table is made by `python3 doc/results.py signoff/soarelle.toml signoff/core.toml
-signoff/blocks.toml` from that run's `build/signoff/`.
+Every figure below comes from one clean-clone run of `.ci/run` (commit 94909f9 on 2026-12-24,
+8 minutes and 32.6 core-minutes on 8 cores), which runs `signoff run` on each configuration in
+`signoff/`. In the whole macro (`signoff/soarelle.toml`) all four leaves are simulated from their
+extracted layouts with capacitance, each device's fingers folded into one device by `make folded`
+("extracted, folded"); model and trim_range are the model's. The last five rows are the drawn
+leaves alone, on Magic's extractions. The worst corner is the one with the least margin; a
+negative margin is a missed row. The table is made by `python3 doc/results.py
+signoff/soarelle.toml signoff/core.toml signoff/blocks.toml` from that run's `build/signoff/`.
 
 | Row | Limit | Worst corner | Figure | Margin | Netlist |
 |---|---|---|---|---|---|
-| cancel | ≥ 30 dB | ss_hot | 39.18 dB | 9.18 dB | schematic |
-| cancel_mismatch | ≥ 30 dB | tt sample 4 | 42.69 dB | 12.7 dB | schematic |
-| cancel_stretch | ≥ 40 dB, stretch | ss_hot | 39.18 dB | -0.817 dB | schematic |
-| pretrim | printed | tt | 35.92 dB |  | schematic |
-| pretrim_mismatch | printed | tt sample 23 | 36.08 dB |  | schematic |
-| zin | ≤ 60 ohm | ff_hot | 41.67 ohm | 18.3 ohm | schematic |
-| tz | ≥ 1600 and ≤ 2400 ohm | ss_hot | 2313 ohm | 87.1 ohm | schematic |
-| noise | ≤ 10 pA/rtHz | ff_hot | 9.57 pA/rtHz | 0.43 pA/rtHz | schematic |
-| noise_stretch | ≤ 5 pA/rtHz, stretch | ff_hot | 9.57 pA/rtHz | -4.57 pA/rtHz | schematic |
-| wake_cm | ≤ 2 us | ss_cold | 1.253 us | 0.747 us | schematic |
-| wake_amp | ≤ 2 us | ff_cold | 1.858 us | 0.142 us | schematic |
-| pd | ≤ 1 uA | ff_hot | 0.08302 uA | 0.917 uA | schematic |
-| power | ≤ 12 mW | tt | 8.545 mW | 3.45 mW | schematic |
-| function | ≥ 1600 and ≤ 2400 ohm | ss_hot | 2306 ohm | 94.1 ohm | schematic |
-| function_tt | ≥ 1600 and ≤ 2400 ohm | tt rm=300 | 2011 ohm | 389 ohm | schematic |
-| stab_tia | ≥ 45 deg | ff_hot | 62.07 deg | 17.1 deg | schematic |
-| stab_cmfb | ≥ 45 deg | ff_cold | 51.48 deg | 6.48 deg | schematic |
-| stab_rgc | ≥ 45 deg | ss_hot | 62.35 deg | 17.4 deg | schematic |
-| stab_drv | ≥ 45 deg | ff_hot | 48.87 deg | 3.87 deg | schematic |
-| startup | ≤ 2 us | ss_cold ramp=1u | 1.985 us | 0.015 us | schematic |
-| model | ≥ -0.5 and ≤ 0.5 dB | ss_hot | 0.03756 dB | 0.462 dB | model |
-| trim_range | ≥ 30 dB | tt | 36.85 dB | 6.85 dB | model |
-| cancel_exc_n_low | ≥ 30 dB | tt amp_n=49.5m | 46.3 dB | 16.3 dB | schematic |
-| noise_in_300 | ≤ 22 pA/rtHz | ff_hot | 28.43 pA/rtHz | -6.43 pA/rtHz | schematic |
-| swing_b | ≤ 2 % | ff_hot | 1.252 % | 0.748 % | schematic |
-| classab_peak | ≥ 1.1 ratio | ff_hot | 1.195 ratio | 0.095 ratio | schematic |
-| classab_gain | ≤ 1 % | ff_hot | 0.8025 % | 0.197 % | schematic |
-| driver_idle_p | ≥ 250 and ≤ 280 uA | ff_hot | 273.4 uA | 6.61 uA | schematic |
-| driver_idle_n | ≥ 250 and ≤ 280 uA | ff_hot | 273.4 uA | 6.61 uA | schematic |
-| zout | ≤ 30 ohm | ss_cold | 25.05 ohm | 4.95 ohm | schematic |
-| idc | ≤ 35 uA | ss_cold | 31.68 uA | 3.32 uA | schematic |
-| idc_mismatch | ≤ 70 uA | tt sample 1 | 21.99 uA | 48 uA | schematic |
-| out_cm | ≤ 10 mV | ff_cold | 3.871 mV | 6.13 mV | schematic |
-| wake_phase_cm | ≤ 2 us | ss_cold t_en=1.025u | 1.288 us | 0.712 us | schematic |
-| wake_phase_amp | ≤ 2 us | ss_cold t_en=1.025u | 1.795 us | 0.205 us | schematic |
-| idc_phase | ≤ 35 uA | ss_cold t_en=1.075u | 31.68 uA | 3.32 uA | schematic |
+| cancel | ≥ 30 dB | ss_hot | 39.15 dB | 9.15 dB | extracted, folded |
+| cancel_mismatch | ≥ 30 dB | tt sample 10 | 42.24 dB | 12.2 dB | extracted, folded |
+| cancel_stretch | ≥ 40 dB, stretch | ss_hot | 39.15 dB | -0.846 dB | extracted, folded |
+| pretrim | printed | tt | 36.03 dB |  | extracted, folded |
+| pretrim_mismatch | printed | tt sample 30 | 36.25 dB |  | extracted, folded |
+| zin | ≤ 60 ohm | ff_hot | 41.64 ohm | 18.4 ohm | extracted, folded |
+| tz | ≥ 1600 and ≤ 2400 ohm | ss_hot | 2314 ohm | 86.4 ohm | extracted, folded |
+| noise | ≤ 10 pA/rtHz | ff_hot | 9.621 pA/rtHz | 0.379 pA/rtHz | extracted, folded |
+| noise_stretch | ≤ 5 pA/rtHz, stretch | ff_hot | 9.621 pA/rtHz | -4.62 pA/rtHz | extracted, folded |
+| wake_cm | ≤ 2 us | ss_cold | 1.041 us | 0.959 us | extracted, folded |
+| wake_amp | ≤ 2 us | ss_hot | 1.564 us | 0.436 us | extracted, folded |
+| pd | ≤ 1 uA | ff_hot | 0.0951 uA | 0.905 uA | extracted, folded |
+| power | ≤ 12 mW | tt | 8.545 mW | 3.45 mW | extracted, folded |
+| function | ≥ 1600 and ≤ 2400 ohm | ss_hot | 2308 ohm | 92.2 ohm | extracted, folded |
+| function_tt | ≥ 1600 and ≤ 2400 ohm | tt rm=300 | 2008 ohm | 392 ohm | extracted, folded |
+| stab_tia | ≥ 45 deg | ff_hot | 61.48 deg | 16.5 deg | extracted, folded |
+| stab_cmfb | ≥ 45 deg | ff_cold | 51.61 deg | 6.61 deg | extracted, folded |
+| stab_rgc | ≥ 45 deg | ss_hot | 61.9 deg | 16.9 deg | extracted, folded |
+| stab_drv | ≥ 45 deg | ff_hot | 46.14 deg | 1.14 deg | extracted, folded |
+| startup | ≤ 2 us | ss_cold ramp=1u | 1.622 us | 0.378 us | extracted, folded |
+| model | ≥ -0.5 and ≤ 0.5 dB | ss_hot | 0.04145 dB | 0.459 dB | model |
+| trim_range | ≥ 30 dB | tt | 38.28 dB | 8.28 dB | model |
+| cancel_exc_n_low | ≥ 30 dB | tt amp_n=49.5m | 45.17 dB | 15.2 dB | extracted, folded |
+| noise_in_300 | ≤ 22 pA/rtHz | ff_hot | 29.58 pA/rtHz | -7.58 pA/rtHz | extracted, folded |
+| swing_b | ≤ 2 % | ff_hot | 1.3 % | 0.7 % | extracted, folded |
+| classab_peak | ≥ 1.1 ratio | ff_hot | 1.17 ratio | 0.0699 ratio | extracted, folded |
+| classab_gain | ≤ 1 % | ff_hot | 0.8845 % | 0.115 % | extracted, folded |
+| driver_idle_p | ≥ 250 and ≤ 280 uA | ss_hot | 272.2 uA | 7.78 uA | extracted, folded |
+| driver_idle_n | ≥ 250 and ≤ 280 uA | ss_hot | 272.2 uA | 7.78 uA | extracted, folded |
+| zout | ≤ 30 ohm | ss_cold | 25.4 ohm | 4.6 ohm | extracted, folded |
+| idc | ≤ 35 uA | ss_cold | 31.34 uA | 3.66 uA | extracted, folded |
+| idc_mismatch | ≤ 70 uA | tt sample 6 | 24.14 uA | 45.9 uA | extracted, folded |
+| out_cm | ≤ 10 mV | ff_cold | 3.838 mV | 6.16 mV | extracted, folded |
+| wake_phase_cm | ≤ 2 us | ss_cold t_en=1.05u | 1.059 us | 0.941 us | extracted, folded |
+| wake_phase_amp | ≤ 2 us | ss_hot t_en=1.05u | 1.614 us | 0.386 us | extracted, folded |
+| idc_phase | ≤ 35 uA | ss_cold t_en=1.075u | 31.34 uA | 3.66 uA | extracted, folded |
 | zin_core | ≤ 60 ohm | ff_hot | 37.33 ohm | 22.7 ohm | extracted |
+| driver_match_gain | ≤ 0.3 % | tt sample 1 | 0.03077 % | 0.269 % | extracted |
+| driver_match_phase | ≤ 0.2 deg | tt sample 10 | 0.06025 deg | 0.14 deg | extracted |
 | tia_tz | ≥ 1720 and ≤ 2580 ohm | ff_cold | 1736 ohm | 16.1 ohm | extracted |
 | bias_currents | ≤ 3 % | ss_cold | 1.159 % | 1.84 % | extracted |
 
 `signoff/blocks.toml` and `signoff/core.toml` end in SIGNOFF PASS and `signoff/soarelle.toml` in
 SIGNOFF OPEN. Every row of the specification is met at every corner, and the stretch rows are
 printed. The one open row is the project's own `noise_in_300`, the noise with the noiseless sensor
-in place at 300 Ω, which reads 28.4 pA/√Hz at ff_hot against 22; its three attempts are in
-`doc/design_notes.md`. The driver is not drawn yet, and `signoff/pending` lists it with the
-assembled macro and the DC current at two crossings. The four planted faults are caught: the
-divider switch in the drawn bias tree by pd, the MSB switch on bit 4's select by trim_range, the
-core's dummy ring on A and the bias tree's TIA mirror unit on ib_cnv by LVS. Start-up after a 1 µs ramp at
-ss_cold has 15 ns of margin since the bias tree is extracted (design notes). The datasheet
-(`doc/datasheet.md`) gives each figure with its minimum, typical and maximum.
-
-## Ports
-
-| Port | Direction | Description |
-|---|---|---|
-| VDD, VSS | supply | 1.62 to 1.98 V |
-| EN | input | 1 active, 0 power-down |
-| TRIM0 to TRIM5 | input | compensation code, binary, 30 is the nominal 5 pF |
-| EXC_P, EXC_N | input | excitation, 50 mV peak per phase in antiphase at VDD/2, from 50 Ω |
-| IBIAS | input | 10 µA into the pin, from a source outside VDD |
-| DRIVE | output | sensor's driven terminal |
-| SENSE | input | sensor's other terminal, the conveyor's summing input A |
-| OUT_P, OUT_N | output | differential output at VDD/2, 1 pF per side |
-
-## Blocks
-
-| Block | File |
-|---|---|
-| Bias tree, enable buffers, wake-up boost, VOCM divider (drawn, `layout/soarelle_bias.tcl`) | `cells/soarelle_bias.spice` |
-| Driver: AC-coupled class-AB flipped-voltage followers for P and N, VQ reference, gate-line servo and replica, precharge timer | `cells/soarelle_driver.spice` |
-| Compensation array, its switch drivers and the B dummy | `cells/soarelle_array.spice` |
-| Regulated-cascode conveyor with the input common-mode loop | `cells/soarelle_conveyor.spice` |
-| Drawn core: array and conveyor (`layout/soarelle_core.tcl`) | `cells/soarelle_core.spice` |
-| Folded-cascode TIA, Rf of 2.2 kΩ in res_high_po, two-stage continuous CMFB (drawn, `layout/soarelle_tia.tcl`) | `cells/soarelle_tia.spice` |
-| Top level, with every loop closed through a port pair | `cells/soarelle.spice` |
+in place at 300 Ω, which reads 29.6 pA/√Hz at ff_hot against 22; its three attempts are in
+`doc/design_notes.md`. `signoff/pending` lists it with the assembled macro and the DC current at
+two crossings. The five planted faults are caught: the divider switch on enable in the bias tree
+by pd, the MSB switches on bit 4's select by trim_range (both patch the schematic and the drawing
+alike), and the core's dummy ring on A, the bias tree's TIA mirror unit on ib_cnv and a driver
+coupling unit on the N gate by LVS. The datasheet (`doc/datasheet.md`) gives each figure with its
+minimum, typical and maximum.
 
 ## Plots
 
@@ -125,20 +102,19 @@ ss_cold has 15 ns of margin since the bias tree is extracted (design notes). The
 
 The plots are generated by `make plots` (`doc/plots.py`) from `signoff sim` runs of the tz, zin,
 noise, wake and readout benches at tt, and the cancellation curve from `make sweeps` (model). The
-plots shown were made before the TIA and the bias tree were drawn, with only the core extracted
-and Rf at 3.45 µm in place of 3.51, and were not remade for this run. The transimpedance is shown from 1 to 30 MHz, the input impedance at SENSE
+plots shown were made from commit 94909f9 on 2026-12-24, with all four leaves extracted and
+folded. The transimpedance is shown from 1 to 30 MHz, the input impedance at SENSE
 from 1 to 12 MHz with C0 in place, and the input-referred noise with the sensor removed. The
 wake-up plot shows EN, the output common mode and the differential output with the motional
 branch as 300 Ω. The readout plot shows the envelopes of the output and the motional current of
-the full sensor model as they ring up at resonance, and its figure is fitted over the shaded 20
-to 25 µs.
+the full sensor model as they ring up at resonance, and its figure is fitted over the shaded 7 to
+12 µs.
 
 ## Layout
 
 All four leaves are drawn in Magic from the kit's device generators, with the row and channel
-procedures of `layout/draw.tcl`, and pass DRC and LVS. The macro simulates the core, the TIA and
-the bias tree from their layouts and still simulates the driver's schematic, because with the
-driver extracted the model bench's trim search fails (`signoff/pending`, design notes).
+procedures of `layout/draw.tcl`, and pass DRC and LVS. The macro simulates all four from their
+extracted layouts.
 
 | Leaf | Size | Matching |
 |---|---|---|

@@ -61,57 +61,58 @@ corner).
 ## Electrical characteristics
 
 The transistor figures (source "transistors") come from one run of `signoff run
-signoff/soarelle.toml` in a clean clone (`make test` in `.ci/run`, clean-clone CI run of commit 55aed92 on 2026-12-24, 20 minutes and 135 core-minutes on 8 cores). The core, the TIA
-and the bias tree are simulated from their extracted layouts with capacitance. The driver is still
-a schematic with junction areas and estimated wire loads, so signoff labels the run "on the
-schematic". Min and max are over the five corners, and typ is tt. Model figures come from the
-model bench of the same run or from `make sweeps`.
+signoff/soarelle.toml` (clean-clone CI run of commit 94909f9 on 2026-12-24). All four leaves, the driver, the core, the TIA
+and the bias tree, are simulated from their extracted layouts with capacitance, each device's
+fingers folded into one device (`make folded`). Min and max are over the five corners, and typ
+is tt. Model figures come from the model bench of the same run or from `make sweeps`.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Feedthrough cancellation after trim | 10 MHz, C0 5 pF, motional branch open | 39.2 | 43.1 | 43.1 | dB | ≥ 30 | transistors |
-| Cancellation after trim, 10 mismatch samples | tt, each sample trimmed | 42.7 |  | 43.5 | dB | ≥ 30 | transistors |
-| Cancellation before trim | code 30 | 16.4 | 35.9 | 35.9 | dB | printed | transistors |
-| Cancellation before trim, 30 mismatch samples | tt, code 30 | 35.7 |  | 36.1 | dB | printed | transistors |
-| Conveyor input impedance | 1 to 12 MHz, C0 5 pF in place | 22.7 | 25.8 | 41.7 | Ω | ≤ 60 | transistors |
-| Transimpedance | 10 MHz, test current into SENSE | 1712 | 2020 | 2313 | Ω | 1600 to 2400 | transistors |
-| Input-referred current noise | 10 MHz, sensor removed | 6.64 | 8.05 | 9.57 | pA/√Hz | ≤ 10 | transistors |
-| Wake-up, output common mode | EN to within 10 mV | 0.719 | 0.825 | 1.25 | µs | ≤ 2 | transistors |
-| Wake-up, output amplitude | EN to within 1 % | 1.46 | 1.56 | 1.86 | µs | ≤ 2 | transistors |
-| Power-down supply current | EN low | 0.011 | 0.016 | 0.083 | µA | ≤ 1 | transistors |
+| Feedthrough cancellation after trim | 10 MHz, C0 5 pF, motional branch open | 39.2 | 42.8 | 42.8 | dB | ≥ 30 | transistors |
+| Cancellation after trim, 10 mismatch samples | tt, each sample trimmed | 42.2 |  | 43.3 | dB | ≥ 30 | transistors |
+| Cancellation before trim | code 30 | 16.6 | 36.0 | 36.0 | dB | printed | transistors |
+| Cancellation before trim, 30 mismatch samples | tt, code 30 | 35.9 |  | 36.3 | dB | printed | transistors |
+| Conveyor input impedance | 1 to 12 MHz, C0 5 pF in place | 23.0 | 25.7 | 41.6 | Ω | ≤ 60 | transistors |
+| Transimpedance | 10 MHz, test current into SENSE | 1711 | 2020 | 2314 | Ω | 1600 to 2400 | transistors |
+| Input-referred current noise | 10 MHz, sensor removed | 6.72 | 8.10 | 9.62 | pA/√Hz | ≤ 10 | transistors |
+| Wake-up, output common mode | EN to within 10 mV | 0.509 | 0.636 | 1.04 | µs | ≤ 2 | transistors |
+| Wake-up, output amplitude | EN to within 1 % | 1.16 | 1.26 | 1.56 | µs | ≤ 2 | transistors |
+| Power-down supply current | EN low | 0.008 | 0.014 | 0.095 | µA | ≤ 1 | transistors |
 | Supply power | EN high, tone running, 300 Ω, tt | | 8.55 | | mW | ≤ 12 | transistors |
-| Transimpedance in the whole circuit | wake bench, 300 Ω stand-in | 1713 | 2021 | 2306 | Ω | 1600 to 2400 | transistors |
-| Readout at resonance | full sensor, Rm 300 Ω and 1 kΩ, tt | 2008 | | 2011 | Ω | 1600 to 2400 | transistors |
-| Phase margin, TIA differential loop | 1 pF per output | 62.1 | 63.8 | 68.2 | ° | ≥ 45 | transistors |
-| Phase margin, output CMFB |  | 51.5 | 60.1 | 60.1 | ° | ≥ 45 | transistors |
-| Phase margin, conveyor loops | C0 3.75 and 6.25 pF | 62.4 | 68.3 | 76.6 | ° | ≥ 45 | transistors |
-| Phase margin, driver loops and servo |  | 48.9 | 52.1 | 55.8 | ° | ≥ 45 | transistors |
-| Start-up after a supply ramp | 1 µs and 100 µs ramps, EN high | 0.000 |  | 1.985 | µs | ≤ 2 | transistors |
-| Model minus transistors, transimpedance | resonance, 300 Ω | 0.005 | 0.005 | 0.038 | dB | ±0.5 | model |
-| Least cancellation over C0 and f0 | C0 3.75 to 6.25 pF, f0 9.7 to 10.3 MHz, tt | | 36.9 | | dB | ≥ 30 | model |
-| Transimpedance change at 167 µA on 70 µA DC | own row | 0.576 | 0.775 | 1.25 | % | ≤ 2 | transistors |
-| Follower peak over quiescent current | own row | 1.20 | 1.32 | 1.41 | ratio | ≥ 1.1 | transistors |
-| Follower gain change at that peak | own row | 0.071 | 0.303 | 0.803 | % | ≤ 1 | transistors |
-| Follower current-source idle current | own rows, P and N | 257 | 268 | 273 | µA | 250 to 280 | transistors |
-| Driver output impedance | 10 to 13 MHz, own row | 9.70 | 10.8 | 25.1 | Ω | ≤ 30 | transistors |
-| DC current in the 300 Ω stand-in | own row | 0.72 | 3.18 | 31.7 | µA | ≤ 35 | transistors |
-| DC current, 10 mismatch samples | tt, own row | 1.25 |  | 22.0 | µA | ≤ 70 | transistors |
-| Output common mode from VDD/2 | own row | 1.75 | 3.48 | 3.87 | mV | ≤ 10 | transistors |
-| Noise with the noiseless sensor at 300 Ω | at its series resonance, own row | 18.2 | 23.8 | 28.4 | pA/√Hz | ≤ 22, not met | transistors |
-| Cancellation with EXC_N 1 % low | tt, own row | | 46.3 | | dB | ≥ 30 | transistors |
+| Transimpedance in the whole circuit | wake bench, 300 Ω stand-in | 1713 | 2022 | 2308 | Ω | 1600 to 2400 | transistors |
+| Readout at resonance | full sensor, Rm 300 Ω and 1 kΩ, tt | 2006 | | 2008 | Ω | 1600 to 2400 | transistors |
+| Phase margin, TIA differential loop | 1 pF per output | 61.5 | 63.0 | 67.3 | ° | ≥ 45 | transistors |
+| Phase margin, output CMFB |  | 51.6 | 60.1 | 60.1 | ° | ≥ 45 | transistors |
+| Phase margin, conveyor loops | C0 3.75 and 6.25 pF | 61.9 | 68.0 | 76.6 | ° | ≥ 45 | transistors |
+| Phase margin, driver loops and servo |  | 46.1 | 48.4 | 52.4 | ° | ≥ 45 | transistors |
+| Start-up after a supply ramp | 1 µs and 100 µs ramps, EN high | 0.000 |  | 1.622 | µs | ≤ 2 | transistors |
+| Model minus transistors, transimpedance | resonance, 300 Ω | 0.007 | 0.007 | 0.041 | dB | ±0.5 | model |
+| Least cancellation over C0 and f0 | C0 3.75 to 6.25 pF, f0 9.7 to 10.3 MHz, tt | | 38.3 | | dB | ≥ 30 | model |
+| Transimpedance change at 167 µA on 70 µA DC | own row | 0.532 | 0.773 | 1.30 | % | ≤ 2 | transistors |
+| Follower peak over quiescent current | own row | 1.17 | 1.28 | 1.35 | ratio | ≥ 1.1 | transistors |
+| Follower gain change at that peak | own row | 0.056 | 0.315 | 0.885 | % | ≤ 1 | transistors |
+| Follower current-source idle current | own rows, P and N | 261 | 268 | 272 | µA | 250 to 280 | transistors |
+| Driver output impedance | 10 to 13 MHz, own row | 10.3 | 11.7 | 25.4 | Ω | ≤ 30 | transistors |
+| DC current in the 300 Ω stand-in | own row | 1.10 | 3.23 | 31.3 | µA | ≤ 35 | transistors |
+| DC current, 10 mismatch samples | tt, own row | 1.53 |  | 24.1 | µA | ≤ 70 | transistors |
+| Output common mode from VDD/2 | own row | 1.66 | 3.48 | 3.84 | mV | ≤ 10 | transistors |
+| Noise with the noiseless sensor at 300 Ω | at its series resonance, own row | 20.0 | 25.0 | 29.6 | pA/√Hz | ≤ 22, not met | transistors |
+| Cancellation with EXC_N 1 % low | tt, own row | | 45.2 | | dB | ≥ 30 | transistors |
 
 The drawn core alone (`signoff run signoff/core.toml`, same run) has no DRC violation, matches
 LVS, and reads an input impedance of 15.2 to 37.3 Ω (the highest at ff_hot) on its extraction.
-The drawn TIA and bias tree alone (`signoff run signoff/blocks.toml`, same run) have no DRC
-violation and match LVS. The TIA's transimpedance from a differential current reads 1736 to
-2354 Ω (2047 Ω at tt) against 1720 to 2580 Ω, and every output of the bias tree lies within
-1.16 % of IBIAS against 3 %.
+The drawn driver, TIA and bias tree alone (`signoff run signoff/blocks.toml`, same run) have no
+DRC violation and match LVS. The TIA's transimpedance from a differential current reads 1736 to
+2354 Ω (2047 Ω at tt) against 1720 to 2580 Ω, every output of the bias tree lies within 1.16 % of
+IBIAS against 3 %, and the driver's P over N gain under equal loads differs by at most 0.031 % and
+0.060° over 10 mismatch samples at tt, against 0.3 % and 0.2°.
 
 | Leaf | Size |
 |---|---|
 | Core: array, B dummy and conveyor | 558 × 391 µm |
 | TIA | 131 × 182 µm |
 | Bias tree | 127 × 89 µm |
+| Driver | 451 × 486 µm |
 
 ## Trim procedure
 
@@ -154,16 +155,16 @@ or 63, and the sweeps page lists each such search.
 
 The noise row excludes the sensor. With the noiseless sensor model in place at its series
 resonance (9.986 MHz), where the motional branch is Rm alone, the input-referred noise reads as
-follows (noise bench, clean-clone CI run of commit 55aed92 on 2026-12-24, 20 minutes and 135 core-minutes on 8 cores). The project's own row holds the 300 Ω figure at 22 pA/√Hz and is
-not met yet (`signoff/pending`).
+follows (noise bench, clean-clone CI run of commit 94909f9 on 2026-12-24, all four leaves extracted). The project's own row holds the
+300 Ω figure at 22 pA/√Hz and is not met (`signoff/pending`).
 
 | Corner | Rm 300 Ω | Rm 1 kΩ | Sensor removed |
 |---|---|---|---|
-| tt | 23.8 pA/√Hz | 11.6 pA/√Hz | 8.05 pA/√Hz |
-| ss_cold | 18.2 pA/√Hz | 9.2 pA/√Hz | 6.64 pA/√Hz |
-| ss_hot | 25.2 pA/√Hz | 12.2 pA/√Hz | 8.46 pA/√Hz |
-| ff_cold | 21.3 pA/√Hz | 10.8 pA/√Hz | 7.60 pA/√Hz |
-| ff_hot | 28.4 pA/√Hz | 14.1 pA/√Hz | 9.57 pA/√Hz |
+| tt | 25.0 pA/√Hz | 12.1 pA/√Hz | 8.10 pA/√Hz |
+| ss_cold | 20.0 pA/√Hz | 9.8 pA/√Hz | 6.72 pA/√Hz |
+| ss_hot | 26.7 pA/√Hz | 12.8 pA/√Hz | 8.52 pA/√Hz |
+| ff_cold | 22.3 pA/√Hz | 11.2 pA/√Hz | 7.66 pA/√Hz |
+| ff_hot | 29.6 pA/√Hz | 14.6 pA/√Hz | 9.62 pA/√Hz |
 
 For comparison, the sensor's own noise is 7.4 pA/√Hz at 300 Ω and 4.1 pA/√Hz at 1 kΩ.
 
@@ -171,23 +172,25 @@ The difference from the sensor-free figure is the voltage noise on DRIVE and on 
 300 Ω turns into input current. On DRIVE its largest part is the bias reference's noise carried
 by the followers' current sources; on A it is the regulation amplifier and the conveyor's tail and
 load lines. A driver with its bias lines filtered near 210 kHz read 24.5 pA/√Hz at ff_hot and
-19.5 at tt once drawn, but missed the wake-up at ss_cold, and is not in the macro yet (design
-notes).
+19.5 at tt once drawn, but missed the wake-up at ss_cold, and is not in the macro (design notes).
+The bias tree's short boost copies, which give start-up and wake-up their margin, also removed an
+accidental filter on its reference line, so the 300 Ω figure rose from 28.4 to 29.6 pA/√Hz at
+ff_hot.
 
 ## Output common mode and DC offset
 
-After wake-up with the motional branch as 300 Ω (wake bench, clean-clone CI run of commit 55aed92 on 2026-12-24, 20 minutes and 135 core-minutes on 8 cores):
+After wake-up with the motional branch as 300 Ω (wake bench, clean-clone CI run of commit 94909f9 on 2026-12-24):
 
 | Corner | Output common mode from VDD/2 | Differential DC offset | DC current in the 300 Ω |
 |---|---|---|---|
 | tt | 3.5 mV | −9.4 mV | 3.2 µA |
-| ss_cold | 3.2 mV | −91.6 mV | 31.7 µA |
-| ss_hot | 1.8 mV | −18.2 mV | 0.7 µA |
-| ff_cold | 3.9 mV | −16.2 mV | 0.7 µA |
-| ff_hot | 2.9 mV | +39.9 mV | 27.3 µA |
+| ss_cold | 3.3 mV | −93.2 mV | 31.3 µA |
+| ss_hot | 1.7 mV | −19.3 mV | 1.1 µA |
+| ff_cold | 3.8 mV | −14.8 mV | 1.1 µA |
+| ff_hot | 2.8 mV | +40.3 mV | 26.7 µA |
 
 The differential DC offset follows the DC current in the 300 Ω stand-in, which the conveyor passes
-to the TIA like the signal (31.7 µA at about 2.2 kΩ is most of the offset at ss_cold). With the
+to the TIA like the signal (31.3 µA at about 2.2 kΩ is most of the offset at ss_cold). With the
 real sensor, Cm blocks that path, and the offset is the TIA's and the conveyor's own.
 
 ## Model
@@ -203,23 +206,24 @@ The figures below are from the model bench of the CI run above, one run a corner
 
 | Corner | Transistors | Model | Model minus transistors | TIA fit | Conveyor gain fit |
 |---|---|---|---|---|---|
-| tt | 2021.2 Ω | 2022.3 Ω | +0.005 dB | 2050 Ω | 0.980 |
-| ss_cold | 2227.1 Ω | 2236.4 Ω | +0.037 dB | 2265 Ω | 0.986 |
-| ss_hot | 2306.0 Ω | 2316.0 Ω | +0.038 dB | 2355 Ω | 0.977 |
-| ff_cold | 1713.4 Ω | 1714.7 Ω | +0.007 dB | 1738 Ω | 0.982 |
-| ff_hot | 1744.1 Ω | 1745.5 Ω | +0.007 dB | 1794 Ω | 0.964 |
+| tt | 2021.9 Ω | 2023.6 Ω | +0.007 dB | 2050 Ω | 0.981 |
+| ss_cold | 2228.8 Ω | 2238.7 Ω | +0.038 dB | 2265 Ω | 0.986 |
+| ss_hot | 2307.6 Ω | 2318.6 Ω | +0.041 dB | 2356 Ω | 0.977 |
+| ff_cold | 1713.1 Ω | 1714.7 Ω | +0.009 dB | 1737 Ω | 0.982 |
+| ff_hot | 1744.3 Ω | 1746.0 Ω | +0.008 dB | 1794 Ω | 0.965 |
 
 The least cancellation that the model leaves after the full trim search over C0 3.75 to 6.25 pF
-in 11 steps and f0 at 9.7, 10.0 and 10.3 MHz is 36.9 dB at tt (trim_range, at least 30 dB).
+in 11 steps and f0 at 9.7, 10.0 and 10.3 MHz is 38.3 dB at tt (trim_range, at least 30 dB).
 
-- The model picks a code one or two LSB below the transistors at the same C0 (29 against 31 at
-  5 pF, 4 against 5 at 3.75 pF, tt), and its cancellation after trim is deeper (48.9 against
-  43.1 dB at 5 pF). The transistor circuit has a small current into A in phase with EXC_N,
-  through the driver's bias nodes, which the model leaves out.
+- The model picks a code one LSB below the transistors at the same C0 (30 against 31 at 5 pF,
+  tt), and its cancellation after trim is deeper (55.3 against 42.8 dB at 5 pF). The transistor
+  circuit has a small current into A in phase with EXC_N, through the driver's bias nodes, which
+  the model leaves out.
 - The model's wake-up is one delay and one time constant fitted to the output amplitude of the
   reference run, from the last quiet period before the rise, so it reproduces neither the slow
   last percent of the transistors' wake-up nor a short burst before it (12 % at 0.35 µs at
-  ff_cold).
+  ff_cold). Periods that read above the final amplitude, beside the output offset's kick at
+  enable, are taken at the final amplitude.
 
 The tuning-range sweeps (cancellation against code, the picked code against C0, and f0 at ±3 %)
 are in `doc/sweeps.md`, with their command and date.
@@ -244,25 +248,26 @@ are in `doc/sweeps.md`, with their command and date.
 
 ![Drawn bias tree](bias_layout.png)
 
+![Drawn driver](driver_layout.png)
+
 The curves are made by `make plots` (`doc/plots.py`) from `signoff sim` runs of the tz, zin,
 noise, wake and readout benches at tt, and from `make sweeps` for the cancellation curve (model).
-The plots shown were made before the TIA and the bias tree were drawn, with only the core
-extracted and Rf at 3.45 µm in place of 3.51, and were not remade. The leaves' pictures are made by `make layout`.
+The plots shown were made from commit 94909f9 on 2026-12-24, with all four leaves extracted and
+folded. The leaves' pictures are made by `make layout`.
 
 ## Not met
 
 - The noise with the noiseless sensor at 300 Ω at resonance misses the project's own limit of
-  22 pA/√Hz at tt (23.8), ss_hot (25.2) and ff_hot (28.4). Three attempts, in the conveyor's bias
-  lines and in the driver's, each broke a wake-up row and none is taken (design notes).
-- The driver is not drawn yet. A drawn version of the filtered driver met DRC, LVS and its P/N
-  match, but missed the wake-up at ss_cold once extracted.
+  22 pA/√Hz at tt (25.0), ss_hot (26.7), ff_cold (22.3) and ff_hot (29.6). Three attempts, in the
+  conveyor's bias lines and in the driver's, each broke a wake-up row and none is taken (design
+  notes).
 - The DC current in the 300 Ω stand-in misses the project's own limit of 35 µA at two crossings
   of the specification's ranges, 40.7 µA at ss, −40 °C with the passives low and 45.7 µA at ff,
   85 °C with the passives high (wake bench, `signoff sim` with the crossings configuration,
   before the bias tree and TIA were drawn). It is met at the five corners. The regulation
   amplifier at A has a DC gain of about 10, and a higher gain or an offset servo is the fix.
-- The stretch rows are missed and gate nothing: noise reads 9.57 pA/√Hz at ff_hot against the
+- The stretch rows are missed and gate nothing: noise reads 9.62 pA/√Hz at ff_hot against the
   5 pA/√Hz stretch, and cancellation 39.2 dB at ss_hot against the 40 dB stretch.
-- Start-up after a 1 µs supply ramp at ss_cold reads 1.985 µs, within the 2 µs limit by 15 ns,
-  since the bias tree is simulated from its layout (1.30 µs as a schematic).
+- The macro is not assembled yet: the four leaves are drawn and signed off alone, but there is
+  no top-level layout and no LEF.
 - At the capacitance corners the array's span does not cover the whole C0 range (see Array span).

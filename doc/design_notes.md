@@ -752,7 +752,9 @@ netlists; signoff matches each to its schematic and to Magic's capacitance befor
 The leaves fold from 1,660 transistor fingers to 282 devices (the MIM units and resistors stay
 as drawn). The whole signoff run of the sensor-side configuration then took 5 min 9 s on 8 cores
 and 27.0 core-minutes (user plus system), against 107.9 core-minutes under load before with the
-driver's schematic.
+driver's schematic. The clean-clone `.ci/run` of commit 94909f9 then took 485 s and
+32.6 core-minutes in all, with `signoff/blocks.toml` and `signoff/core.toml` at SIGNOFF PASS and
+`signoff/soarelle.toml` at SIGNOFF OPEN on the pending noise row alone.
 
 | bench at tt (one run each, 8 cores shared) | Magic's netlists | folded |
 |---|---|---|
