@@ -42,8 +42,10 @@ SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 sweeps: build/sweeps/sweeps.csv
 
+# model.sweeps exits 1 when a search fails, as it does where C0 lies outside a corner's span; the
+# page records each failure, and a run that wrote no curves stops at the plots
 build/sweeps/sweeps.csv: $(SWEEP_CORNERS:%=build/sweeps/%.params)
-	python3 -m model.sweeps $^ $(SWEEP_CORNERS:%=--corner %) --out doc/sweeps.md \
+	-python3 -m model.sweeps $^ $(SWEEP_CORNERS:%=--corner %) --out doc/sweeps.md \
 		--csv build/sweeps/sweeps.csv --folder build/sweeps/runs
 
 # signoff sim exits 1 when a row misses, and the fits are still wanted then; a run that wrote no
@@ -53,8 +55,9 @@ build/sweeps/%.params: folded model
 	cp build/sweeps/$*/spec/model/$*/model_parameters.txt $@
 
 # datasheet curves in doc/, from the typical corner; the cancellation curve comes from the sweeps
+# signoff sim exits 1 when a row misses (the stretch rows do); doc/plots.py fails on a missing run
 plots: folded build/sweeps/sweeps.csv
-	signoff sim $(CONFIG) tz zin noise wake readout --corner tt --samples 0 -j $(JOBS) --out build/plots
+	-signoff sim $(CONFIG) tz zin noise wake readout --corner tt --samples 0 -j $(JOBS) --out build/plots
 	python3 doc/plots.py
 
 # drawn leaves, each GDS in build/layout/ and its picture in doc/

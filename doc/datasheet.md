@@ -137,8 +137,10 @@ CORNER=...`).
 ## Array span
 
 The span is the array's capacitance from drive_n into A at codes 0 and 63, as the model bench
-fits it on the extracted core (`make sweeps`, model, the run that `doc/sweeps.md` records, made
-before the TIA and bias tree were drawn and before the array was fitted from its single bits). The array and C0 are both MIM at the
+fits it on the extracted core (model bench, in a run made before the TIA and bias tree were
+drawn and before the array was fitted from its single bits; the table was not remade).
+`doc/sweeps.md` was remade from commit 94909f9, and lists the searches that stop at the span's
+ends (8 at ss_cold, ss_hot and ff_cold, 12 at ff_hot). The array and C0 are both MIM at the
 corners in the table, but C0 is the sensor's and does not move with the process, so at the
 capacitance corners part of the C0 range falls outside the span. The trim then stops at code 0
 or 63, and the sweeps page lists each such search.
