@@ -151,7 +151,10 @@ driver alone) and `signoff/soarelle.toml` (the whole macro on the extracted leav
 it and prints its own CPU time against a budget of 160 core-minutes.
 
 `make layout` draws every leaf in Magic (`build/layout/`) and remakes its picture with
-`$PYTHON_EXE`, which has the klayout module; `make gds` draws them alone. `make plots` remakes the
+`$PYTHON_EXE`, which has the klayout module; `make gds` draws them alone. `make folded` extracts
+each leaf with `signoff extract` from the configuration that signs it off alone, and folds each
+device's fingers into one device (`layout/fold.py`), which gives the netlists that
+`signoff/soarelle.toml` simulates. `make plots` remakes the
 plots above and needs matplotlib; it runs the model sweeps first for the cancellation curve.
 `make trim CORNER=ss_cold` runs the production trim search and the cancellation it leaves at one
 corner, and `make trim MODEL=1 CORNER=ss_cold` runs the same search on the model with the
@@ -171,6 +174,6 @@ measurement code in `meas/`. A bench runs at the crossings of the specification'
 | `trim/` | production trim search, run as the `cancel` bench |
 | `model/` | real-number model, its Verilator harness, the model bench with its block fits, the sweeps |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `layout/` | Magic scripts of the drawn leaves, their shared procedures and the picture generator |
+| `layout/` | Magic scripts of the drawn leaves, their shared procedures, the picture generator and the finger folding of the extracted netlists |
 | `tests/` | unit tests of the measurement and trim code, own cases and planted faults |
 | `doc/` | datasheet, model sweeps, design review table, design notes and plots |
