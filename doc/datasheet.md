@@ -176,8 +176,9 @@ by the followers' current sources; on A it is the regulation amplifier and the c
 load lines. A driver with its bias lines filtered near 210 kHz read 24.5 pA/√Hz at ff_hot and
 19.5 at tt once drawn, but missed the wake-up at ss_cold, and is not in the macro (design notes).
 The bias tree's short boost copies, which give start-up and wake-up their margin, also removed an
-accidental filter on its reference line, so the 300 Ω figure rose from 28.4 to 29.6 pA/√Hz at
-ff_hot.
+accidental filter on its reference line. With all four leaves extracted, the 300 Ω figure at
+ff_hot read 27.7 pA/√Hz with the long boost copies and 29.6 with the short ones (signoff runs of
+the sensor-side configuration before and after the change).
 
 ## Output common mode and DC offset
 
