@@ -767,7 +767,7 @@ driver's schematic. The clean-clone `.ci/run` of commit 94909f9 then took 485 s 
 The first signoff run of the sensor-side configuration on the folded leaves, still with the
 bias tree's long boost copies, met the model bench but missed wake_amp at ss_cold (2.106 µs) and
 wake_phase_amp (2.083 µs at t_en = 1.025 µs), as the extracted driver had before; noise_in_300
-read 27.65 pA/√Hz at ff_hot. With the short boost copies taken again (next section) the same run
+read 27.65 pA/√Hz at ff_hot. With the short boost copies taken again (section "Start-up held back by the boost copies") the same run
 met every wake row (wake_amp 1.564 µs at worst, at ss_hot) and noise_in_300 read 29.58.
 
 The wake phase at t_en = 1.05 µs read t_amp 1.403 µs on Magic's netlist and 1.173 µs folded: the
