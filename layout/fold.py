@@ -2,8 +2,8 @@
 
 usage: python3 layout/fold.py EXTRACTED.spice FOLDED.spice
 
-Magic writes one instance a finger: the drawn driver comes out as 710 transistor fingers, where its
-schematic has about fifty devices with nf. With capacitance alone extracted, the fingers of one
+Magic writes one instance a finger: the drawn driver comes out as 623 transistor fingers (710
+instances with its capacitors and resistors), where its schematic has about fifty devices with nf. With capacitance alone extracted, the fingers of one
 device join the same four nets, so they are parallel and folding them changes no node and no
 equation of the circuit:
 

@@ -739,8 +739,8 @@ folded, and the model bench is met at the five corners.
 
 Magic writes one instance a finger, so the extracted leaves held 1,338 (core), 710 (driver),
 194 (TIA) and 50 (bias tree) instances, where their schematics use nf. With the driver extracted
-the macro's configuration used 155 core-minutes, and its operating points needed true gmin
-stepping.
+the macro's configuration used 155 core-minutes under load, and its operating points needed true
+gmin stepping (signoff run of commit 18badf6).
 
 With capacitance alone extracted, the fingers of one device join the same four nets, so they are
 parallel. `layout/fold.py` folds each such group into one device with W = N·w, nf = N and the
@@ -750,17 +750,18 @@ group's source), and keeps every parasitic capacitor, resistor and capacitor as 
 off alone, and `signoff/soarelle.toml` names the folded files as the leaves' `extracted`
 netlists; signoff matches each to its schematic and to Magic's capacitance before a bench runs.
 The leaves fold from 1,660 transistor fingers to 282 devices (the MIM units and resistors stay
-as drawn). The whole signoff run of the sensor-side configuration then took 5 min 9 s on 8 cores
+as drawn). The whole signoff run of the sensor-side configuration (the tree that became commit 94909f9)
+then took 5 min 9 s on 8 cores
 and 27.0 core-minutes (user plus system), against 107.9 core-minutes under load before with the
 driver's schematic. The clean-clone `.ci/run` of commit 94909f9 then took 485 s and
 32.6 core-minutes in all, with `signoff/blocks.toml` and `signoff/core.toml` at SIGNOFF PASS and
 `signoff/soarelle.toml` at SIGNOFF OPEN on the pending noise row alone.
 
-| bench at tt (one run each, 8 cores shared) | Magic's netlists | folded |
+| bench at tt (`signoff sim`, one run each, 8 cores shared, the short boost copies not yet taken) | Magic's netlists | folded |
 |---|---|---|
 | tz: tz_ohm | 2020.046 | 2020.05 |
 | tz: CPU (user) | 35.4 s | 24.3 s |
-| wake: t_cm at t_en 1, 1.025, 1.05, 1.075 µs | 0.905, 0.916, 0.941 (three phases as printed) | the same |
+| wake: t_cm at t_en 1.025, 1.05, 1.075 µs | 0.905, 0.916, 0.941 µs | the same |
 | wake: amp_final_mv | 234.21 | 234.21 |
 | wake: wake_amp (row) | 1.219 µs | 1.220 µs |
 
@@ -771,8 +772,8 @@ read 27.65 pA/√Hz at ff_hot. With the short boost copies taken again (section 
 met every wake row (wake_amp 1.564 µs at worst, at ss_hot) and noise_in_300 read 29.58.
 
 The wake phase at t_en = 1.05 µs read t_amp 1.403 µs on Magic's netlist and 1.173 µs folded: the
-envelope there sits on the 90 % threshold for two periods, so a change in the last digit moves
-the crossing by two periods. The row's worst phase reads 1.40 and 1.24 µs.
+envelope there stays near the row's settling bound for about two periods, so a small change in
+the netlist moves the crossing by two periods. The row's worst phase reads 1.40 and 1.24 µs.
 
 The two planted circuit faults of the macro (`divider_switch_phase`, `msb_switch_on_bit4`) had
 patched only the drawing, which LVS refuses, and `signoff extract` then writes no netlist. They
