@@ -352,28 +352,31 @@ could not be met (`signoff sim signoff/soarelle.toml cancel --corner tt --at c0=
 
 ## Crossings
 
-Each block's shortest benches were run once at the crossings of the specification's ranges, on
-the extracted core, with `signoff sim signoff/crossings/soarelle_crossings.toml BENCH --corner NAME
---samples 0`. The file adds three corners to the sign-off configuration and stays out of
-`make test`.
+Each block's shortest benches were run once at the crossings of the specification's ranges, with
+all four leaves extracted and folded, with `signoff sim signoff/crossings/soarelle_crossings.toml
+zin tz noise wake swing zout pd --corner NAME --samples 0` on commit 41138a2. The file adds three
+corners to the sign-off configuration and stays out of `make test`.
 
 | Figure | ff, 85 °C, 1.62 V | ss, −40 °C, low passives | ff, 85 °C, high passives | Limit |
 |---|---|---|---|---|
-| zin | 48.8 ohm | 42.6 ohm | 41.1 ohm | ≤ 60 ohm |
-| tz | 1686 ohm | 1610 ohm | 2342 ohm | 1600 to 2400 ohm |
-| noise | 9.70 pA/√Hz | 7.69 pA/√Hz | 8.59 pA/√Hz | ≤ 10 pA/√Hz |
-| wake_cm, wake_amp | 0.64, 1.56 µs | 1.11, 1.86 µs | 0.83, 1.76 µs | ≤ 2 µs |
-| idc (own row) | 15.0 µA | 40.7 µA | 45.7 µA | ≤ 35 µA |
-| swing_b (own row) | 1.63 % | 1.92 % | 0.95 % | ≤ 2 % |
-| zout (own row) | 17.9 ohm | 28.2 ohm | 13.8 ohm | ≤ 30 ohm |
-| pd | 0.075 µA | 0.009 µA | 0.078 µA | ≤ 1 µA |
+| zin | 47.0 ohm | 28.0 ohm | 39.7 ohm | ≤ 60 ohm |
+| tz | 1725 ohm | 1655 ohm | 2374 ohm | 1600 to 2400 ohm |
+| noise | 9.71 pA/√Hz | 7.65 pA/√Hz | 8.59 pA/√Hz | ≤ 10 pA/√Hz |
+| wake_cm, wake_amp | 0.49, 1.36 µs | 0.73, 0.87 µs | 0.86, 1.75 µs | ≤ 2 µs |
+| idc (own row) | 14.3 µA | 40.4 µA | 44.7 µA | ≤ 35 µA |
+| swing_b (own row) | 1.48 % | 1.18 % | 0.95 % | ≤ 2 % |
+| zout (own row) | 18.9 ohm | 31.1 ohm | 15.0 ohm | ≤ 30 ohm |
+| pd | 0.091 µA | 0.008 µA | 0.096 µA | ≤ 1 µA |
+| noise_in_300 (own row) | 29.5 pA/√Hz | 21.8 pA/√Hz | 27.7 pA/√Hz | ≤ 22 pA/√Hz |
 
-- tz read 1598.5 ohm at ss_cold with low passives, with Rf at 2.14 kohm. Rf is now 0.9 % longer,
-  and the three tz figures above are from the longer Rf. The same change reads 2279 ohm at ss_hot.
+- tz read 1598.5 ohm at ss_cold with low passives, with Rf at 2.14 kohm. Rf was then made 0.9 %
+  longer.
 - idc misses at two crossings for the cause given under the DC current in the 300 ohm above, and
-  stays in the pending list. After the cascoded bias mirrors and the 50 µA class-AB line (under
-  the driver idle current) only the wake bench was run again at the three crossings (its wake_cm, wake_amp and
-  idc figures above). The other figures are from before them.
+  stays in the pending list.
+- zout at ss_cold with low passives read 28.2 ohm with the schematic driver and now reads 31.1 ohm
+  with the drawn driver and the short boost copies. It is in the pending list. The five sign-off
+  corners keep it within 30 ohm.
+- noise_in_300 misses at the hot crossings as it does at ff_hot.
 - The first cut read zin 127 ohm at ff, 85 °C and 1.62 V, and tz 1572 ohm at ss_cold with low
   passives, both from the spread of VQ.
 
