@@ -5,7 +5,7 @@ import pytest
 
 from meas.fit import Tone
 from model import bench, characterize
-from trim.search import TrimError
+from trim.search import TrimError, apparent_capacitance
 from trim.tester import fitted_cancellation
 
 UNIT = 46e-15
@@ -13,7 +13,11 @@ FIXED = 3.6e-12
 
 
 class StandIn:
-    """A model with a fixed transimpedance and an ideal array that cancels C0 alone."""
+    """A model with a fixed transimpedance and an ideal array.
+
+    The full sensor adds its motional branch at the nominal resonance, which the search's
+    correction takes out exactly, so each pick is the code nearest to C0.
+    """
 
     def __init__(self, transimpedance=2000.0, fixed=FIXED):
         self.transimpedance, self.fixed, self.sensors = transimpedance, fixed, []
@@ -26,6 +30,8 @@ class StandIn:
     def output(self, name, code, frequency, sensor, both_phases):
         self.sensors.append(sensor)
         c0 = float(re.search(r"c0=([0-9.]+)p", sensor).group(1)) * 1e-12
+        if sensor.startswith("sensor "):
+            c0 += apparent_capacitance(frequency)
         residual = c0 - self.fixed - code * UNIT if both_phases else c0
         return Tone(abs(residual) * 1e9, 0.3 if residual >= 0 else 0.3 + np.pi, 0.9, 0.0)
 

@@ -2,24 +2,28 @@ import numpy as np
 import pytest
 
 from meas.fit import Tone
-from trim.search import MOST_TRANSIENTS, Search, TrimError
+from trim.search import FULL_SCALE, MOST_TRANSIENTS, Search, TrimError, apparent_capacitance, motional_correction
+from trim.tester import TRIM_FREQUENCY
 
 UNIT = 46e-15
 FIXED = 3.6e-12
 
 
 class Array:
-    """Output tone of an ideal array at a code, as a residual capacitance times a gain."""
+    """Output tone of an ideal array at a code, as a residual capacitance times a gain.
 
-    def __init__(self, c0, noise=0.0, gain=1e9):
-        self.c0, self.noise, self.gain, self.calls = c0, noise, gain, []
+    motional is the capacitance that the sensor's motional branch adds at the measuring frequency.
+    """
+
+    def __init__(self, c0, noise=0.0, gain=1e9, motional=0.0):
+        self.c0, self.noise, self.gain, self.motional, self.calls = c0, noise, gain, motional, []
 
     def reference(self):
-        return Tone(self.c0 * self.gain, 0.3, 0.9, self.noise)
+        return Tone((self.c0 + self.motional) * self.gain, 0.3, 0.9, self.noise)
 
     def measure(self, code):
         self.calls.append(code)
-        residual = (self.c0 - FIXED - code * UNIT) * self.gain
+        residual = (self.c0 + self.motional - FIXED - code * UNIT) * self.gain
         return Tone(abs(residual), 0.3 if residual >= 0 else 0.3 + np.pi, 0.9, self.noise)
 
 
@@ -76,3 +80,48 @@ def test_swapped_sign_is_caught():
 
     with pytest.raises(TrimError):
         Search(array.reference, swapped).run()
+
+
+# MOTIONAL BRANCH AT THE TRIM FREQUENCY
+
+def motional_admittance(frequency, f0, rm=300.0, cm=20e-15):
+    omega = 2 * np.pi * frequency
+    lm = 1 / ((2 * np.pi * f0) ** 2 * cm)
+    return 1 / (rm + 1j * omega * lm + 1 / (1j * omega * cm))
+
+
+def test_apparent_capacitance_of_the_motional_branch():
+    assert apparent_capacitance(TRIM_FREQUENCY) == pytest.approx(-28.99e-15, rel=1e-3)
+    for f0 in (9.7e6, 10e6, 10.3e6):
+        admittance = motional_admittance(TRIM_FREQUENCY, f0)
+        assert apparent_capacitance(TRIM_FREQUENCY, f0=f0) == pytest.approx(
+            admittance.imag / (2 * np.pi * TRIM_FREQUENCY), rel=1e-4)
+    assert apparent_capacitance(TRIM_FREQUENCY, f0=9.7e6) == pytest.approx(-25.12e-15, rel=1e-3)
+    assert apparent_capacitance(TRIM_FREQUENCY, f0=10.3e6) == pytest.approx(-33.73e-15, rel=1e-3)
+
+
+def best_at_check(c0):
+    """Code with the least residual at the check, where the motional branch is open."""
+    return min(range(FULL_SCALE + 1), key=lambda code: abs(c0 - FIXED - code * UNIT))
+
+
+# At 13 MHz the branch reads 0.55 to 0.73 LSB below C0, so from 17.7 and 40.75 LSB the plain
+# search lands one code short. From 18.3 and 45.3 LSB both agree, and a doubled shift goes one over.
+@pytest.mark.parametrize("f0", [9.7e6, 10e6, 10.3e6])
+@pytest.mark.parametrize("position, uncorrected", [(17.7, 17), (40.75, 40), (18.3, 18), (45.3, 45)])
+def test_correction_picks_the_best_code_at_the_check(f0, position, uncorrected):
+    c0 = FIXED + position * UNIT
+    array = Array(c0, motional=apparent_capacitance(TRIM_FREQUENCY, f0=f0))
+    assert Search(array.reference, array.measure).run() == uncorrected
+
+    search = Search(array.reference, array.measure, motional_correction(c0, TRIM_FREQUENCY))
+    assert search.run() == best_at_check(c0) == round(position)
+    assert search.transients <= MOST_TRANSIENTS
+
+
+def test_correction_keeps_the_range_guard():
+    for position in (0.2, 62.9):
+        c0 = FIXED + position * UNIT
+        array = Array(c0, motional=apparent_capacitance(TRIM_FREQUENCY))
+        with pytest.raises(TrimError, match=f"code {round(position)} is out of range"):
+            Search(array.reference, array.measure, motional_correction(c0, TRIM_FREQUENCY)).run()

@@ -66,17 +66,21 @@ def test_excitation_follows_signoff_parameters():
 
 
 def spice(text):
-    scale = {"m": 1e-3, "p": 1e-12, "f": 1e-15}
+    scale = {"m": 1e-3, "p": 1e-12, "f": 1e-15, "k": 1e3}
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
 
 class IdealSession:
-    """Stands for the tester's pipe-mode ngspice: an ideal array whose output is the net current at A."""
+    """Stands for the tester's pipe-mode ngspice: an ideal array whose output is the net current at A.
+
+    The sensor is the whole Butterworth-Van Dyke model of the session's deck.
+    """
 
     def __init__(self, folder, name, deck):
         self.folder, self.deck, self.blocks = folder, deck, []
-        values = dict(re.findall(r"\b(c0|amp_p)=(\S+)", deck))
-        self.c0, self.amp_p = spice(values["c0"]), spice(values["amp_p"])
+        values = {name: spice(text) for name, text in re.findall(r"\b(c0|rm|lm|cm|amp_p)=(\S+)", deck)}
+        self.c0, self.amp_p = values["c0"], values["amp_p"]
+        self.rm, self.lm, self.cm = values["rm"], values["lm"], values["cm"]
 
     def command(self, lines):
         self.blocks.append(lines)
@@ -86,9 +90,11 @@ class IdealSession:
             return ""
         code = sum(1 << int(bit) for bit, value in trims.items() if float(value) > 0)
         start, amplitude, frequency = re.search(r"alter @vexc_n\[sin\] = \[ (\S+) (\S+) (\S+) \]", text).groups()
-        residual = self.c0 * self.amp_p + (FIXED + code * UNIT) * float(amplitude)
+        omega = 2 * np.pi * float(frequency)
+        motional = 1 / (self.rm + 1j * omega * self.lm + 1 / (1j * omega * self.cm)) / (1j * omega)
+        residual = (self.c0 + motional) * self.amp_p + (FIXED + code * UNIT) * float(amplitude)
         time = np.arange(0, RUN_TIME + 0.25e-9, 0.25e-9)
-        out = 1e9 * residual * np.cos(2 * np.pi * float(frequency) * time + 0.3)
+        out = 1e9 * abs(residual) * np.cos(omega * time + 0.3 + np.angle(residual))
         rows = "\n".join(f"{t:.9e} {v:.9e} 0" for t, v in zip(time, out))
         name = re.search(r"wrdata (\S+) ", text).group(1)
         (self.folder / name).write_text("time out_p out_n\n" + rows + "\n")
@@ -141,6 +147,21 @@ def test_trim_sees_the_benchs_excitation(tmp_path):
                   for line in lines if line.startswith("alter @vexc_n")]
     assert amplitudes[0] == "0" and set(amplitudes[1:]) == {"-0.0495"}
     assert len(amplitudes) == figures["transients"]
+
+
+def test_trim_takes_the_motional_branch_out(tmp_path):
+    # C0 at 17.7 LSB needs code 18 at 10 MHz, where the check opens the motional branch. At 13 MHz
+    # the branch reads about 29 fF below C0, which without the correction lands on code 17.
+    c0 = FIXED + 17.7 * UNIT
+    for f0 in (9.7e6, 10.3e6):
+        inductance = 1 / ((2 * np.pi * f0) ** 2 * 20e-15)
+        sensor = sensor_values({"SIGNOFF_C0": f"{c0 * 1e12:.6g}p", "SIGNOFF_LM": f"{inductance * 1e3:.6g}m"})
+        macro = IdealMacro(tmp_path)
+        figures = trim_and_check(macro, sensor, neighbours=True)
+        assert figures["code"] == figures["best_code"] == 18
+        assert figures["cancel_db"] == pytest.approx(20 * np.log10(c0 / (0.3 * UNIT)), abs=0.01)
+        assert figures["cancel_below_db"] < figures["cancel_db"] and figures["cancel_above_db"] < figures["cancel_db"]
+        assert [check["code"] for check in macro.checks] == ["18", "17", "19"]
 
 
 def test_session_block_fails_on_an_ngspice_error(tmp_path):

@@ -12,7 +12,7 @@ import numpy as np
 from meas import MeasureError
 from meas.fit import fit_fundamental
 from meas.wave import read_table
-from trim.search import Search, TrimError
+from trim.search import Search, TrimError, motional_correction
 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_FREQUENCY = 13e6
@@ -244,14 +244,24 @@ def excitation_values(environment):
     return spice_values(environment, EXCITATION_DEFAULTS)
 
 
-def trim_and_check(bench, sensor):
+def trim_and_check(bench, sensor, neighbours=False):
     c0 = sensor["c0"]
     trim_sensor = f"sensor c0={c0} rm={sensor['rm']} lm={sensor['lm']} cm={sensor['cm']}"
+    check_sensor = f"sensor_open c0={c0}"
     search = Search(lambda: bench.output("trim_reference", 0, TRIM_FREQUENCY, trim_sensor, False),
-                    lambda code: bench.output(f"trim_code{code}", code, TRIM_FREQUENCY, trim_sensor, True))
+                    lambda code: bench.output(f"trim_code{code}", code, TRIM_FREQUENCY, trim_sensor, True),
+                    motional_correction(spice_value(c0), TRIM_FREQUENCY))
     code = search.run()
-    cancel_db = bench.cancellation("check", code, CHECK_FREQUENCY, f"sensor_open c0={c0}")
-    return {"cancel_db": cancel_db, "code": code, "transients": search.transients}
+    cancel_db = bench.cancellation("check", code, CHECK_FREQUENCY, check_sensor)
+    figures = {"cancel_db": cancel_db, "code": code, "transients": search.transients}
+
+    if neighbours:
+        depths = {code: cancel_db}
+        for name, other in (("below", code - 1), ("above", code + 1)):
+            depths[other] = bench.cancellation(f"check_{name}", other, CHECK_FREQUENCY, check_sensor)
+            figures[f"cancel_{name}_db"] = depths[other]
+        figures["best_code"] = max(depths, key=depths.get)
+    return figures
 
 
 def print_figures(figures):
@@ -261,12 +271,14 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--neighbours", action="store_true",
+                        help="also check the codes on either side of the pick, and print the deepest")
+    options = parser.parse_args(argv)
     try:
         bench = Bench(os.environ.get("SIGNOFF_DIR", "."), os.environ["SIGNOFF_HEADER"],
                       os.environ["SIGNOFF_NETLIST"], excitation_values(os.environ))
         try:
-            figures = trim_and_check(bench, sensor_values(os.environ))
+            figures = trim_and_check(bench, sensor_values(os.environ), options.neighbours)
         finally:
             bench.close()
     except KeyError as missing:
