@@ -782,3 +782,59 @@ The two planted circuit faults of the macro (`divider_switch_phase`, `msb_switch
 patched only the drawing, which LVS refuses, and `signoff extract` then writes no netlist. They
 now patch the schematic and the drawing alike, a slip made in the design and drawn as designed,
 so LVS matches and the macro's rows (pd, trim_range) must catch them.
+
+## Trim one code below the best
+
+At 13 MHz the motional branch looks like a capacitance of −Cm/((f/f0)² − 1), −29 fF at the nominal
+f0 and −25 to −34 fF over f0 ±3 %, which is 0.55 to 0.73 LSB. The search took it for C0, so it
+landed one code below the best 10 MHz code at the process corners: 17 at ss_cold and ss_hot (39.3
+and 39.2 dB) and 47 at ff_cold and ff_hot (41.2 and 40.7 dB), where 18 and 48 give 44.8 to 48.3
+dB.
+
+- The search now adds the nominal apparent capacitance, from the specification's Cm and f0, to
+  every residual in phase with the reference, as a fraction −Ca/(C0 + Ca) of the reference's
+  amplitude with the bench's C0. The reference and the motional current take the same path from
+  DRIVE, so the gain drops out. The step over one code would need the unit's value, which moves by
+  about 15 % over the cap corners.
+- With the bench's C0 the shift is exact over C0 3.75 to 6.25 pF. A resonance at 9.7 or 10.3 MHz
+  leaves 3.9 fF too much or 4.7 fF too little, about 0.1 LSB. A tester that used 5 pF for a C0
+  25 % off would be 7 fF out (0.15 LSB, worked out, not run).
+- Unit tests run the search on an ideal array with a motional branch at 9.7, 10 and 10.3 MHz. The
+  uncorrected decision lands one code low at C0 of 17.7 and 40.75 LSB, the corrected one picks the
+  best code, and at 18.3 and 45.3 LSB both agree. The tests fail with the correction set to zero,
+  doubled or of the wrong sign (mutants run on a copy).
+- The unit-test stand-ins modelled C0 alone at 13 MHz, so the corrected search overshot on them
+  and three tests failed. They now carry the motional branch.
+
+Cancel bench at C0 5 pF on all four leaves extracted and folded (`signoff sim
+signoff/soarelle.toml cancel --corner NAME --samples 0`), and the checks beside the pick from
+`signoff sim signoff/studies/trim_neighbours.toml cancel_neighbours --corner NAME --samples 0`:
+
+| Corner | Before: code, dB | After: code, dB | Code −1, code +1 after, dB |
+|---|---|---|---|
+| tt | 31, 42.76 | 31, 42.76 | 36.03, 42.04 |
+| ss_cold | 17, 39.27 | 18, 48.25 | 39.27, 38.24 |
+| ss_hot | 17, 39.15 | 18, 45.59 | 39.15, 37.61 |
+| ff_cold | 47, 41.24 | 48, 47.54 | 41.24, 40.23 |
+| ff_hot | 47, 40.70 | 48, 44.77 | 40.70, 39.24 |
+
+The own row on this figure (at least 42 dB at every corner) has 0.76 dB of margin at tt. There
+C0 = 5 pF sits near 31.5 LSB, so codes 31 and 32 read 42.76 and 42.04 dB, and the limit is set by
+the rounding and not by the search.
+
+Picked and best codes at tt with the bench's default sensor (lm 12.7 mH, f0 9.99 MHz), `--at
+c0=3.75p,5p,6.25p` and `--at lm=13.4607m,11.9381m` (f0 9.7 and 10.3 MHz at C0 5 pF) on the two
+configurations above. The best code is the deepest 10 MHz check of the pick and its neighbours.
+
+| Case | Before: code, dB | After: pick | Code −1, pick, code +1, dB | Best |
+|---|---|---|---|---|
+| C0 3.75 pF | 5, 40.13 | 6 | 40.13, 47.50, 35.94 | 6 |
+| C0 5 pF | 31, 42.76 | 31 | 36.03, 42.76, 42.04 | 31 |
+| C0 6.25 pF | 56, 39.89 | 57 | 39.89, 45.37, 41.59 | 57 |
+| f0 9.7 MHz | 31, 42.76 | 31 | 36.03, 42.76, 42.04 | 31 |
+| f0 10.3 MHz | 31, 42.76 | 31 | 36.03, 42.76, 42.04 | 31 |
+
+Where C0 falls outside a corner's span the search stops on the code: `--corner ss_hot --at
+c0=3.75p` ends with "code 0 is out of range: C0 lies outside the array's span", and `--corner
+ff_hot --at c0=6.25p` with code 63. The model's trim_range rose from 38.28 to 48.29 dB at tt
+(model bench), and its tz_err_db is unchanged at 0.0069 dB.
