@@ -338,3 +338,22 @@ proc draw_trunks {} {
         vwire m3 $trunk_x($net) [expr {$trunk_low($net) - 0.3}] [expr {$trunk_high($net) + 0.3}] 0.5
     }
 }
+
+# UPPER METAL
+# A via4 pad is wider than the 1 um trunk pitch of a spine, so it needs one free neighbour
+# column. Its metal5 pad is too small on its own (met5.4) and must sit on a metal5 strap.
+proc via4 {x y} {
+    pad via4 $x $y 1.18 1.18
+    pad m4 $x $y 1.18 1.18
+    pad m5 $x $y 1.6 1.6
+}
+
+# A straight strap through a list of corner points, each segment carried half a width past its
+# ends so that the corners close.
+proc strap {layer width points} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
