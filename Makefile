@@ -60,7 +60,8 @@ plots: folded build/sweeps/sweeps.csv
 	-signoff sim $(CONFIG) tz zin noise wake readout --corner tt --samples 0 -j $(JOBS) --out build/plots
 	python3 doc/plots.py
 
-# drawn leaves, each GDS in build/layout/ and its picture in doc/
+# drawn leaves, each GDS in build/layout/ and its picture in doc/, then the macro assembled from
+# them with its LEF
 LEAVES := $(patsubst layout/%.tcl,%,$(wildcard layout/soarelle_*.tcl))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -68,9 +69,11 @@ layout: gds
 	for leaf in $(LEAVES); do \
 		$(PYTHON_EXE) layout/picture.py build/layout/$$leaf.gds doc/$${leaf#soarelle_}_layout.png || exit 1; \
 	done
+	$(PYTHON_EXE) layout/picture.py build/layout/soarelle.gds doc/macro_layout.png
 
 gds:
 	for leaf in $(LEAVES); do $(MAGIC) layout/$$leaf.tcl || exit 1; done
+	$(MAGIC) layout/soarelle.tcl
 
 # the netlists that the macro simulates: each leaf extracted by signoff from the configuration that
 # signs it off alone (capacitance only), then its parallel fingers folded into nf devices
