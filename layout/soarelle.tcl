@@ -201,7 +201,7 @@ proc pin {name x top width} {
     global edge
     vwire m4 $x $edge $top $width
     box [um [expr {$x - $width / 2.0}]] [um $edge] [um [expr {$x + $width / 2.0}]] \
-        [um [expr {$edge + $width}]]
+        [um [expr {$edge + 1.0}]]
     label $name s metal4
     port make
 }
@@ -277,8 +277,11 @@ stack {*}[at tia 3 -145.5]
 via4 150.0 $south(vdd)
 pin VDD 150.0 $south(vdd) $ring_width
 port use power
-via4 160.0 $south(vss)
-pin VSS 160.0 $south(vss) $ring_width
+# The VSS via sits high in the outer ring, clear of the pin's label, so that the LEF keeps the
+# pin's full width.
+set vss_via [expr {$south(vss) + 0.7}]
+via4 160.0 $vss_via
+pin VSS 160.0 $vss_via $ring_width
 port use ground
 
 # OUTPUT
