@@ -231,6 +231,60 @@ in 11 steps and f0 at 9.7, 10.0 and 10.3 MHz is 38.3 dB at tt (trim_range, at le
 The tuning-range sweeps (cancellation against code, the picked code against C0, and f0 at ±3 %)
 are in `doc/sweeps.md`, with their command and date.
 
+## Macro
+
+The four drawn leaves are assembled into one hard macro by `layout/soarelle.tcl`, and `make gds`
+writes `build/layout/soarelle.gds` and its LEF, `build/layout/soarelle.lef`. The macro measures
+1041.7 × 614.1 µm (0.640 mm²), with its origin at the lower-left corner.
+
+- The driver is mirrored and placed west of the core with its spine facing the array, so drive_n
+  runs about 200 µm under the array's last row to the array's own drive_n trunk.
+- The bias tree and the TIA sit under the core. The TIA's in_n and in_p columns continue the
+  conveyor's, so each output reaches the TIA in one straight strap.
+- Top-level straps use metal4 over the leaves' spines and in the channels between leaves, where
+  the leaves have no metal4, and metal5 elsewhere. DRIVE, SENSE and drive_n are 3 µm wide.
+- VDD and VSS form two rings, and eleven metal5 stripes cross the leaves and land on each leaf's
+  supply trunks.
+
+Every pin is a metal4 rectangle on the south edge. The position is the pin's centre, measured
+from the lower-left corner.
+
+| Pin | Edge | Layer | Position x (µm) | Width (µm) |
+|---|---|---|---|---|
+| EXC_N | south | met4 | 434.585 | 0.3 |
+| EXC_P | south | met4 | 435.585 | 0.3 |
+| EN | south | met4 | 473.835 | 0.3 |
+| IBIAS | south | met4 | 474.835 | 0.3 |
+| VDD | south | met4 | 626.585 | 3.0 |
+| VSS | south | met4 | 636.585 | 3.0 |
+| DRIVE | south | met4 | 660.585 | 3.0 |
+| SENSE | south | met4 | 674.685 | 3.0 |
+| TRIM0 to TRIM5 | south | met4 | 681.685 to 686.685, 1 µm apart | 0.3 |
+| OUT_N | south | met4 | 690.685 | 0.3 |
+| OUT_P | south | met4 | 691.685 | 0.3 |
+
+The LEF holds the macro's size as a block, its sixteen pins with VDD and VSS marked as power and
+ground, and one obstruction on each layer from nwell to metal5 that covers the macro except
+around the pins.
+
+`signoff run signoff/macro.toml` extracts the whole macro flat with capacitance and its top-level
+wiring. It finds no DRC violation in the KLayout deck or in Magic's full rules, LVS matches every
+schematic in `cells/`, and the LEF check passes. The planted fault, the SENSE pin placed on the
+DRIVE strap, is caught by LVS. The transimpedance at 10 MHz of the whole extracted macro agrees
+with that of the folded leaves in `signoff/soarelle.toml` to within 1 Ω. The folded figures at
+ss_cold and ff_hot come from `signoff sim` runs of the tz bench at those corners, and the others
+from the clean-clone CI run of commit 94909f9.
+
+| Corner | Macro, extracted whole | Leaves extracted and folded | Unit |
+|---|---|---|---|
+| tt | 2020.3 | 2020 | Ω |
+| ss_cold | 2238.8 | 2239.4 | Ω |
+| ss_hot | 2313.4 | 2314 | Ω |
+| ff_cold | 1712.1 | 1711 | Ω |
+| ff_hot | 1744.5 | 1743.7 | Ω |
+
+![Assembled macro](macro_layout.png)
+
 ## Plots
 
 ![Transimpedance at tt](tz_tt.png)
