@@ -177,9 +177,9 @@ trunk_via tia 16 -130.79
 strap m4 0.3 [concat {230.1 0.49} [at tia 16 -130.79]]
 
 # CHANNEL A
-# Between the driver and the core. The driver's exits leave its spine below drive_n, the lowest
-# nearest the driver, so that no exit crosses another net's column. vq climbs to the core's vq
-# trunk above the array.
+# Between the driver and the core. The driver's exits leave its spine below DRIVE and drive_n,
+# and the lowest exit takes the column nearest the driver, so that no exit crosses another net's
+# column. vq climbs to the core's vq trunk above the array.
 foreach {net column y x} {
     enable 12 -225 -13.5
     enable_b 15 -177.8 -11.5
