@@ -838,3 +838,20 @@ Where C0 falls outside a corner's span the search stops on the code: `--corner s
 c0=3.75p` ends with "code 0 is out of range: C0 lies outside the array's span", and `--corner
 ff_hot --at c0=6.25p` with code 63. The model's trim_range rose from 38.28 to 48.29 dB at tt
 (model bench), and its tz_err_db is unchanged at 0.0069 dB.
+
+## Assembling the macro
+
+- The leaves reuse the names of generated device cells for different devices. For example
+  `sky130_fd_pr__nfet_01v8_lvt_JAD5SX` is one device in the driver and another in the bias tree
+  and the core. Read into one session, the last definition would replace the others. The macro
+  script reads the four GDS with `gds unique yes`, which renames the duplicates, and LVS then
+  matched.
+- The first via4 cuts at the ring corners and stripe ends were as large as the 3 µm straps, so
+  the cuts had no metal5 enclosure. KLayout found 180 m5.3 errors and Magic 90 met5.3 and via4.4
+  errors. These vias are now 2.2 µm inside the 3 µm straps.
+- A via4 inside the VSS pin's label box made Magic's LEF give the pin only 0.91 µm of width. The
+  label boxes are now 1 µm tall at the edge, with the VSS via above its label, and the pin is 3 µm
+  wide.
+- The metal4 pad of a via4 is 1.18 µm wide and the leaves' spine trunks are 1 µm apart, and a
+  lone metal5 pad fails met5.4 (minimum area). Each via4 therefore sits on a metal5 strap, with
+  one neighbour column left free at its height, and is moved 0.1 µm towards it.
