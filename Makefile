@@ -78,8 +78,8 @@ gds:
 # the netlists that the macro simulates: each leaf extracted by signoff from the configuration that
 # signs it off alone (capacitance only), then its parallel fingers folded into nf devices
 folded: gds
-	signoff extract signoff/blocks.toml soarelle_driver soarelle_tia soarelle_bias
-	signoff extract signoff/core.toml soarelle_core
+	signoff extract signoff/blocks.toml
+	signoff extract signoff/core.toml
 	mkdir -p build/folded
 	for leaf in $(LEAVES); do \
 		python3 layout/fold.py build/extracted/$$leaf.spice build/folded/$$leaf.spice || exit 1; \

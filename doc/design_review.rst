@@ -11,8 +11,9 @@ run of the macro or its blocks. Rows 33 to 41 come from the review of the drawn 
 model, which ran CI on a fresh clone, seven cases of its own and the trim over temperature and
 supply (rows 25 to 32 and 36 of that review in the plan's design review). Rows 42 to 45 come from
 a reading of the bias-line filters for the noise with the sensor in place before they were built,
-checked by hand and by single-device runs of the PDK's models, with no run of the macro. The
-figures that the design reaches are in the README.
+checked by hand and by single-device runs of the PDK's models, with no run of the macro. Rows 46
+to 48 come from the review of the drawn leaves and the model (rows 31, 33 and 34 of that review in
+the plan's design review). The figures that the design reaches are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -332,3 +333,22 @@ figures that the design reaches are in the README.
      - wrong statement
      - The comment is corrected.
      - ``startup`` at the 100 µs ramp
+   * - 46
+     - A macro configuration with the top subcircuit alone as its schematic leaves the four leaves
+       undefined, so its LVS and its row fail.
+     - blocks sign-off
+     - ``signoff/macro.toml`` takes every file under ``cells/`` as the schematic of the top cell
+       ``soarelle``, which is extracted flat with its top-level wiring.
+     - LVS of ``signoff/macro.toml``, its row ``macro_tz`` at five corners, and the planted fault
+       ``sense_pin_on_drive``
+   * - 47
+     - At 13 MHz the motional branch looks like −25 to −34 fF (0.55 to 0.73 LSB), so the search
+       picks up to one code below the best 10 MHz code: 17 at ss_hot (39.2 dB) where 18 gives
+       45.6 dB on the four extracted leaves.
+     - misses the 40 dB stretch
+     - The search adds the nominal apparent capacitance of the motional branch, from the
+       specification's Cm and f0, to each residual as a fraction of the reference with the
+       bench's C0.
+     - own row ``cancel_best_code`` (at least 42 dB at every corner), ``cancel_stretch`` at
+       every corner, and the unit tests in ``tests/test_search.py`` on both sides of a code
+       boundary
