@@ -41,6 +41,8 @@ PARAMETERS = (
     [f"driver_{side}_{name}" for side in "pn"
      for name in ("gain", "pole_hz", "highpass_hz", "rout_ohm", "lout_h")]
     + [f"array_{kind}_{code}" for code in CODES for kind in ("c", "r")]
+    + [f"bottom_{kind}_{code}" for code in CODES for kind in ("c", "r")]
+    + [f"dummy_{kind}_{code}" for code in CODES for kind in ("c", "g")]
     + ["conveyor_zin_r_ohm", "conveyor_zin_l_h", "conveyor_cin_f", "conveyor_gain", "conveyor_pole_hz",
        "tia_rt_ohm", "tia_pole1_hz", "tia_pole2_hz", "vocm_v", "wake_delay_s", "wake_tau_s"]
 )
@@ -129,20 +131,34 @@ wrdata conveyor.txt va_re va_im vn_re vn_im is_re is_im ip_re ip_im in_re in_im 
 alter @itest_a[acmag] = 0
 
 * ARRAY AT EVERY CODE
-alter rhold = 1m
+* With A held, the current into drive_n that does not reach A is the bottom plates' load. With A
+* free, the output holds what the conveyor sees from drive_n, dummy input B included. Both take the
+* conveyor run's sweep, which puts enough points near the tone.
 alter @vfollower_n[acmag] = 1
 foreach code {codes}
   let bits = $code
 {bits}
-  ac dec 20 1e6 30e6
+  alter rhold = 1m
+  ac dec 40 1e6 30e6
   let vn_re = real(v(drive_n))
   let vn_im = imag(v(drive_n))
   let va_re = real(v(SENSE))
   let va_im = imag(v(SENSE))
   let ia_re = real(i(vhold) - i(vsensor))
   let ia_im = imag(i(vhold) - i(vsensor))
+  let in_re = real(i(vfollower_n))
+  let in_im = imag(i(vfollower_n))
   set file = array_{{$code}}.txt
-  wrdata $file vn_re vn_im va_re va_im ia_re ia_im
+  wrdata $file vn_re vn_im va_re va_im ia_re ia_im in_re in_im
+
+  alter rhold = 1e12
+  ac dec 40 1e6 30e6
+  let vn_re = real(v(drive_n))
+  let vn_im = imag(v(drive_n))
+  let vo_re = real(v(OUT_P) - v(OUT_N))
+  let vo_im = imag(v(OUT_P) - v(OUT_N))
+  set file = array_free_{{$code}}.txt
+  wrdata $file vn_re vn_im vo_re vo_im
 end
 .endc
 .end
@@ -249,18 +265,22 @@ def same_sweep(first, second, what):
         raise MeasureError(f"{what}: the two runs have different sweeps")
 
 
+def core_body(netlist):
+    text = Path(netlist).read_text(errors="replace")
+    body = re.search(r"(?ims)^\s*\.subckt\s+soarelle_core\b(.*?)^\s*\.ends", text)
+    if not body:
+        raise MeasureError(f"{netlist}: no soarelle_core subcircuit")
+    return body.group(1)
+
+
 def wiring_capacitance(netlist):
     """Extracted capacitance from A to every net but drive_n and the bits' bottom plates.
 
     Both of those belong to the array's switched path, which the code sweep measures. A schematic
     core has no such capacitors and gives zero.
     """
-    text = Path(netlist).read_text(errors="replace")
-    body = re.search(r"(?ims)^\s*\.subckt\s+soarelle_core\b(.*?)^\s*\.ends", text)
-    if not body:
-        raise MeasureError(f"{netlist}: no soarelle_core subcircuit")
     total, found = 0.0, 0
-    for line in body.group(1).splitlines():
+    for line in core_body(netlist).splitlines():
         words = line.split()
         if len(words) < 4 or not words[0].lower().startswith("c"):
             continue
@@ -277,6 +297,24 @@ def wiring_capacitance(netlist):
             raise MeasureError(f"{netlist}: capacitor value is not a plain number: {line.strip()}") from None
     if found and total == 0:
         raise MeasureError(f"{netlist}: the core has extracted capacitors but none on A")
+    return total
+
+
+def bottom_coupling(netlist):
+    """Extracted capacitance between the bits' bottom plates, by pair of bits (none in a schematic)."""
+    total = {}
+    for line in core_body(netlist).splitlines():
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("c"):
+            continue
+        bits = [re.search(r"bot(\d)$", word.lower()) for word in words[1:3]]
+        if not all(bits) or bits[0].group(1) == bits[1].group(1):
+            continue
+        pair = tuple(sorted(int(bit.group(1)) for bit in bits))
+        try:
+            total[pair] = total.get(pair, 0.0) + float(words[3])
+        except ValueError:
+            raise MeasureError(f"{netlist}: capacitor value is not a plain number: {line.strip()}") from None
     return total
 
 
@@ -300,20 +338,77 @@ def array_admittance(folder, code):
     return frequency, run["ia"] / across
 
 
-def array_fit(folder, code):
-    """Series RC of the array at a code, from code 0 and the single bits.
+def bottom_admittance(folder, code):
+    """Load on drive_n at a code that does not reach A: bottom plates, wiring and the dummy input."""
+    frequency, run = complex_columns(folder / f"array_{code}.txt", ["vn", "ia", "in"])
+    if np.any(run["vn"] == 0):
+        raise MeasureError(f"array code {code}: no voltage on drive_n")
+    return frequency, (run["in"] - run["ia"]) / run["vn"]
+
+
+def seen_admittance(folder, code, chain):
+    """Current into the conveyor per volt on drive_n, at a code with A free.
+
+    chain is the conveyor run's sweep, the share of a current into A that enters the conveyor and
+    the output per current into the conveyor. Dividing by the last counts B's current with A's.
+    """
+    chain_frequency, _, output_per_current = chain
+    frequency, run = complex_columns(folder / f"array_free_{code}.txt", ["vn", "vo"])
+    same_sweep(frequency, chain_frequency, f"array code {code} with A free and the conveyor run")
+    if np.any(run["vn"] == 0):
+        raise MeasureError(f"array code {code}: no voltage on drive_n with A free")
+    return frequency, run["vo"] / (run["vn"] * output_per_current)
+
+
+def by_bits(measure, code, what):
+    """A response at a code from code 0 and the single bits.
 
     With drive_n and A both held, each bit's branch adds its own admittance, so only code 0 and the
-    six single bits are simulated and the other codes are their sums (design notes, run time).
+    six single bits are simulated and the other codes are their sums (design notes, run time). A
+    free does not change this, because A's load is the same at every code.
     """
-    frequency, base = array_admittance(folder, 0)
-    admittance = base.copy()
+    frequency, base = measure(0)
+    total = base.copy()
     for bit in range(6):
         if code >> bit & 1:
-            bit_frequency, single = array_admittance(folder, 1 << bit)
-            same_sweep(frequency, bit_frequency, f"array bit {bit}")
-            admittance += single - base
+            bit_frequency, single = measure(1 << bit)
+            same_sweep(frequency, bit_frequency, f"{what} bit {bit}")
+            total += single - base
+    return frequency, total
+
+
+def array_fit(folder, code):
+    """Series RC of the array at a code."""
+    frequency, admittance = by_bits(lambda each: array_admittance(folder, each), code, "array")
     return fit.fit_series_rc(f"array_{code}", frequency, admittance, WIDE_BAND)
+
+
+def bottom_fit(folder, code, coupling):
+    """Series RC of drive_n's load beside the array at a code, near the tone.
+
+    The bits' bottom plates couple to each other, and such a capacitance loads drive_n only while
+    one of its two bits is set. The single bits count it once for each, so it is taken out twice
+    for every pair that the code sets (34 fF between bits 0 and 1 in the drawn core). The load's
+    capacitance falls by 8 % from 1 to 30 MHz, so a wider band would not fit.
+    """
+    frequency, admittance = by_bits(lambda each: bottom_admittance(folder, each), code, "bottom")
+    for (first, second), capacitance in coupling.items():
+        if code >> first & 1 and code >> second & 1:
+            admittance -= 2 * 2j * np.pi * frequency * capacitance
+    return fit.fit_series_rc(f"bottom_{code}", frequency, admittance, TONE_BAND)
+
+
+def dummy_fit(folder, code, array, chain):
+    """Dummy input's share of the array current at a code, against the array's own fit.
+
+    The conveyor hands on A's current less B's, and B picks up drive_n and the set bits' bottom
+    plates through the core's wiring, so the array compensates less than its admittance at A. The
+    difference from the array fit is taken at the tone, so it also carries that fit's error there.
+    """
+    frequency, seen = by_bits(lambda each: seen_admittance(folder, each, chain), code, "dummy")
+    _, share, _ = chain
+    through = share * fit.series_rc_admittance(frequency, array.values["r"], array.values["c"])
+    return fit.fit_dummy(f"dummy_{code}", frequency, seen, through, TONE_BAND)
 
 
 def conveyor_fits(folder, nominal, off_units, wiring):
@@ -327,13 +422,14 @@ def conveyor_fits(folder, nominal, off_units, wiring):
     cin = wiring + off_units
     array = fit.series_rc_admittance(frequency, nominal.values["r"], nominal.values["c"])
     into_conveyor = 1 + run["is"] + array * (run["vn"] - run["va"]) - 2j * np.pi * frequency * cin * run["va"]
-    if np.any(into_conveyor == 0) or np.any(run["ip"] == run["in"]):
+    if np.any(into_conveyor == 0) or np.any(run["ip"] == run["in"]) or np.any(run["vo"] == 0):
         raise MeasureError("conveyor: no current into the conveyor or out of it")
     differential = run["ip"] - run["in"]
     zin = fit.fit_series_rl("conveyor_zin", frequency, run["va"] / into_conveyor, TONE_BAND)
     gain = fit.fit_single_pole("conveyor_gain", frequency, differential / into_conveyor, WIDE_BAND)
     tia = fit.fit_two_poles("tia", frequency, run["vo"] / differential, WIDE_BAND)
-    return zin, gain, tia, cin
+    chain = (frequency, into_conveyor, run["vo"] / into_conveyor)
+    return zin, gain, tia, cin, chain
 
 
 def block_parameters(folder, netlist):
@@ -352,7 +448,13 @@ def block_parameters(folder, netlist):
         values[f"array_r_{code}"] = result.values["r"]
     fits += arrays.values()
     off_units = arrays[max(CODES)].values["c"] - arrays[NOMINAL_CODE].values["c"]
-    zin, gain, tia, cin = conveyor_fits(folder, arrays[NOMINAL_CODE], off_units, wiring_capacitance(netlist))
+    zin, gain, tia, cin, chain = conveyor_fits(folder, arrays[NOMINAL_CODE], off_units, wiring_capacitance(netlist))
+    coupling = bottom_coupling(netlist)
+    for code in CODES:
+        bottom, dummy = bottom_fit(folder, code, coupling), dummy_fit(folder, code, arrays[code], chain)
+        values.update({f"bottom_c_{code}": bottom.values["c"], f"bottom_r_{code}": bottom.values["r"],
+                       f"dummy_c_{code}": dummy.values["c"], f"dummy_g_{code}": dummy.values["g"]})
+        fits += [bottom, dummy]
     values.update({"conveyor_zin_r_ohm": zin.values["r"], "conveyor_zin_l_h": zin.values["l"],
                    "conveyor_cin_f": cin, "conveyor_gain": gain.values["gain"],
                    "conveyor_pole_hz": gain.values["pole_hz"], "tia_rt_ohm": tia.values["gain"],

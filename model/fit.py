@@ -168,6 +168,10 @@ def series_rc_admittance(frequency, r, c):
     return jwc / (1 + jwc * r)
 
 
+def parallel_gc(frequency, g, c):
+    return g + 2j * np.pi * frequency * c
+
+
 # FITS
 
 def fit_single_pole(name, frequency, value, band):
@@ -240,6 +244,19 @@ def fit_series_rc(name, frequency, value, band):
         (log_c,) = refine(lambda x: relative_residual(series_rc_admittance(f, 0.0, np.exp(x[0])), y), [log_c])
     values = {"r": float(r), "c": float(np.exp(log_c))}
     return judge(name, values, f, y, series_rc_admittance(f, **values), band)
+
+
+def fit_dummy(name, frequency, seen, through, band):
+    """G and C that the conveyor does not see of what the array passes on.
+
+    seen = through - (G + jwC) is linear in both, with through given at every frequency. Either may
+    take any sign, and the fit is judged on seen, which is the admittance that sets the trim.
+    """
+    f, y = response_in_band(name, frequency, seen, band)
+    _, through = response_in_band(f"{name} array", frequency, through, band)
+    g, c = solve_linear([np.ones_like(f), 2j * np.pi * f], through - y, 1 / np.abs(y))
+    values = {"c": float(c), "g": float(g)}
+    return judge(name, values, f, y, through - parallel_gc(f, **values), band)
 
 
 # WAKE-UP ENVELOPE

@@ -180,33 +180,83 @@ endmodule
 
 
 // ARRAY
-// The driven path at the selected code, series R and C from drive_n to A.
+// The driven path at the selected code, series R and C from drive_n to A, and the load that the
+// bottom plates and the wiring put on drive_n beside it, series R and C to ground.
 module soarelle_array (
   input  logic       clk,
   input  logic       rst,
   input  logic [5:0] code,
   input  real        voltage,  // drive_n to A
+  input  real        drive_n,
   output real        conductance,
-  output real        history
+  output real        history,
+  output real        bottom_conductance,
+  output real        bottom_history
 );
   import soarelle_model_pkg::*;
 
   real capacitance [64];
   real resistance [64];
-  real elastance;
+  real bottom_capacitance [64];
+  real bottom_resistance [64];
+  real elastance, bottom_elastance;
 
   initial
     for (int k = 0; k < 64; k++) begin
       capacitance[k] = soarelle_parameter($sformatf("array_c_%0d", k), POSITIVE);
       resistance[k] = soarelle_parameter($sformatf("array_r_%0d", k), NONNEGATIVE);
+      bottom_capacitance[k] = soarelle_parameter($sformatf("bottom_c_%0d", k), POSITIVE);
+      bottom_resistance[k] = soarelle_parameter($sformatf("bottom_r_%0d", k), NONNEGATIVE);
     end
 
   assign elastance = 1.0 / capacitance[code];
+  assign bottom_elastance = 1.0 / bottom_capacitance[code];
 
   soarelle_branch driven (
     .clk, .rst, .connected(1'b1), .resistance(resistance[code]), .inductance(0.0), .elastance,
     .voltage, .conductance, .history, .current()
   );
+
+  soarelle_branch bottom (
+    .clk, .rst, .connected(1'b1), .resistance(bottom_resistance[code]), .inductance(0.0),
+    .elastance(bottom_elastance), .voltage(drive_n), .conductance(bottom_conductance),
+    .history(bottom_history), .current()
+  );
+
+endmodule
+
+
+// DUMMY INPUT
+// B picks up drive_n and the set bits' bottom plates through the core's wiring, and the conveyor
+// hands on A's current less B's: i_B = G * v(drive_n) + C * dv(drive_n)/dt. B is a virtual ground
+// and drive_n is solved without this current, which the bottom load already carries.
+// The derivative is a backward difference, half a step late (1.2 deg at 13 MHz on a term of about
+// 1.5 % of the array current), because a trapezoidal one from a driven node never damps its
+// alternating mode.
+module soarelle_dummy (
+  input  logic       clk,
+  input  logic       rst,
+  input  logic [5:0] code,
+  input  real        drive_n,
+  output real        current   // A, into B
+);
+  import soarelle_model_pkg::*;
+
+  real capacitance [64];
+  real conductance [64];
+  real drive_n_last;
+
+  initial
+    for (int k = 0; k < 64; k++) begin
+      capacitance[k] = soarelle_parameter($sformatf("dummy_c_%0d", k), ANY);
+      conductance[k] = soarelle_parameter($sformatf("dummy_g_%0d", k), ANY);
+    end
+
+  assign current = conductance[code] * drive_n + capacitance[code] * (drive_n - drive_n_last) / STEP;
+
+  always_ff @(posedge clk)
+    if (rst) drive_n_last <= 0.0;
+    else drive_n_last <= drive_n;
 
 endmodule
 
@@ -226,6 +276,8 @@ module soarelle_summing_node (
   input  real  history_n,      // driver N into drive_n
   input  real  conductance_array,
   input  real  history_array,
+  input  real  conductance_bottom,
+  input  real  history_bottom,   // drive_n to ground
   output real  drive,
   output real  drive_n,
   output real  a,
@@ -255,16 +307,16 @@ module soarelle_summing_node (
 
   // KCL at DRIVE and drive_n
   assign source_drive = conductance_p * open_p + history_p - history_sensor;
-  assign source_drive_n = conductance_n * open_n + history_n - history_array;
+  assign source_drive_n = conductance_n * open_n + history_n - history_array - history_bottom;
   assign through_p = conductance_p + conductance_sensor;
-  assign through_n = conductance_n + conductance_array;
+  assign through_n = conductance_n + conductance_array + conductance_bottom;
 
   // KCL at A
   assign a = (history_sensor + history_array - history_zin - history_cin
               + conductance_sensor * source_drive / through_p
               + conductance_array * source_drive_n / through_n)
              / (conductance_p * conductance_sensor / through_p
-                + conductance_n * conductance_array / through_n
+                + (conductance_n + conductance_bottom) * conductance_array / through_n
                 + conductance_zin + conductance_cin);
 
   assign drive = (source_drive + conductance_sensor * a) / through_p;
@@ -375,8 +427,9 @@ module soarelle_model (
   real vocm;
   real open_p, conductance_p, history_p, open_n, conductance_n, history_n;
   real conductance_sensor, history_sensor, conductance_array, history_array;
+  real conductance_bottom, history_bottom;
   real drive, drive_n, a, across_sensor, across_array;
-  real motional, a_current, tia_current, out, envelope;
+  real motional, a_current, b_current, conveyor_input, tia_current, out, envelope;
 
   initial vocm = soarelle_parameter("vocm_v", ANY);
 
@@ -398,17 +451,20 @@ module soarelle_model (
 
   assign across_array = drive_n - a;
   soarelle_array array (
-    .clk, .rst, .code, .voltage(across_array), .conductance(conductance_array),
-    .history(history_array)
+    .clk, .rst, .code, .voltage(across_array), .drive_n, .conductance(conductance_array),
+    .history(history_array), .bottom_conductance(conductance_bottom), .bottom_history(history_bottom)
   );
 
   soarelle_summing_node node (
     .clk, .rst, .open_p, .conductance_p, .history_p, .conductance_sensor, .history_sensor,
-    .open_n, .conductance_n, .history_n, .conductance_array, .history_array,
-    .drive, .drive_n, .a, .conveyor(a_current)
+    .open_n, .conductance_n, .history_n, .conductance_array, .history_array, .conductance_bottom,
+    .history_bottom, .drive, .drive_n, .a, .conveyor(a_current)
   );
 
-  soarelle_conveyor conveyor (.clk, .rst, .a_current, .tia_current);
+  soarelle_dummy dummy (.clk, .rst, .code, .drive_n, .current(b_current));
+
+  assign conveyor_input = a_current - b_current;
+  soarelle_conveyor conveyor (.clk, .rst, .a_current(conveyor_input), .tia_current);
   soarelle_tia tia (.clk, .rst, .current(tia_current), .out);
   soarelle_wake wake (.clk, .rst, .en, .envelope);
 

@@ -96,6 +96,35 @@ def test_array_with_a_parallel_leak_is_a_poor_fit():
         fit.fit_series_rc("array_30", FREQUENCY, admittance, BAND)
 
 
+def test_dummy_recovers_what_the_conveyor_does_not_see():
+    s = 2j * np.pi * FREQUENCY
+    through = 0.92 * np.exp(-0.05j) * fit.series_rc_admittance(FREQUENCY, 0.0, 4.99e-12)
+    seen = through - (-4.8e-7 + s * 75e-15)
+    result = fit.fit_dummy("dummy_30", FREQUENCY, seen, through, (8e6, 14e6))
+    assert result.values["c"] == pytest.approx(75e-15, rel=1e-6)
+    assert result.values["g"] == pytest.approx(-4.8e-7, rel=1e-5)
+
+    doubled = fit.fit_dummy("dummy_30", FREQUENCY, through - 2 * (through - seen), through, (8e6, 14e6))
+    assert doubled.values["c"] == pytest.approx(150e-15, rel=1e-6)
+    added = fit.fit_dummy("dummy_30", FREQUENCY, through + (through - seen), through, (8e6, 14e6))
+    assert added.values["c"] == pytest.approx(-75e-15, rel=1e-6)
+    assert added.values["g"] == pytest.approx(4.8e-7, rel=1e-5)
+
+
+def test_dummy_with_a_resonance_left_in_is_a_poor_fit():
+    s = 2j * np.pi * FREQUENCY
+    through = fit.series_rc_admittance(FREQUENCY, 0.0, 4.99e-12)
+    resonant = 1 / (300 + s * 100e-6 + 1 / (s * 2.53e-12))
+    with pytest.raises(MeasureError, match="poor fit"):
+        fit.fit_dummy("dummy_30", FREQUENCY, through - resonant, through, (8e6, 14e6))
+
+
+def test_dummy_on_another_sweep_fails():
+    through = fit.series_rc_admittance(FREQUENCY, 0.0, 4.99e-12)
+    with pytest.raises(MeasureError, match="differ in length"):
+        fit.fit_dummy("dummy_30", FREQUENCY, 0.99 * through, through[:-1], (8e6, 14e6))
+
+
 def test_resonant_response_is_a_poor_fit():
     s = 2j * np.pi * FREQUENCY
     resonance = 2 * np.pi * 20e6
@@ -181,13 +210,95 @@ def test_conveyor_fits_recover_impedance_gain_and_transimpedance(tmp_path):
                 {"va": voltage, "vn": 0 * voltage, "is": sensor_current, "ip": differential / 2,
                  "in": -differential / 2, "vo": tia * differential})
     nominal = fit.Fit("array_30", {"r": 10.0, "c": 5.35e-12}, 0, 0, 0, 0, BAND)
-    zin, gain, transimpedance, total = characterize.conveyor_fits(tmp_path, nominal, 1.6e-12, 0.8e-12)
+    zin, gain, transimpedance, total, _ = characterize.conveyor_fits(tmp_path, nominal, 1.6e-12, 0.8e-12)
     assert total == pytest.approx(cin)
     assert zin.values["r"] == pytest.approx(27.5, rel=1e-5)
     assert zin.values["l"] == pytest.approx(190e-9, rel=1e-5)
     assert gain.values["gain"] == pytest.approx(0.98, rel=1e-5)
     assert gain.values["pole_hz"] == pytest.approx(300e6, rel=1e-3)
     assert transimpedance.values["gain"] == pytest.approx(2020.0, rel=1e-5)
+
+
+# ARRAY'S DRIVEN SIDE AND DUMMY INPUT
+# A stand-in core: each bit's branch to A, its bottom plate's load on drive_n with the plates of
+# bits 0 and 1 and of bits 4 and 5 coupled, and B's share of drive_n and of each set bit.
+
+TONE = np.logspace(6, np.log10(30e6), 60)
+FIXED, UNIT = 3.6e-12, 46e-15
+BOTTOM_FIXED, BOTTOM_UNIT, SWITCH = 0.9e-12, 9e-15, 2000
+COUPLED = {(0, 1): 34e-15, (4, 5): 170e-15}
+DUMMY_FIXED, DUMMY_UNIT, DUMMY_G = 38e-15, 1.1e-15, -2e-8
+
+
+def stand_in_core(code):
+    """Array, bottom load and dummy admittances; each bit's plates switch through their own device."""
+    s = 2j * np.pi * TONE
+    bottom = fit.series_rc_admittance(TONE, 400.0, BOTTOM_FIXED)
+    for bit in range(6):
+        if code >> bit & 1:
+            bottom = bottom + fit.series_rc_admittance(TONE, SWITCH / (1 << bit), (1 << bit) * BOTTOM_UNIT)
+    for (first, second), capacitance in COUPLED.items():
+        if (code >> first & 1) != (code >> second & 1):
+            bottom = bottom + s * capacitance
+    array = fit.series_rc_admittance(TONE, 0.0, FIXED + code * UNIT)
+    dummy = DUMMY_G * (1 + code / 63) + s * (DUMMY_FIXED + code * DUMMY_UNIT)
+    return array, bottom, dummy
+
+
+def write_core_runs(folder, share, chain_gain, codes):
+    """The block deck's array runs of the stand-in core, drive_n at -1 V as the ammeter drives it."""
+    vn = -np.ones(TONE.shape, dtype=complex)
+    for code in codes:
+        array, bottom, dummy = stand_in_core(code)
+        write_table(folder / f"array_{code}.txt", TONE,
+                    {"vn": vn, "va": 0 * vn, "ia": array * vn, "in": (array + bottom) * vn})
+        write_table(folder / f"array_free_{code}.txt", TONE,
+                    {"vn": vn, "vo": chain_gain * (share * array - dummy) * vn})
+    return (TONE, share * np.ones(TONE.shape, dtype=complex), chain_gain * np.ones(TONE.shape, dtype=complex))
+
+
+@pytest.mark.parametrize("code", [3, 30, 48, 63])
+def test_bottom_load_takes_out_the_plates_that_move_together(tmp_path, code):
+    write_core_runs(tmp_path, 0.92, 2000.0, characterize.MEASURED_CODES)
+    result = characterize.bottom_fit(tmp_path, code, COUPLED)
+    _, bottom, _ = stand_in_core(code)
+    expected = fit.fit_series_rc("expected", TONE, bottom, characterize.TONE_BAND)
+    assert result.values["c"] == pytest.approx(expected.values["c"], rel=1e-6)
+    assert result.values["r"] == pytest.approx(expected.values["r"], rel=1e-5)
+    if code & 3 == 3:
+        summed = characterize.bottom_fit(tmp_path, code, {})
+        assert summed.values["c"] == pytest.approx(expected.values["c"] + 2 * 34e-15, rel=0.02)
+
+
+@pytest.mark.parametrize("share, chain_gain", [(0.92, 2000.0), (0.99, -2000.0), (0.99 * np.exp(0.1j), 4000.0)])
+def test_dummy_fit_refers_b_to_the_conveyor_input(tmp_path, share, chain_gain):
+    chain = write_core_runs(tmp_path, share, chain_gain, characterize.MEASURED_CODES)
+    array = fit.Fit("array_30", {"r": 0.0, "c": FIXED + 30 * UNIT}, 0, 0, 0, 0, BAND)
+    result = characterize.dummy_fit(tmp_path, 30, array, chain)
+    assert result.values["c"] == pytest.approx(DUMMY_FIXED + 30 * DUMMY_UNIT, rel=1e-6)
+    assert result.values["g"] == pytest.approx(DUMMY_G * (1 + 30 / 63), rel=1e-4)
+
+
+def test_dummy_fit_without_the_free_run_fails(tmp_path):
+    chain = write_core_runs(tmp_path, 0.92, 2000.0, characterize.MEASURED_CODES)
+    (tmp_path / "array_free_16.txt").unlink()
+    array = fit.Fit("array_30", {"r": 0.0, "c": FIXED + 30 * UNIT}, 0, 0, 0, 0, BAND)
+    with pytest.raises(MeasureError, match="no such waveform file"):
+        characterize.dummy_fit(tmp_path, 30, array, chain)
+
+
+def test_dummy_fit_on_another_sweep_than_the_conveyor_fails(tmp_path):
+    frequency, share, gain = write_core_runs(tmp_path, 0.92, 2000.0, characterize.MEASURED_CODES)
+    array = fit.Fit("array_30", {"r": 0.0, "c": FIXED + 30 * UNIT}, 0, 0, 0, 0, BAND)
+    with pytest.raises(MeasureError, match="different sweeps"):
+        characterize.dummy_fit(tmp_path, 30, array, (frequency * 1.01, share, gain))
+    with pytest.raises(MeasureError, match="different sweeps"):
+        characterize.dummy_fit(tmp_path, 30, array, (frequency[:-1], share[:-1], gain[:-1]))
+
+
+def test_bottom_coupling_of_a_core():
+    coupling = characterize.bottom_coupling(CASES / "core_netlist.spice")
+    assert coupling == {(0, 1): pytest.approx(3.4e-14), (4, 5): pytest.approx(1.7e-13 + 1e-15)}
 
 
 def test_wiring_capacitance_of_a_core():
@@ -285,7 +396,7 @@ def test_parameter_file_holds_every_name_once(tmp_path):
     characterize.write_parameters(path, values, "tt")
     pairs = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
     assert [name for name, _ in pairs] == list(characterize.PARAMETERS)
-    assert len(set(characterize.PARAMETERS)) == len(characterize.PARAMETERS) == 149
+    assert len(set(characterize.PARAMETERS)) == len(characterize.PARAMETERS) == 149 + 4 * 64
     assert float(dict(pairs)["array_c_63"]) == values["array_c_63"]
 
 

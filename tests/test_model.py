@@ -13,6 +13,7 @@ from trim.tester import CHECK_FREQUENCY, FIT_FROM, RUN_TIME, TRIM_FREQUENCY, tri
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests" / "cases" / "model_params.txt"
 RESONANCE = 9.986e6
+STEP = 0.5e-9
 NOMINAL_SENSOR = {"c0": 5e-12, "rm": 300.0, "lm": 12.7e-3, "cm": 20e-15}
 
 
@@ -58,15 +59,20 @@ def phasors(values, code, frequency, sensor, amp_p=0.05, amp_n=0.05):
         motional = 1 / (sensor["rm"] + s * sensor.get("lm", 0) + (1 / (s * sensor["cm"]) if "cm" in sensor else 0))
     admittance_sensor = s * sensor["c0"] + motional
     admittance_array = 1 / (values[f"array_r_{code}"] + 1 / (s * values[f"array_c_{code}"]))
+    admittance_bottom = 1 / (values[f"bottom_r_{code}"] + 1 / (s * values[f"bottom_c_{code}"]))
     zin = values["conveyor_zin_r_ohm"] + s * values["conveyor_zin_l_h"]
     admittance_ground = s * values["conveyor_cin_f"] + 1 / zin
 
+    # The model differentiates drive_n for the dummy input by a backward difference.
+    difference = (1 - np.exp(-s * STEP)) / STEP
+    admittance_dummy = values[f"dummy_g_{code}"] + difference * values[f"dummy_c_{code}"]
+
     nodal = np.array([[admittance_p + admittance_sensor, 0, -admittance_sensor],
-                      [0, admittance_n + admittance_array, -admittance_array],
+                      [0, admittance_n + admittance_array + admittance_bottom, -admittance_array],
                       [-admittance_sensor, -admittance_array,
                        admittance_sensor + admittance_array + admittance_ground]])
-    drive, _, a = np.linalg.solve(nodal, np.array([admittance_p * open_p, admittance_n * open_n, 0]))
-    conveyor = values["conveyor_gain"] * pole("conveyor_pole_hz") * a / zin
+    drive, drive_n, a = np.linalg.solve(nodal, np.array([admittance_p * open_p, admittance_n * open_n, 0]))
+    conveyor = values["conveyor_gain"] * pole("conveyor_pole_hz") * (a / zin - admittance_dummy * drive_n)
     out = values["tia_rt_ohm"] * pole("tia_pole1_hz") * pole("tia_pole2_hz") * conveyor
     return out, (drive - a) * motional
 
@@ -127,37 +133,73 @@ def test_motional_current_at_resonance(binary, tmp_path):
 
 # CANCELLATION AND TRIM
 
+def matching_c0(values, code):
+    """C0 that the array cancels at a code, less what the dummy input takes of it."""
+    return values[f"array_c_{code}"] - values[f"dummy_c_{code}"]
+
+
 def test_cancellation_peaks_at_the_matching_code(binary, tmp_path):
     values = read_params(PARAMS)
     model = Model(PARAMS, tmp_path)
-    c0 = values["array_c_30"]
+    c0 = matching_c0(values, 30)
     matched = cancellation(model, 30, c0)
     assert matched == pytest.approx(analytic_cancellation(values, 30, c0), abs=0.05)
 
-    # With 50 ohm in the array the quadrature term w*R*C holds the peak to about 36 dB at 10 MHz.
-    for code in (28, 32):
+    # The quadrature of the array's 50 ohm (w*R*C) and of the bottom load through the follower's
+    # resistance holds the peak to about 35 dB at 10 MHz.
+    for code in (27, 33):
         assert matched > cancellation(model, code, c0) + 3
 
 
 def test_cancellation_is_deep_with_a_small_array_resistance(binary, tmp_path):
     values = read_params(PARAMS)
+    # The bottom load and the dummy's conductance add quadrature of their own, so they are left out.
     values.update({f"array_r_{code}": 5.0 for code in range(64)})
+    values.update({f"bottom_c_{code}": 1e-18 for code in range(64)})
+    values.update({f"dummy_g_{code}": 0.0 for code in range(64)})
     model = Model(write_params(tmp_path / "small_r.txt", values), tmp_path)
-    c0 = values["array_c_30"]
+    c0 = matching_c0(values, 30)
     matched = cancellation(model, 30, c0)
     assert matched > 50
     for code in (28, 32):
         assert matched > cancellation(model, code, c0) + 15
 
 
+def best_code(values):
+    residuals = [abs(phasors(values, code, TRIM_FREQUENCY, NOMINAL_SENSOR)[0]) for code in range(64)]
+    return int(np.argmin(residuals))
+
+
 def test_trim_search_picks_the_best_code(binary, tmp_path):
     values = read_params(PARAMS)
-    residuals = [abs(phasors(values, code, TRIM_FREQUENCY, NOMINAL_SENSOR)[0]) for code in range(64)]
-    best = int(np.argmin(residuals))
-    assert best == 30
+    best = best_code(values)
+    # The dummy input takes 71 fF, about 1.5 units, of the compensation at code 30.
+    assert best == 31
     figures = trim_and_check(Model(PARAMS, tmp_path), {"c0": "5p", "rm": "300", "lm": "12.7m", "cm": "20f"})
     assert figures["code"] == best
     assert figures["cancel_db"] == pytest.approx(analytic_cancellation(values, best, 5e-12), abs=0.1)
+
+
+@pytest.mark.parametrize("scale, shift", [(0.0, -1), (-1.0, -3), (2.0, 2)])
+def test_dummy_input_moves_the_pick(binary, tmp_path, scale, shift):
+    values = read_params(PARAMS)
+    values.update({f"dummy_c_{code}": scale * values[f"dummy_c_{code}"] for code in range(64)})
+    best = best_code(values)
+    assert best == best_code(read_params(PARAMS)) + shift
+    figures = trim_and_check(Model(write_params(tmp_path / "dummy.txt", values), tmp_path),
+                             {"c0": "5p", "rm": "300", "lm": "12.7m", "cm": "20f"})
+    assert figures["code"] == best
+
+
+@pytest.mark.parametrize("name, factor", [("bottom_c", 4.0), ("dummy_g", -20.0)])
+def test_driven_side_terms_reach_the_residual(binary, tmp_path, name, factor):
+    values = read_params(PARAMS)
+    values.update({f"{name}_{code}": factor * values[f"{name}_{code}"] for code in range(64)})
+    model = Model(write_params(tmp_path / "changed.txt", values), tmp_path)
+    c0 = values["array_c_31"]
+    expected = analytic_cancellation(values, 31, c0)
+    assert expected != pytest.approx(analytic_cancellation(read_params(PARAMS), 31, c0), abs=0.5)
+    assert cancellation(model, 31, c0) == pytest.approx(expected, abs=0.05)
 
 
 # WAKE-UP
@@ -181,6 +223,8 @@ def test_output_follows_the_wake_envelope(binary, tmp_path):
     (lambda lines: [line for line in lines if not line.startswith("tia_pole2_hz")], "tia_pole2_hz is missing"),
     (lambda lines: lines + ["tia_pole3_hz 1e9"], "unknown parameter tia_pole3_hz"),
     (lambda lines: lines + ["array_c_5 3.8e-12"], "array_c_5 is given twice"),
+    (lambda lines: [line for line in lines if not line.startswith("dummy_g_7 ")], "dummy_g_7 is missing"),
+    (lambda lines: [line.replace("bottom_r_9 300", "bottom_r_9 -300") for line in lines], "must be zero or more"),
     (lambda lines: [line.replace("vocm_v 0.9", "vocm_v 0.9V") for line in lines], "not a number"),
     (lambda lines: [line.replace("conveyor_zin_r_ohm 25", "conveyor_zin_r_ohm 25 30") for line in lines],
      "one name and one value"),
