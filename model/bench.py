@@ -4,6 +4,7 @@ import argparse
 import os
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,13 +13,14 @@ from meas import MeasureError
 from model import characterize
 from model.run import Model
 from trim.search import TrimError
-from trim.tester import trim_and_check
+from trim.tester import SENSOR_DEFAULTS, Bench, trim_and_check
 
 TRIM_C0 = np.linspace(3.75e-12, 6.25e-12, 11)
 TRIM_F0 = (9.7e6, 10.0e6, 10.3e6)
 MOTIONAL_C = 20e-15
 MOTIONAL_R = 300
 RANGE_CORNER = "tt"
+FITTED_BY_CODE = ("array_", "bottom_", "dummy_")
 
 
 def figure(name, value):
@@ -66,6 +68,16 @@ def trim_range(model, note):
     return min(results)
 
 
+def trim_transistors(folder, header, netlist):
+    """The production search on the whole transistor macro at the nominal sensor."""
+    folder.mkdir(exist_ok=True)
+    transistors = Bench(folder, header, netlist)
+    try:
+        return trim_and_check(transistors, SENSOR_DEFAULTS)
+    finally:
+        transistors.close()
+
+
 def run(folder, header, netlist, corner, note):
     folder = Path(folder)
     started = clock.monotonic()
@@ -73,31 +85,47 @@ def run(folder, header, netlist, corner, note):
     characterize.write_parameters(folder / characterize.PARAMETER_FILE, values, corner)
     characterize.write_report(folder / "fits.txt", fits)
     for result in fits:
-        if not result.name.startswith("array_"):
+        if not result.name.startswith(FITTED_BY_CODE):
             note(result.summary())
-    worst = max((result for result in fits if result.name.startswith("array_")), key=lambda result: result.rms_magnitude)
-    note(f"worst array code: {worst.summary()}")
+    for prefix in FITTED_BY_CODE:
+        worst = max((result for result in fits if result.name.startswith(prefix)), key=lambda result: result.rms_magnitude)
+        note(f"worst {prefix[:-1]} code: {worst.summary()}")
     note(f"transistor runs side by side: {timing['blocks']:.0f} s blocks, {timing['reference']:.0f} s reference, "
          f"{clock.monotonic() - started:.0f} s with the fits")
     figure("tz_transistor_ohm", reference["tz_ohm"])
     figure("tia_rt_ohm", values["tia_rt_ohm"])
     figure("conveyor_gain", values["conveyor_gain"])
 
-    started = clock.monotonic()
-    tz_model = model_transimpedance(Model(folder / characterize.PARAMETER_FILE, folder))
-    if not tz_model > 0:
-        raise MeasureError(f"the model's transimpedance is {tz_model:.4g} ohm, not positive")
-    note(f"model reference run: {clock.monotonic() - started:.1f} s")
-    figure("tz_model_ohm", tz_model)
-    figure("tz_err_db", 20 * np.log10(tz_model / reference["tz_ohm"]))
-
-    if corner == RANGE_CORNER:
+    # The transistors' search runs beside the model's runs, which take one process between them.
+    with ThreadPoolExecutor(1) as pool:
         started = clock.monotonic()
-        trim_folder = folder / "trim"
-        trim_folder.mkdir(exist_ok=True)
-        least = trim_range(Model(folder / characterize.PARAMETER_FILE, trim_folder), note)
-        note(f"trim range: {clock.monotonic() - started:.0f} s")
-        figure("cancel_range_db", least)
+        searching = pool.submit(trim_transistors, folder / "trim_transistors", header, netlist)
+
+        tz_model = model_transimpedance(Model(folder / characterize.PARAMETER_FILE, folder))
+        if not tz_model > 0:
+            raise MeasureError(f"the model's transimpedance is {tz_model:.4g} ohm, not positive")
+        note(f"model reference run: {clock.monotonic() - started:.1f} s")
+        figure("tz_model_ohm", tz_model)
+        figure("tz_err_db", 20 * np.log10(tz_model / reference["tz_ohm"]))
+
+        model = trim_and_check(Model(folder / characterize.PARAMETER_FILE, folder / "trim_model"), SENSOR_DEFAULTS)
+
+        if corner == RANGE_CORNER:
+            range_started = clock.monotonic()
+            trim_folder = folder / "trim"
+            trim_folder.mkdir(exist_ok=True)
+            least = trim_range(Model(folder / characterize.PARAMETER_FILE, trim_folder), note)
+            note(f"trim range: {clock.monotonic() - range_started:.0f} s")
+            figure("cancel_range_db", least)
+
+        transistors = searching.result()
+        note(f"trim at C0 5 pF: model code {model['code']}, {model['cancel_db']:.2f} dB; transistors code "
+             f"{transistors['code']}, {transistors['cancel_db']:.2f} dB in {transistors['transients']} transients "
+             f"and {clock.monotonic() - started:.0f} s")
+    figure("code_model", model["code"])
+    figure("code_transistors", transistors["code"])
+    figure("cancel_model_db", model["cancel_db"])
+    figure("cancel_transistors_db", transistors["cancel_db"])
 
 
 def main(argv=None):
