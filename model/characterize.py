@@ -23,7 +23,9 @@ NOMINAL_CODE = 30
 CODES = range(64)
 MEASURED_CODES = [0] + [1 << bit for bit in range(6)]
 REFERENCE_FREQUENCY = 9.986269e6
-REFERENCE_SENSOR = "sensor_dc c0=5p rdc=300"
+REFERENCE_C0 = 5e-12
+REFERENCE_RDC = 300.0
+REFERENCE_SENSOR = f"sensor_dc c0={REFERENCE_C0 * 1e12:g}p rdc={REFERENCE_RDC:g}"
 REFERENCE_STOP = 5e-6
 ENABLE_TIME = 1e-6
 FINAL_WINDOW = 1e-6           # last whole periods of the reference run
@@ -43,6 +45,7 @@ PARAMETERS = (
     + [f"array_{kind}_{code}" for code in CODES for kind in ("c", "r")]
     + [f"bottom_{kind}_{code}" for code in CODES for kind in ("c", "r")]
     + [f"dummy_{kind}_{code}" for code in CODES for kind in ("c", "g")]
+    + [f"excitation_{side}_{name}" for side in "pn" for name in ("c_f", "g_s")]
     + ["conveyor_zin_r_ohm", "conveyor_zin_l_h", "conveyor_cin_f", "conveyor_gain", "conveyor_pole_hz",
        "tia_rt_ohm", "tia_pole1_hz", "tia_pole2_hz", "vocm_v", "wake_delay_s", "wake_tau_s"]
 )
@@ -159,6 +162,33 @@ foreach code {codes}
   let vo_im = imag(v(OUT_P) - v(OUT_N))
   set file = array_free_{{$code}}.txt
   wrdata $file vn_re vn_im vo_re vo_im
+end
+
+* EXCITATION PATHS
+* The motional branch is opened, as in the trim, because the 300 ohm would carry a hundred times
+* the current of the paths sought. Each excitation alone, then DRIVE and drive_n each driven
+* through its ammeter, so that what the excitations push past both nodes is left over.
+alter @vfollower_n[acmag] = 0
+alter rhold = 1e12
+let bits = {code}
+{bits}
+alter r.xsensor.rm = 1e12
+foreach source vexc_p vexc_n vfollower_p vfollower_n
+  alter @{{$source}}[acmag] = 1
+  ac dec 40 1e6 30e6
+  let ep_re = real(v(exc_p_source))
+  let ep_im = imag(v(exc_p_source))
+  let en_re = real(v(exc_n_source))
+  let en_im = imag(v(exc_n_source))
+  let vd_re = real(v(DRIVE))
+  let vd_im = imag(v(DRIVE))
+  let vn_re = real(v(drive_n))
+  let vn_im = imag(v(drive_n))
+  let vo_re = real(v(OUT_P) - v(OUT_N))
+  let vo_im = imag(v(OUT_P) - v(OUT_N))
+  set file = path_{{$source}}.txt
+  wrdata $file ep_re ep_im en_re en_im vd_re vd_im vn_re vn_im vo_re vo_im
+  alter @{{$source}}[acmag] = 0
 end
 .endc
 .end
@@ -411,6 +441,34 @@ def dummy_fit(folder, code, array, chain):
     return fit.fit_dummy(f"dummy_{code}", frequency, seen, through, TONE_BAND)
 
 
+def excitation_fit(folder, side, chain):
+    """What one excitation alone pushes into the conveyor past DRIVE and drive_n, per source volt.
+
+    The runs with DRIVE and with drive_n driven give each node's transfer to the output, which
+    takes out the sensor, the array, the dummy input and the followers' coupling to each other.
+    The rest (vq moves A and B alike, and their loads differ) is referred to the conveyor input.
+    """
+    chain_frequency, _, output_per_current = chain
+    runs = {}
+    for source in ("vexc_p", "vexc_n", "vfollower_p", "vfollower_n"):
+        frequency, runs[source] = complex_columns(folder / f"path_{source}.txt", ["ep", "en", "vd", "vn", "vo"])
+        same_sweep(frequency, chain_frequency, f"excitation path run {source} and the conveyor run")
+    drive, drive_n = runs["vfollower_p"], runs["vfollower_n"]
+    determinant = drive["vd"] * drive_n["vn"] - drive["vn"] * drive_n["vd"]
+    if np.any(determinant == 0):
+        raise MeasureError("excitation paths: DRIVE and drive_n did not move apart")
+    drive_transfer = (drive["vo"] * drive_n["vn"] - drive_n["vo"] * drive["vn"]) / determinant
+    drive_n_transfer = (drive_n["vo"] * drive["vd"] - drive["vo"] * drive_n["vd"]) / determinant
+
+    run = runs[f"vexc_{side}"]
+    excitation = run[f"e{side}"]
+    if np.any(excitation == 0):
+        raise MeasureError(f"excitation paths: no excitation on EXC_{side.upper()}")
+    through = (drive_transfer * run["vd"] + drive_n_transfer * run["vn"]) / output_per_current
+    other = run["vo"] / output_per_current - through
+    return fit.fit_excitation(f"excitation_{side}", frequency, other / excitation, through / excitation, TONE_BAND)
+
+
 def conveyor_fits(folder, nominal, off_units, wiring):
     """Conveyor input impedance and current gain, and the TIA, from the test current into A.
 
@@ -455,6 +513,10 @@ def block_parameters(folder, netlist):
         values.update({f"bottom_c_{code}": bottom.values["c"], f"bottom_r_{code}": bottom.values["r"],
                        f"dummy_c_{code}": dummy.values["c"], f"dummy_g_{code}": dummy.values["g"]})
         fits += [bottom, dummy]
+    for side in "pn":
+        path = excitation_fit(folder, side, chain)
+        values.update({f"excitation_{side}_c_f": path.values["c"], f"excitation_{side}_g_s": path.values["g"]})
+        fits.append(path)
     values.update({"conveyor_zin_r_ohm": zin.values["r"], "conveyor_zin_l_h": zin.values["l"],
                    "conveyor_cin_f": cin, "conveyor_gain": gain.values["gain"],
                    "conveyor_pole_hz": gain.values["pole_hz"], "tia_rt_ohm": tia.values["gain"],

@@ -259,6 +259,15 @@ def fit_dummy(name, frequency, seen, through, band):
     return judge(name, values, f, y, through - parallel_gc(f, **values), band)
 
 
+def fit_excitation(name, frequency, other, main, band):
+    """G and C of a small path beside a main one, judged on their sum, which sets the residual."""
+    f, y = response_in_band(name, frequency, other, band)
+    _, main = response_in_band(f"{name} main path", frequency, main, band)
+    g, c = solve_linear([np.ones_like(f), 2j * np.pi * f], y, 1 / np.abs(main))
+    values = {"c": float(c), "g": float(g)}
+    return judge(name, values, f, main + y, main + parallel_gc(f, **values), band)
+
+
 # WAKE-UP ENVELOPE
 
 def envelope(time, value, frequency, start, stop):

@@ -226,13 +226,35 @@ module soarelle_array (
 endmodule
 
 
+// COUPLED CURRENT
+// i = G * v + C * dv/dt from a node that this current does not load. The derivative is a backward
+// difference, half a step late (1.2 deg at 13 MHz on terms of at most 2 % of the array current),
+// because a trapezoidal one from a driven node never damps its alternating mode.
+module soarelle_coupling (
+  input  logic clk,
+  input  logic rst,
+  input  real  conductance,
+  input  real  capacitance,
+  input  real  voltage,
+  output real  current
+);
+  import soarelle_model_pkg::*;
+
+  real voltage_last;
+
+  assign current = conductance * voltage + capacitance * (voltage - voltage_last) / STEP;
+
+  always_ff @(posedge clk)
+    if (rst) voltage_last <= 0.0;
+    else voltage_last <= voltage;
+
+endmodule
+
+
 // DUMMY INPUT
 // B picks up drive_n and the set bits' bottom plates through the core's wiring, and the conveyor
-// hands on A's current less B's: i_B = G * v(drive_n) + C * dv(drive_n)/dt. B is a virtual ground
-// and drive_n is solved without this current, which the bottom load already carries.
-// The derivative is a backward difference, half a step late (1.2 deg at 13 MHz on a term of about
-// 1.5 % of the array current), because a trapezoidal one from a driven node never damps its
-// alternating mode.
+// hands on A's current less B's. B is a virtual ground, and drive_n's bottom load already carries
+// this current.
 module soarelle_dummy (
   input  logic       clk,
   input  logic       rst,
@@ -244,7 +266,6 @@ module soarelle_dummy (
 
   real capacitance [64];
   real conductance [64];
-  real drive_n_last;
 
   initial
     for (int k = 0; k < 64; k++) begin
@@ -252,17 +273,52 @@ module soarelle_dummy (
       conductance[k] = soarelle_parameter($sformatf("dummy_g_%0d", k), ANY);
     end
 
-  assign current = conductance[code] * drive_n + capacitance[code] * (drive_n - drive_n_last) / STEP;
+  soarelle_coupling coupling (
+    .clk, .rst, .conductance(conductance[code]), .capacitance(capacitance[code]), .voltage(drive_n),
+    .current
+  );
 
-  always_ff @(posedge clk)
-    if (rst) drive_n_last <= 0.0;
-    else drive_n_last <= drive_n;
+endmodule
+
+
+// EXCITATION PATHS
+// What each excitation pushes into the conveyor past DRIVE and drive_n, mostly through vq, which
+// A and B follow with unequal loads.
+module soarelle_excitation_paths (
+  input  logic clk,
+  input  logic rst,
+  input  real  exc_p,
+  input  real  exc_n,
+  output real  current         // A, into the conveyor
+);
+  import soarelle_model_pkg::*;
+
+  real capacitance_p, conductance_p, capacitance_n, conductance_n, current_p, current_n;
+
+  initial begin
+    capacitance_p = soarelle_parameter("excitation_p_c_f", ANY);
+    conductance_p = soarelle_parameter("excitation_p_g_s", ANY);
+    capacitance_n = soarelle_parameter("excitation_n_c_f", ANY);
+    conductance_n = soarelle_parameter("excitation_n_g_s", ANY);
+  end
+
+  soarelle_coupling from_p (
+    .clk, .rst, .conductance(conductance_p), .capacitance(capacitance_p), .voltage(exc_p),
+    .current(current_p)
+  );
+  soarelle_coupling from_n (
+    .clk, .rst, .conductance(conductance_n), .capacitance(capacitance_n), .voltage(exc_n),
+    .current(current_n)
+  );
+
+  assign current = current_p + current_n;
 
 endmodule
 
 
 // SUMMING NODE
-// DRIVE and drive_n carry no other branch, so both are eliminated and A is solved alone.
+// DRIVE and drive_n reach nothing but A, their followers and drive_n's bottom load, so both are
+// eliminated and A is solved alone.
 module soarelle_summing_node (
   input  logic clk,
   input  logic rst,
@@ -429,7 +485,7 @@ module soarelle_model (
   real conductance_sensor, history_sensor, conductance_array, history_array;
   real conductance_bottom, history_bottom;
   real drive, drive_n, a, across_sensor, across_array;
-  real motional, a_current, b_current, conveyor_input, tia_current, out, envelope;
+  real motional, a_current, b_current, path_current, conveyor_input, tia_current, out, envelope;
 
   initial vocm = soarelle_parameter("vocm_v", ANY);
 
@@ -462,8 +518,10 @@ module soarelle_model (
   );
 
   soarelle_dummy dummy (.clk, .rst, .code, .drive_n, .current(b_current));
+  soarelle_excitation_paths paths (.clk, .rst, .exc_p, .exc_n, .current(path_current));
 
-  assign conveyor_input = a_current - b_current;
+  // A's current less B's, with the excitation paths
+  assign conveyor_input = a_current - b_current + path_current;
   soarelle_conveyor conveyor (.clk, .rst, .a_current(conveyor_input), .tia_current);
   soarelle_tia tia (.clk, .rst, .current(tia_current), .out);
   soarelle_wake wake (.clk, .rst, .en, .envelope);

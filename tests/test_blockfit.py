@@ -296,6 +296,61 @@ def test_dummy_fit_on_another_sweep_than_the_conveyor_fails(tmp_path):
         characterize.dummy_fit(tmp_path, 30, array, (frequency[:-1], share[:-1], gain[:-1]))
 
 
+def write_path_runs(folder, frequency, drive_gain, drive_n_gain, cross, paths):
+    """The excitation path runs of a circuit whose output is known from DRIVE, drive_n and each source.
+
+    Each follower puts cross of its output on the other node, and paths holds the output per volt
+    that each excitation adds past both nodes.
+    """
+    ones = np.ones(frequency.shape, dtype=complex)
+    zero, cross = 0 * ones, cross * ones
+    nodes = {"vexc_p": (0.81 * ones, 0.81 * cross, ones, zero), "vexc_n": (-0.81 * cross, -0.81 * ones, zero, -ones),
+             "vfollower_p": (ones, cross, zero, zero), "vfollower_n": (cross, ones, zero, zero)}
+    for source, (drive, drive_n, ep, en) in nodes.items():
+        output = drive_gain * drive + drive_n_gain * drive_n + paths["p"] * ep + paths["n"] * en
+        write_table(folder / f"path_{source}.txt", frequency,
+                    {"ep": ep, "en": en, "vd": drive, "vn": drive_n, "vo": output})
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_excitation_paths_are_what_passes_both_nodes(tmp_path, sign):
+    s = 2j * np.pi * TONE
+    chain_gain = 1990.0
+    paths = {"p": sign * chain_gain * (-4.9e-7 + s * 1.6e-15), "n": chain_gain * (-3.1e-7 + s * 1.4e-15)}
+    write_path_runs(tmp_path, TONE, chain_gain * s * 5e-12, -chain_gain * s * 4.92e-12, 0.012 * np.exp(-0.29j), paths)
+    chain = (TONE, 0.99 * np.ones(TONE.shape, dtype=complex), chain_gain * np.ones(TONE.shape, dtype=complex))
+    from_p = characterize.excitation_fit(tmp_path, "p", chain)
+    assert from_p.values["c"] == pytest.approx(sign * 1.6e-15, rel=1e-6)
+    assert from_p.values["g"] == pytest.approx(sign * -4.9e-7, rel=1e-6)
+    # EXC_N's source sits at -1 V in its run, and the path is per volt of the source.
+    from_n = characterize.excitation_fit(tmp_path, "n", chain)
+    assert from_n.values["c"] == pytest.approx(1.4e-15, rel=1e-6)
+    assert from_n.values["g"] == pytest.approx(-3.1e-7, rel=1e-6)
+
+
+def test_excitation_paths_without_a_driven_node_run_fail(tmp_path):
+    s = 2j * np.pi * TONE
+    zero = 0 * s
+    write_path_runs(tmp_path, TONE, s * 1e-8, -s * 1e-8, 0.01, {"p": zero, "n": zero})
+    chain = (TONE, np.ones(TONE.shape, dtype=complex), 2000 * np.ones(TONE.shape, dtype=complex))
+    (tmp_path / "path_vfollower_n.txt").unlink()
+    with pytest.raises(MeasureError, match="no such waveform file"):
+        characterize.excitation_fit(tmp_path, "p", chain)
+    write_path_runs(tmp_path, TONE, s * 1e-8, -s * 1e-8, 1.0, {"p": zero, "n": zero})
+    with pytest.raises(MeasureError, match="did not move apart"):
+        characterize.excitation_fit(tmp_path, "p", chain)
+
+
+def test_excitation_path_that_swamps_the_main_one_is_a_poor_fit():
+    s = 2j * np.pi * FREQUENCY
+    main = s * 5e-12
+    resonant = 1 / (300 + s * 100e-6 + 1 / (s * 2.53e-12))
+    with pytest.raises(MeasureError, match="poor fit"):
+        fit.fit_excitation("excitation_p", FREQUENCY, resonant, main, (8e6, 14e6))
+    small = fit.fit_excitation("excitation_p", FREQUENCY, 2 * (-4.9e-7 + s * 1.6e-15), main, (8e6, 14e6))
+    assert small.values["g"] == pytest.approx(-9.8e-7, rel=1e-6)
+
+
 def test_bottom_coupling_of_a_core():
     coupling = characterize.bottom_coupling(CASES / "core_netlist.spice")
     assert coupling == {(0, 1): pytest.approx(3.4e-14), (4, 5): pytest.approx(1.7e-13 + 1e-15)}
@@ -396,7 +451,7 @@ def test_parameter_file_holds_every_name_once(tmp_path):
     characterize.write_parameters(path, values, "tt")
     pairs = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
     assert [name for name, _ in pairs] == list(characterize.PARAMETERS)
-    assert len(set(characterize.PARAMETERS)) == len(characterize.PARAMETERS) == 149 + 4 * 64
+    assert len(set(characterize.PARAMETERS)) == len(characterize.PARAMETERS) == 149 + 4 * 64 + 4
     assert float(dict(pairs)["array_c_63"]) == values["array_c_63"]
 
 

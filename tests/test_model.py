@@ -63,16 +63,19 @@ def phasors(values, code, frequency, sensor, amp_p=0.05, amp_n=0.05):
     zin = values["conveyor_zin_r_ohm"] + s * values["conveyor_zin_l_h"]
     admittance_ground = s * values["conveyor_cin_f"] + 1 / zin
 
-    # The model differentiates drive_n for the dummy input by a backward difference.
+    # The model differentiates drive_n and the excitations for the coupled currents by a backward
+    # difference.
     difference = (1 - np.exp(-s * STEP)) / STEP
     admittance_dummy = values[f"dummy_g_{code}"] + difference * values[f"dummy_c_{code}"]
+    paths = sum((values[f"excitation_{side}_g_s"] + difference * values[f"excitation_{side}_c_f"]) * amplitude
+                for side, amplitude in (("p", amp_p), ("n", -amp_n)))
 
     nodal = np.array([[admittance_p + admittance_sensor, 0, -admittance_sensor],
                       [0, admittance_n + admittance_array + admittance_bottom, -admittance_array],
                       [-admittance_sensor, -admittance_array,
                        admittance_sensor + admittance_array + admittance_ground]])
     drive, drive_n, a = np.linalg.solve(nodal, np.array([admittance_p * open_p, admittance_n * open_n, 0]))
-    conveyor = values["conveyor_gain"] * pole("conveyor_pole_hz") * (a / zin - admittance_dummy * drive_n)
+    conveyor = values["conveyor_gain"] * pole("conveyor_pole_hz") * (a / zin - admittance_dummy * drive_n + paths)
     out = values["tia_rt_ohm"] * pole("tia_pole1_hz") * pole("tia_pole2_hz") * conveyor
     return out, (drive - a) * motional
 
@@ -191,10 +194,13 @@ def test_dummy_input_moves_the_pick(binary, tmp_path, scale, shift):
     assert figures["code"] == best
 
 
-@pytest.mark.parametrize("name, factor", [("bottom_c", 4.0), ("dummy_g", -20.0)])
-def test_driven_side_terms_reach_the_residual(binary, tmp_path, name, factor):
+@pytest.mark.parametrize("names, factor", [(["bottom_c_{code}"], 4.0), (["dummy_g_{code}"], -20.0),
+                                           (["excitation_p_g_s"], -10.0), (["excitation_n_g_s"], 10.0),
+                                           (["excitation_p_c_f"], 40.0)])
+def test_driven_side_terms_reach_the_residual(binary, tmp_path, names, factor):
     values = read_params(PARAMS)
-    values.update({f"{name}_{code}": factor * values[f"{name}_{code}"] for code in range(64)})
+    for name in names:
+        values.update({name.format(code=code): factor * values[name.format(code=code)] for code in range(64)})
     model = Model(write_params(tmp_path / "changed.txt", values), tmp_path)
     c0 = values["array_c_31"]
     expected = analytic_cancellation(values, 31, c0)
@@ -224,6 +230,7 @@ def test_output_follows_the_wake_envelope(binary, tmp_path):
     (lambda lines: lines + ["tia_pole3_hz 1e9"], "unknown parameter tia_pole3_hz"),
     (lambda lines: lines + ["array_c_5 3.8e-12"], "array_c_5 is given twice"),
     (lambda lines: [line for line in lines if not line.startswith("dummy_g_7 ")], "dummy_g_7 is missing"),
+    (lambda lines: [line for line in lines if not line.startswith("excitation_n_c_f")], "excitation_n_c_f is missing"),
     (lambda lines: [line.replace("bottom_r_9 300", "bottom_r_9 -300") for line in lines], "must be zero or more"),
     (lambda lines: [line.replace("vocm_v 0.9", "vocm_v 0.9V") for line in lines], "not a number"),
     (lambda lines: [line.replace("conveyor_zin_r_ohm 25", "conveyor_zin_r_ohm 25 30") for line in lines],
