@@ -80,3 +80,9 @@ def test_sensor_for_a_resonance():
     sensor = bench.sensor_at(5e-12, 10e6)
     assert sensor["c0"] == "5p" and sensor["rm"] == "300" and sensor["cm"] == "20f"
     assert 1 / (2 * np.pi * np.sqrt(float(sensor["lm"]) * 20e-15)) == pytest.approx(10e6, rel=1e-8)
+
+
+def test_transistor_search_without_a_netlist_fails(tmp_path):
+    (tmp_path / "header.spice").write_text(".param vdd=1.8\n")
+    with pytest.raises(characterize.MeasureError, match="no such file"):
+        bench.trim_transistors(tmp_path / "trim", tmp_path / "header.spice", tmp_path / "cells.spice")
