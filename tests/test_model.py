@@ -8,7 +8,7 @@ from meas import MeasureError
 from meas.fit import fit_fundamental, in_phase
 from model.run import Model
 from model.trim import main as trim_command
-from trim.tester import CHECK_FREQUENCY, FIT_FROM, RUN_TIME, TRIM_FREQUENCY, trim_and_check
+from trim.tester import CHECK_FREQUENCY, FIT_FROM, RUN_TIME, trim_and_check
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "tests" / "cases" / "model_params.txt"
@@ -169,21 +169,22 @@ def test_cancellation_is_deep_with_a_small_array_resistance(binary, tmp_path):
 
 
 def best_code(values):
-    residuals = [abs(phasors(values, code, TRIM_FREQUENCY, NOMINAL_SENSOR)[0]) for code in range(64)]
-    return int(np.argmin(residuals))
+    """The code with the deepest cancellation of C0 alone at 10 MHz, which the corrected search aims at."""
+    depths = [analytic_cancellation(values, code, NOMINAL_SENSOR["c0"]) for code in range(64)]
+    return int(np.argmax(depths))
 
 
 def test_trim_search_picks_the_best_code(binary, tmp_path):
     values = read_params(PARAMS)
     best = best_code(values)
     # The dummy input takes 71 fF, about 1.5 units, of the compensation at code 30.
-    assert best == 31
+    assert best == 32
     figures = trim_and_check(Model(PARAMS, tmp_path), {"c0": "5p", "rm": "300", "lm": "12.7m", "cm": "20f"})
     assert figures["code"] == best
     assert figures["cancel_db"] == pytest.approx(analytic_cancellation(values, best, 5e-12), abs=0.1)
 
 
-@pytest.mark.parametrize("scale, shift", [(0.0, -1), (-1.0, -3), (2.0, 2)])
+@pytest.mark.parametrize("scale, shift", [(0.0, -2), (-1.0, -3), (2.0, 2)])
 def test_dummy_input_moves_the_pick(binary, tmp_path, scale, shift):
     values = read_params(PARAMS)
     values.update({f"dummy_c_{code}": scale * values[f"dummy_c_{code}"] for code in range(64)})
