@@ -126,6 +126,8 @@ def run(folder, header, netlist, corner, note):
     figure("code_transistors", transistors["code"])
     figure("cancel_model_db", model["cancel_db"])
     figure("cancel_transistors_db", transistors["cancel_db"])
+    figure("code_gap", abs(model["code"] - transistors["code"]))
+    figure("cancel_gap_db", abs(model["cancel_db"] - transistors["cancel_db"]))
 
 
 def main(argv=None):
