@@ -352,3 +352,15 @@ the plan's design review). The figures that the design reaches are in the README
      - own row ``cancel_best_code`` (at least 42 dB at every corner), ``cancel_stretch`` at
        every corner, and the unit tests in ``tests/test_search.py`` on both sides of a code
        boundary
+   * - 48
+     - The model picks codes one or two below the transistors (30 against 31 at 5 pF, tt) and
+       leaves up to 12.5 dB more cancellation, because it lacks a path by which the excitation
+       reaches the conveyor. AC runs of the extracted circuit found it at the dummy input B,
+       which picks up drive_n and the set bits' bottom plates through the core's wiring, and not
+       at the driver's bias nodes.
+     - false figure
+     - The model bench fits B's share at every code, the bottom plates' load on drive_n and the
+       excitation paths through vq, and the model carries them.
+     - own rows ``model_code`` (the model's code equals the transistors' at every corner) and
+       ``model_cancel`` (within 3 dB), and the tests in ``tests/test_model.py`` and
+       ``tests/test_blockfit.py`` that move the pick with B's share

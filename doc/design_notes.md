@@ -855,3 +855,63 @@ ff_hot --at c0=6.25p` with code 63. The model's trim_range rose from 38.28 to 48
 - The metal4 pad of a via4 is 1.18 µm wide and the leaves' spine trunks are 1 µm apart, and a
   lone metal5 pad fails met5.4 (minimum area). Each via4 therefore sits on a metal5 strap, with
   one neighbour column left free at its height, and is moved 0.1 µm towards it.
+
+## Model trimmed one or two codes low
+
+The model picked codes one or two below the transistors at C0 5 pF (30 against 31 at tt, 16
+against 17 at ss, 45 against 47 at ff) and left up to 12.5 dB more cancellation. AC runs of the
+whole extracted circuit at tt and code 30, with the sensor's C0 alone, put an in-phase residual
+of 1.52 % of the C0 current at the output, against 0.17 % on the model, which is the 1.4 LSB gap.
+
+- The bias nodes are not the path. With vq, ib_drv, ib_cnv, ib_tia, vocm, en and en_b each held
+  for AC, the in-phase residual moved by 0.003 % at most.
+- The dummy input B is. Its extracted wiring picks up drive_n (38.3 fF) and the set bits' bottom
+  plates (2.4 to 21.8 fF), and the conveyor hands on A's current less B's. Taking those seven
+  capacitors out of a copy of the netlist cut the in-phase residual from 1.52 % to 0.29 %.
+- The bottom plates and their wiring also load drive_n with 0.9 to 1.6 pF through 300 to 450 ohm,
+  which turns drive_n by about 0.1° against DRIVE and gives half of the 0.43 % quadrature
+  residual.
+- The excitations reach the conveyor through vq, which A and B follow with unequal loads: 0.5 µA/V
+  from EXC_P and 0.3 µA/V from EXC_N, about 0.2 % of the C0 current and nearly in quadrature.
+
+The model bench now fits all three at every corner: B's share of the array current at every code
+from the array runs with A free, the bottom branch on drive_n, and the excitation paths from runs
+with the motional branch open. The model carries them as a dummy input at the conveyor, a series
+RC beside the array on drive_n, and a coupling into the conveyor's input from each excitation.
+
+Failures met on the way:
+
+- The bits' bottom plates couple to each other (34 fF for bits 0 and 1, 64 fF for 3 and 4, 170 fF
+  for 4 and 5), and that capacitance loads drive_n only while one of its two bits is set. Summing
+  the single bits overstated the load by 320 fF at code 30 and 820 fF at code 63. A run at all 64
+  codes took 2.6 minutes of block simulation. The fit instead takes out twice the extracted pair
+  capacitance for every pair that the code sets, which agrees with direct runs within 0.4 %.
+- With A held, vq moves B but not A, so the held output gave B as 87 + 34j fF in place of
+  72 + 8j fF. B is taken from runs with A free, divided by the conveyor's own transfer.
+- B referred to A's current was 9 % high, because the block deck's 300 ohm takes 8 % of a current
+  into A but none of B's. B is referred to the conveyor's input.
+- With the 300 ohm in place, DRIVE moves by 0.5 % when A is free, which swamped the 0.5 µA/V path
+  (the first fit read −155 fF and −10 µS). Those runs open the motional branch and take DRIVE's
+  and drive_n's own transfers from runs that drive each node.
+- `ac dec 40` from 10 kHz and from 1 MHz give different points in ngspice, so runs compared point
+  by point use the conveyor run's sweep.
+- Once the search took the motional branch out of its decision, three model tests failed. Their
+  best code was the least residual at 13 MHz with the motional branch, which the search no longer
+  aims at. It is now the deepest 10 MHz cancellation of C0 alone.
+
+The bench prints the code that the same search picks at C0 5 pF on the model and on the
+transistors (`signoff sim signoff/soarelle.toml model --corner NAME --samples 0`, commit cf111df,
+all four leaves extracted and folded, with the search's motional correction):
+
+| Corner | Model code, dB | Transistor code, dB | tz_err_db |
+|---|---|---|---|
+| tt | 31, 42.28 | 31, 42.76 | 0.003 |
+| ss_cold | 18, 49.05 | 18, 48.25 | 0.037 |
+| ss_hot | 18, 46.37 | 18, 45.59 | 0.037 |
+| ff_cold | 48, 48.40 | 48, 47.54 | 0.006 |
+| ff_hot | 48, 46.29 | 48, 44.77 | 0.005 |
+
+trim_range reads 42.28 dB at tt. Two own rows now hold the codes equal and the cancellations
+within 3 dB at every corner. The model bench costs about 30 s more CPU a corner (seven more
+operating points in the block deck, and the transistors' search of 7 transients and the check,
+run beside the model's).
