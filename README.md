@@ -22,20 +22,22 @@ is back within 2 µs of enable.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit 94909f9 on 2026-12-24,
-8 minutes and 32.6 core-minutes on 8 cores), which runs `signoff run` on each configuration in
+Every figure below comes from one clean-clone run of `.ci/run` (commit d68a7a5 on 2026-12-24,
+12 minutes and 40.7 core-minutes on 8 cores), which runs `signoff run` on each configuration in
 `signoff/`. In the whole macro (`signoff/soarelle.toml`) all four leaves are simulated from their
 extracted layouts with capacitance, each device's fingers folded into one device by `make folded`
-("extracted, folded"); model and trim_range are the model's. The last five rows are the drawn
-leaves alone, on Magic's extractions. The worst corner is the one with the least margin; a
-negative margin is a missed row. The table is made by `python3 doc/results.py
-signoff/soarelle.toml signoff/core.toml signoff/blocks.toml` from that run's `build/signoff/`.
+("extracted, folded"). The rows marked model are the model's, or the model's trim against the
+transistors'. zin_core to bias_currents are the drawn leaves alone, on Magic's extractions, and
+macro_tz is the assembled macro extracted whole. The worst corner is the one with the least
+margin; a negative margin is a missed row. The table is made by `python3 doc/results.py
+signoff/soarelle.toml signoff/core.toml signoff/blocks.toml signoff/macro.toml` from that run's
+`build/signoff/`.
 
 | Row | Limit | Worst corner | Figure | Margin | Netlist |
 |---|---|---|---|---|---|
-| cancel | ≥ 30 dB | ss_hot | 39.15 dB | 9.15 dB | extracted, folded |
+| cancel | ≥ 30 dB | tt | 42.76 dB | 12.8 dB | extracted, folded |
 | cancel_mismatch | ≥ 30 dB | tt sample 10 | 42.24 dB | 12.2 dB | extracted, folded |
-| cancel_stretch | ≥ 40 dB, stretch | ss_hot | 39.15 dB | -0.846 dB | extracted, folded |
+| cancel_stretch | ≥ 40 dB, stretch | tt | 42.76 dB | 2.76 dB | extracted, folded |
 | pretrim | printed | tt | 36.03 dB |  | extracted, folded |
 | pretrim_mismatch | printed | tt sample 30 | 36.25 dB |  | extracted, folded |
 | zin | ≤ 60 ohm | ff_hot | 41.64 ohm | 18.4 ohm | extracted, folded |
@@ -53,8 +55,11 @@ signoff/soarelle.toml signoff/core.toml signoff/blocks.toml` from that run's `bu
 | stab_rgc | ≥ 45 deg | ss_hot | 61.9 deg | 16.9 deg | extracted, folded |
 | stab_drv | ≥ 45 deg | ff_hot | 46.14 deg | 1.14 deg | extracted, folded |
 | startup | ≤ 2 us | ss_cold ramp=1u | 1.622 us | 0.378 us | extracted, folded |
-| model | ≥ -0.5 and ≤ 0.5 dB | ss_hot | 0.04145 dB | 0.459 dB | model |
-| trim_range | ≥ 30 dB | tt | 38.28 dB | 8.28 dB | model |
+| model | ≥ -0.5 and ≤ 0.5 dB | ss_hot | 0.03671 dB | 0.463 dB | model |
+| trim_range | ≥ 30 dB | tt | 42.28 dB | 12.3 dB | model |
+| model_code | ≤ 0 codes | tt | 0 codes | 0 codes | model |
+| model_cancel | ≤ 3 dB | ff_hot | 1.519 dB | 1.48 dB | model |
+| cancel_best_code | ≥ 42 dB | tt | 42.76 dB | 0.758 dB | extracted, folded |
 | cancel_exc_n_low | ≥ 30 dB | tt amp_n=49.5m | 45.17 dB | 15.2 dB | extracted, folded |
 | noise_in_300 | ≤ 22 pA/rtHz | ff_hot | 29.58 pA/rtHz | -7.58 pA/rtHz | extracted, folded |
 | swing_b | ≤ 2 % | ff_hot | 1.3 % | 0.7 % | extracted, folded |
@@ -74,17 +79,19 @@ signoff/soarelle.toml signoff/core.toml signoff/blocks.toml` from that run's `bu
 | driver_match_phase | ≤ 0.2 deg | tt sample 10 | 0.06025 deg | 0.14 deg | extracted |
 | tia_tz | ≥ 1720 and ≤ 2580 ohm | ff_cold | 1736 ohm | 16.1 ohm | extracted |
 | bias_currents | ≤ 3 % | ss_cold | 1.159 % | 1.84 % | extracted |
+| macro_tz | ≥ 1600 and ≤ 2400 ohm | ss_hot | 2313 ohm | 86.6 ohm | extracted |
 
-`signoff/blocks.toml` and `signoff/core.toml` end in SIGNOFF PASS and `signoff/soarelle.toml` in
-SIGNOFF OPEN. Every row of the specification is met at every corner, and the stretch rows are
-printed. The one open row is the project's own `noise_in_300`, the noise with the noiseless sensor
-in place at 300 Ω, which reads 29.6 pA/√Hz at ff_hot against 22; its three attempts are in
-`doc/design_notes.md`. `signoff/pending` lists it with the assembled macro and the DC current at
-two crossings. The five planted faults are caught: the divider switch on enable in the bias tree
-by pd, the MSB switches on bit 4's select by trim_range (both patch the schematic and the drawing
-alike), and the core's dummy ring on A, the bias tree's TIA mirror unit on ib_cnv and a driver
-coupling unit on the N gate by LVS. The datasheet (`doc/datasheet.md`) gives each figure with its
-minimum, typical and maximum.
+`signoff/blocks.toml`, `signoff/core.toml` and `signoff/macro.toml` end in SIGNOFF PASS and
+`signoff/soarelle.toml` in SIGNOFF OPEN. Every row of the specification is met at every corner,
+and the stretch rows are printed. The one open row is the project's own `noise_in_300`, the noise
+with the noiseless sensor in place at 300 Ω, which reads 29.6 pA/√Hz at ff_hot against 22; its
+three attempts are in `doc/design_notes.md`. `signoff/pending` lists it with the DC current and
+the driver's output impedance at the crossings of the specification's ranges. The six planted
+faults are caught: the divider switch on enable in the bias tree by pd, the MSB switches on bit
+4's select by trim_range (both patch the schematic and the drawing alike), and by LVS the core's
+dummy ring on A, the bias tree's TIA mirror unit on ib_cnv, a driver coupling unit on the N gate
+and the macro's SENSE pin on the DRIVE strap. The datasheet (`doc/datasheet.md`) gives each
+figure with its minimum, typical and maximum.
 
 ## Plots
 
@@ -114,7 +121,11 @@ the full sensor model as they ring up at resonance, and its figure is fitted ove
 
 All four leaves are drawn in Magic from the kit's device generators, with the row and channel
 procedures of `layout/draw.tcl`, and pass DRC and LVS. The macro simulates all four from their
-extracted layouts.
+extracted layouts. `layout/soarelle.tcl` assembles them into the hard macro, 1041.7 × 614.1 µm,
+with straight straps on metal4 and metal5, VDD and VSS rings with a metal5 grid over the leaves,
+and its sixteen pins on metal4 at the south edge. Magic writes its LEF (`build/layout/soarelle.lef`),
+and `signoff/macro.toml` extracts the whole macro flat and matches it to every schematic in
+`cells/`. The datasheet's Macro section has the pin table.
 
 | Leaf | Size | Matching |
 |---|---|---|
@@ -130,6 +141,8 @@ extracted layouts.
 ![Drawn bias tree](doc/bias_layout.png)
 
 ![Drawn driver](doc/driver_layout.png)
+
+![Assembled macro](doc/macro_layout.png)
 
 The pictures are made by `make layout` (`layout/picture.py`).
 
@@ -147,11 +160,13 @@ make test     # unit tests, then signoff run on each configuration in signoff/, 
 `make` prints every figure and its row. It fails when a bench gives no figure, and goes on past a
 missed row, because `make test` is the gate. `make test` runs `signoff run` on
 `signoff/core.toml` (the drawn core alone), `signoff/blocks.toml` (the drawn TIA, bias tree and
-driver alone) and `signoff/soarelle.toml` (the whole macro on the extracted leaves), and `.ci/run` calls
+driver alone), `signoff/macro.toml` (the assembled macro, extracted whole, with its LEF) and
+`signoff/soarelle.toml` (the whole circuit on the extracted leaves), and `.ci/run` calls
 it and prints its own CPU time against a budget of 160 core-minutes.
 
-`make layout` draws every leaf in Magic (`build/layout/`) and remakes its picture with
-`$PYTHON_EXE`, which has the klayout module; `make gds` draws them alone. `make folded` extracts
+`make layout` draws every leaf and the assembled macro in Magic (`build/layout/`, with the
+macro's LEF) and remakes their pictures with `$PYTHON_EXE`, which has the klayout module; `make
+gds` draws them alone. `make folded` extracts
 each leaf with `signoff extract` from the configuration that signs it off alone, and folds each
 device's fingers into one device (`layout/fold.py`), which gives the netlists that
 `signoff/soarelle.toml` simulates. `make plots` remakes the
@@ -173,7 +188,7 @@ measurement code in `meas/`. A bench runs at the crossings of the specification'
 | `meas/` | waveform measurements run after the benches |
 | `trim/` | production trim search, run as the `cancel` bench |
 | `model/` | real-number model, its Verilator harness, the model bench with its block fits, the sweeps |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
-| `layout/` | Magic scripts of the drawn leaves, their shared procedures, the picture generator and the finger folding of the extracted netlists |
+| `signoff/` | sign-off configurations, locked limits and the pending list; `crossings/` and `studies/` hold configurations that stay out of `make test` |
+| `layout/` | Magic scripts of the drawn leaves and the assembled macro, their shared procedures, the picture generator and the finger folding of the extracted netlists |
 | `tests/` | unit tests of the measurement and trim code, own cases and planted faults |
 | `doc/` | datasheet, model sweeps, design review table, design notes and plots |

@@ -61,14 +61,14 @@ corner).
 ## Electrical characteristics
 
 The transistor figures (source "transistors") come from one run of `signoff run
-signoff/soarelle.toml` (clean-clone CI run of commit 94909f9 on 2026-12-24). All four leaves, the driver, the core, the TIA
+signoff/soarelle.toml` (clean-clone CI run of commit d68a7a5 on 2026-12-24). All four leaves, the driver, the core, the TIA
 and the bias tree, are simulated from their extracted layouts with capacitance, each device's
 fingers folded into one device (`make folded`). Min and max are over the five corners, and typ
 is tt. Model figures come from the model bench of the same run or from `make sweeps`.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Feedthrough cancellation after trim | 10 MHz, C0 5 pF, motional branch open | 39.2 | 42.8 | 42.8 | dB | ≥ 30 | transistors |
+| Feedthrough cancellation after trim | 10 MHz, C0 5 pF, motional branch open | 42.8 | 42.8 | 48.2 | dB | ≥ 30, own row ≥ 42 | transistors |
 | Cancellation after trim, 10 mismatch samples | tt, each sample trimmed | 42.2 |  | 43.3 | dB | ≥ 30 | transistors |
 | Cancellation before trim | code 30 | 16.6 | 36.0 | 36.0 | dB | printed | transistors |
 | Cancellation before trim, 30 mismatch samples | tt, code 30 | 35.9 |  | 36.3 | dB | printed | transistors |
@@ -86,8 +86,10 @@ is tt. Model figures come from the model bench of the same run or from `make swe
 | Phase margin, conveyor loops | C0 3.75 and 6.25 pF | 61.9 | 68.0 | 76.6 | ° | ≥ 45 | transistors |
 | Phase margin, driver loops and servo |  | 46.1 | 48.4 | 52.4 | ° | ≥ 45 | transistors |
 | Start-up after a supply ramp | 1 µs and 100 µs ramps, EN high | 0.000 |  | 1.622 | µs | ≤ 2 | transistors |
-| Model minus transistors, transimpedance | resonance, 300 Ω | 0.007 | 0.007 | 0.041 | dB | ±0.5 | model |
-| Least cancellation over C0 and f0 | C0 3.75 to 6.25 pF, f0 9.7 to 10.3 MHz, tt | | 38.3 | | dB | ≥ 30 | model |
+| Model minus transistors, transimpedance | resonance, 300 Ω | 0.003 | 0.003 | 0.037 | dB | ±0.5 | model |
+| Model's trim code minus the transistors' | C0 5 pF, own row | 0 | 0 | 0 | codes | 0 | model |
+| Model's cancellation after trim against the transistors' | C0 5 pF, own row, magnitude | 0.48 | 0.48 | 1.52 | dB | ≤ 3 | model |
+| Least cancellation over C0 and f0 | C0 3.75 to 6.25 pF, f0 9.7 to 10.3 MHz, tt | | 42.3 | | dB | ≥ 30 | model |
 | Transimpedance change at 167 µA on 70 µA DC | own row | 0.532 | 0.773 | 1.30 | % | ≤ 2 | transistors |
 | Follower peak over quiescent current | own row | 1.17 | 1.28 | 1.35 | ratio | ≥ 1.1 | transistors |
 | Follower gain change at that peak | own row | 0.056 | 0.315 | 0.885 | % | ≤ 1 | transistors |
@@ -123,15 +125,19 @@ The code is found once in production, with the sensor in place, by the sequence 
    at least 100 times above the fit's rms residual, or the trim stops as a missing waveform.
 2. Both phases are applied, and a successive approximation from the MSB sets each bit on the sign
    of the output's component in phase with the single-phase reference. A residual in phase with
-   the reference means too little compensation, so the bit is kept.
+   the reference means too little compensation, so the bit is kept. At 13 MHz the motional branch
+   looks like a capacitance Ca = −Cm/((f/f0)² − 1), −29 fF for the specification's Cm and f0, so
+   the search adds −Ca/(C0 + Ca) of the reference to each residual, with the sensor's C0. The
+   decision is then the one that C0 alone would give.
 3. The code and the one above it are compared, and the smaller residual wins. The picked code must
    give a residual strictly lower than both neighbours. Codes 0 and 63 are rejected as out of
    range.
 
 The search takes at most ten transients of 1.5 µs, which run in one ngspice session, and the
-cancellation it leaves is then taken at 10 MHz by an AC run at the picked code. At 13 MHz the motional branch looks like
-about −29 fF, so the picked code can sit up to one LSB below the best code at 10 MHz. The same
-code drives the transistor deck (`make trim CORNER=...`) and the model (`make trim MODEL=1
+cancellation it leaves is then taken at 10 MHz by an AC run at the picked code. With the
+correction the picked code is the best code at 10 MHz at every corner, and at C0 3.75 and 6.25 pF
+and f0 9.7 and 10.3 MHz at tt (design notes, section "Trim one code below the best"). A resonance 3 %
+off leaves the correction about 0.1 LSB wrong. The same code drives the transistor deck (`make trim CORNER=...`) and the model (`make trim MODEL=1
 CORNER=...`).
 
 ## Array span
@@ -200,28 +206,44 @@ real sensor, Cm blocks that path, and the offset is the TIA's and the conveyor's
 
 The real-number model (`model/soarelle_model.sv`, built by `make model` in Verilator) steps the
 driver, sensor, array, summing node, conveyor, TIA and wake-up at 0.5 ns. Its parameters are
-fitted by the model bench from AC simulations of the blocks at the same corner, on the extracted
-core, TIA and bias tree. The array is simulated at code 0 and at each single bit, and the other
-codes are the sums of the bit branches. The bench then runs the whole circuit and the model at the sensor's resonance with the
-motional branch as 300 Ω.
+fitted by the model bench from AC simulations of the blocks at the same corner, on the four
+extracted and folded leaves. The array is simulated at code 0 and at each single bit, and the
+other codes are the sums of the bit branches. The bench then runs the whole circuit and the model
+at the sensor's resonance with the motional branch as 300 Ω, and runs the production trim search
+at C0 5 pF on both.
+
+The model carries three paths beside the driver, sensor, array and conveyor, each fitted at the
+corner. The dummy input B picks up drive_n (38 fF) and each set bit's bottom plates (2 to 22 fF)
+through the core's wiring, and the conveyor hands on A's current less B's, so the array
+compensates about 75 fF (1.6 LSB) less than its admittance at A (code 30, tt). The bottom plates
+and their wiring load drive_n with 0.9 to 1.6 pF through 300 to 450 Ω, which turns the N
+follower's output by about 0.1° against the P follower's. The excitations also reach the conveyor
+through vq, which A and B follow with unequal loads: 0.5 µA/V from EXC_P and 0.3 µA/V from EXC_N,
+about 0.2 % of the C0 current and nearly in quadrature. The driver's bias nodes carry no path of
+note. With vq, ib_drv, ib_cnv, ib_tia, vocm, en and en_b each held for AC, the in-phase residual
+moved by less than 0.01 %.
 
 The figures below are from the model bench of the CI run above, one run a corner.
 
 | Corner | Transistors | Model | Model minus transistors | TIA fit | Conveyor gain fit |
 |---|---|---|---|---|---|
-| tt | 2021.9 Ω | 2023.6 Ω | +0.007 dB | 2050 Ω | 0.981 |
-| ss_cold | 2228.8 Ω | 2238.7 Ω | +0.038 dB | 2265 Ω | 0.986 |
-| ss_hot | 2307.6 Ω | 2318.6 Ω | +0.041 dB | 2356 Ω | 0.977 |
-| ff_cold | 1713.1 Ω | 1714.7 Ω | +0.009 dB | 1737 Ω | 0.982 |
-| ff_hot | 1744.3 Ω | 1746.0 Ω | +0.008 dB | 1794 Ω | 0.965 |
+| tt | 2021.9 Ω | 2022.7 Ω | +0.003 dB | 2050 Ω | 0.981 |
+| ss_cold | 2228.8 Ω | 2238.2 Ω | +0.037 dB | 2265 Ω | 0.986 |
+| ss_hot | 2307.6 Ω | 2317.4 Ω | +0.037 dB | 2356 Ω | 0.977 |
+| ff_cold | 1713.1 Ω | 1714.2 Ω | +0.006 dB | 1737 Ω | 0.982 |
+| ff_hot | 1744.3 Ω | 1745.3 Ω | +0.005 dB | 1794 Ω | 0.965 |
+
+| Corner | Code, model | Code, transistors | Cancellation, model | Cancellation, transistors |
+|---|---|---|---|---|
+| tt | 31 | 31 | 42.3 dB | 42.8 dB |
+| ss_cold | 18 | 18 | 49.1 dB | 48.2 dB |
+| ss_hot | 18 | 18 | 46.4 dB | 45.6 dB |
+| ff_cold | 48 | 48 | 48.4 dB | 47.5 dB |
+| ff_hot | 48 | 48 | 46.3 dB | 44.8 dB |
 
 The least cancellation that the model leaves after the full trim search over C0 3.75 to 6.25 pF
-in 11 steps and f0 at 9.7, 10.0 and 10.3 MHz is 38.3 dB at tt (trim_range, at least 30 dB).
+in 11 steps and f0 at 9.7, 10.0 and 10.3 MHz is 42.3 dB at tt (trim_range, at least 30 dB).
 
-- The model picks a code one LSB below the transistors at the same C0 (30 against 31 at 5 pF,
-  tt), and its cancellation after trim is deeper (55.3 against 42.8 dB at 5 pF). The transistor
-  circuit has a small current into A in phase with EXC_N, through the driver's bias nodes, which
-  the model leaves out.
 - The model's wake-up is one delay and one time constant fitted to the output amplitude of the
   reference run, from the last quiet period before the rise, so it reproduces neither the slow
   last percent of the transistors' wake-up nor a short burst before it (12 % at 0.35 µs at
@@ -271,16 +293,15 @@ around the pins.
 wiring. It finds no DRC violation in the KLayout deck or in Magic's full rules, LVS matches every
 schematic in `cells/`, and the LEF check passes. The planted fault, the SENSE pin placed on the
 DRIVE strap, is caught by LVS. The transimpedance at 10 MHz of the whole extracted macro agrees
-with that of the folded leaves in `signoff/soarelle.toml` to within 1 Ω. The folded figures at
-ss_cold and ff_hot come from `signoff sim` runs of the tz bench at those corners, and the others
-from the clean-clone CI run of commit 94909f9.
+with that of the folded leaves in `signoff/soarelle.toml` to within 1 Ω (both from the clean-clone
+CI run of commit d68a7a5).
 
 | Corner | Macro, extracted whole | Leaves extracted and folded | Unit |
 |---|---|---|---|
-| tt | 2020.3 | 2020 | Ω |
+| tt | 2020.3 | 2020.1 | Ω |
 | ss_cold | 2238.8 | 2239.4 | Ω |
-| ss_hot | 2313.4 | 2314 | Ω |
-| ff_cold | 1712.1 | 1711 | Ω |
+| ss_hot | 2313.4 | 2313.6 | Ω |
+| ff_cold | 1712.1 | 1711.1 | Ω |
 | ff_hot | 1744.5 | 1743.7 | Ω |
 
 ![Assembled macro](macro_layout.png)
@@ -319,12 +340,13 @@ folded. The leaves' pictures are made by `make layout`.
   conveyor's bias lines and in the driver's, each broke a wake-up row and none is taken (design
   notes).
 - The DC current in the 300 Ω stand-in misses the project's own limit of 35 µA at two crossings
-  of the specification's ranges, 40.7 µA at ss, −40 °C with the passives low and 45.7 µA at ff,
-  85 °C with the passives high (wake bench, `signoff sim` with the crossings configuration,
-  before the bias tree and TIA were drawn). It is met at the five corners. The regulation
-  amplifier at A has a DC gain of about 10, and a higher gain or an offset servo is the fix.
-- The stretch rows are missed and gate nothing: noise reads 9.62 pA/√Hz at ff_hot against the
-  5 pA/√Hz stretch, and cancellation 39.2 dB at ss_hot against the 40 dB stretch.
-- The macro is not assembled yet: the four leaves are drawn and signed off alone, but there is
-  no top-level layout and no LEF.
+  of the specification's ranges, 40.4 µA at ss, −40 °C with the passives low and 44.7 µA at ff,
+  85 °C with the passives high (wake bench, `signoff sim` with the crossings configuration, all
+  four leaves extracted and folded, commit 41138a2). It is met at the five corners. The
+  regulation amplifier at A has a DC gain of about 10, and a higher gain or an offset servo is
+  the fix.
+- The driver's output impedance misses the project's own limit of 30 Ω at the crossing at ss,
+  −40 °C with the passives low (31.1 Ω, same runs). It is met at the five corners.
+- The noise stretch row is missed and gates nothing: noise reads 9.62 pA/√Hz at ff_hot against
+  the 5 pA/√Hz stretch. The cancellation stretch (40 dB) is met at every corner.
 - At the capacitance corners the array's span does not cover the whole C0 range (see Array span).
