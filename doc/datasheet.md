@@ -142,22 +142,22 @@ CORNER=...`).
 
 ## Array span
 
-The span is the array's capacitance from drive_n into A at codes 0 and 63, as the model bench
-fits it on the extracted core (model bench, in a run made before the TIA and bias tree were
-drawn and before the array was fitted from its single bits; the table was not remade).
-`doc/sweeps.md` was remade from commit 94909f9, and lists the searches that stop at the span's
-ends (8 at ss_cold, ss_hot and ff_cold, 12 at ff_hot). The array and C0 are both MIM at the
-corners in the table, but C0 is the sensor's and does not move with the process, so at the
-capacitance corners part of the C0 range falls outside the span. The trim then stops at code 0
-or 63, and the sweeps page lists each such search.
+The span is the capacitance that the array compensates at codes 0 and 63, as the model bench
+fits it at each corner: the array's admittance from drive_n into A less the share that the dummy
+input B picks up (model bench of `make sweeps`, commit d68a7a5, all four leaves extracted and
+folded). `doc/sweeps.md` was remade from the same parameter files and lists the searches that
+stop at the span's ends (8 at ss_cold and ss_hot, 12 at ff_cold and ff_hot). The array and C0 are
+both MIM at the corners in the table, but C0 is the sensor's and does not move with the process,
+so at the capacitance corners part of the C0 range falls outside the span. The trim then stops at
+code 0 or 63 with an out-of-range error that names the code.
 
 | Corner | Code 0 | Code 63 | LSB | C0 that the model trims, in 0.25 pF steps |
 |---|---|---|---|---|
-| tt | 3.54 pF | 6.69 pF | 49.9 fF | 3.75 to 6.25 pF, whole range |
-| ss_cold | 4.09 pF | 7.72 pF | 57.6 fF | 4.25 to 6.25 pF |
-| ss_hot | 4.07 pF | 7.68 pF | 57.3 fF | 4.25 to 6.25 pF |
-| ff_cold | 3.07 pF | 5.80 pF | 43.4 fF | 3.75 to 5.75 pF |
-| ff_hot | 3.05 pF | 5.76 pF | 43.0 fF | 3.75 to 5.75 pF |
+| tt | 3.47 pF | 6.52 pF | 48.4 fF | 3.75 to 6.25 pF, whole range |
+| ss_cold | 4.00 pF | 7.51 pF | 55.8 fF | 4.25 to 6.25 pF |
+| ss_hot | 4.00 pF | 7.51 pF | 55.8 fF | 4.25 to 6.25 pF |
+| ff_cold | 2.99 pF | 5.62 pF | 41.8 fF | 3.75 to 5.50 pF |
+| ff_hot | 2.99 pF | 5.62 pF | 41.7 fF | 3.75 to 5.50 pF |
 
 ## Noise with the sensor in place
 
@@ -331,7 +331,8 @@ CI run of commit d68a7a5).
 The curves are made by `make plots` (`doc/plots.py`) from `signoff sim` runs of the tz, zin,
 noise, wake and readout benches at tt, and from `make sweeps` for the cancellation curve (model).
 The plots shown were made from commit 94909f9 on 2026-12-24, with all four leaves extracted and
-folded. The leaves' pictures are made by `make layout`.
+folded, and the cancellation curve again from commit d68a7a5 with the model's new paths (the
+other curves came out the same). The leaves' pictures are made by `make layout`.
 
 ## Not met
 
