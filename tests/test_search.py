@@ -114,7 +114,7 @@ def test_correction_picks_the_best_code_at_the_check(f0, position, uncorrected):
     array = Array(c0, motional=apparent_capacitance(TRIM_FREQUENCY, f0=f0))
     assert Search(array.reference, array.measure).run() == uncorrected
 
-    search = Search(array.reference, array.measure, motional_correction(c0, TRIM_FREQUENCY))
+    search = Search(array.reference, array.measure, motional_correction(TRIM_FREQUENCY))
     assert search.run() == best_at_check(c0) == round(position)
     assert search.transients <= MOST_TRANSIENTS
 
@@ -124,4 +124,10 @@ def test_correction_keeps_the_range_guard():
         c0 = FIXED + position * UNIT
         array = Array(c0, motional=apparent_capacitance(TRIM_FREQUENCY))
         with pytest.raises(TrimError, match=f"code {round(position)} is out of range"):
-            Search(array.reference, array.measure, motional_correction(c0, TRIM_FREQUENCY)).run()
+            Search(array.reference, array.measure, motional_correction(TRIM_FREQUENCY)).run()
+
+
+def test_correction_refuses_a_c0_beside_the_motional_branch():
+    with pytest.raises(TrimError, match="too small"):
+        motional_correction(TRIM_FREQUENCY, c0=20e-15)
+    assert motional_correction(TRIM_FREQUENCY) == pytest.approx(28.99e-15 / (5e-12 - 28.99e-15), rel=1e-3)

@@ -185,3 +185,15 @@ def test_check_ratio_reads_the_printed_amplitudes():
 def test_check_without_both_amplitudes_fails(log):
     with pytest.raises(MeasureError, match="check"):
         check_ratio(log)
+
+
+def test_neighbours_name_a_better_code_than_the_pick(tmp_path, monkeypatch):
+    # Without the correction the search lands on 17 from 17.7 LSB, and the check beside it must
+    # then name 18 as the deeper code.
+    monkeypatch.setattr("trim.tester.motional_correction", lambda frequency: 0.0)
+    c0 = FIXED + 17.7 * UNIT
+    sensor = sensor_values({"SIGNOFF_C0": f"{c0 * 1e12:.6g}p"})
+    figures = trim_and_check(IdealMacro(tmp_path), sensor, neighbours=True)
+    assert figures["code"] == 17
+    assert figures["best_code"] == 18
+    assert figures["cancel_above_db"] > figures["cancel_db"] > figures["cancel_below_db"]

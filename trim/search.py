@@ -7,9 +7,10 @@ FULL_SCALE = (1 << BITS) - 1
 MOST_TRANSIENTS = 10
 SIGNAL_OVER_RESIDUAL = 100
 
-# NOMINAL MOTIONAL BRANCH
+# NOMINAL SENSOR
 MOTIONAL_C = 20e-15
 RESONANCE = 10e6
+NOMINAL_C0 = 5e-12
 
 
 class TrimError(Exception):
@@ -21,16 +22,18 @@ def apparent_capacitance(frequency, cm=MOTIONAL_C, f0=RESONANCE):
     return -cm / ((frequency / f0) ** 2 - 1)
 
 
-def motional_correction(c0, frequency):
+def motional_correction(frequency, c0=NOMINAL_C0):
     """Shift of the in-phase residual that takes out the motional branch, over the reference amplitude.
 
     The reference and the motional current both flow from DRIVE through the conveyor and the TIA,
     so their ratio is (C0 + Ca) to Ca whatever the gain. The residual's step over one code would
-    need the unit's value, which moves by 15 % over the cap corners. With the bench's C0 the shift
-    holds over C0 3.75 to 6.25 pF, and a resonance at 9.7 or 10.3 MHz leaves 3.9 fF too much or
-    4.7 fF too little at 13 MHz, about 0.1 LSB.
+    need the unit's value, which moves by 15 % over the cap corners. A tester knows only the
+    nominal C0, which leaves the shift 7 fF (0.15 LSB) off at C0 3.75 or 6.25 pF. A resonance at
+    9.7 or 10.3 MHz leaves another 3.9 fF too much or 4.7 fF too little at 13 MHz.
     """
     motional = apparent_capacitance(frequency)
+    if not c0 > 10 * abs(motional):
+        raise TrimError(f"C0 of {c0:.3g} F is too small beside the motional branch's {motional:.3g} F")
     return -motional / (c0 + motional)
 
 

@@ -250,7 +250,7 @@ def trim_and_check(bench, sensor, neighbours=False):
     check_sensor = f"sensor_open c0={c0}"
     search = Search(lambda: bench.output("trim_reference", 0, TRIM_FREQUENCY, trim_sensor, False),
                     lambda code: bench.output(f"trim_code{code}", code, TRIM_FREQUENCY, trim_sensor, True),
-                    motional_correction(spice_value(c0), TRIM_FREQUENCY))
+                    motional_correction(TRIM_FREQUENCY))
     code = search.run()
     cancel_db = bench.cancellation("check", code, CHECK_FREQUENCY, check_sensor)
     figures = {"cancel_db": cancel_db, "code": code, "transients": search.transients}
