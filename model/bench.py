@@ -71,11 +71,14 @@ def trim_range(model, note):
 def trim_transistors(folder, header, netlist):
     """The production search on the whole transistor macro at the nominal sensor."""
     folder.mkdir(exist_ok=True)
+    started = clock.monotonic()
     transistors = Bench(folder, header, netlist)
     try:
-        return trim_and_check(transistors, SENSOR_DEFAULTS)
+        figures = trim_and_check(transistors, SENSOR_DEFAULTS)
     finally:
         transistors.close()
+    figures["seconds"] = clock.monotonic() - started
+    return figures
 
 
 def run(folder, header, netlist, corner, note):
@@ -121,7 +124,7 @@ def run(folder, header, netlist, corner, note):
         transistors = searching.result()
         note(f"trim at C0 5 pF: model code {model['code']}, {model['cancel_db']:.2f} dB; transistors code "
              f"{transistors['code']}, {transistors['cancel_db']:.2f} dB in {transistors['transients']} transients "
-             f"and {clock.monotonic() - started:.0f} s")
+             f"and {transistors['seconds']:.0f} s")
     figure("code_model", model["code"])
     figure("code_transistors", transistors["code"])
     figure("cancel_model_db", model["cancel_db"])

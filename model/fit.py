@@ -9,6 +9,8 @@ from meas.fit import fit_harmonics
 
 MAGNITUDE_LIMIT = 0.02
 PHASE_LIMIT_DEG = 2.0
+SMALL_MAGNITUDE_LIMIT = 0.1  # a small term alone, the difference of two large responses
+SMALL_PHASE_LIMIT_DEG = 6.0
 ENVELOPE_LIMIT = 0.02
 WINDOW_SAMPLES = 16
 ITERATIONS = 200
@@ -62,7 +64,8 @@ def response_in_band(name, frequency, value, band):
     return frequency[inside], value[inside]
 
 
-def judge(name, values, frequency, measured, fitted, band):
+def judge(name, values, frequency, measured, fitted, band, magnitude_limit=MAGNITUDE_LIMIT,
+          phase_limit_deg=PHASE_LIMIT_DEG):
     ratio = fitted / measured
     magnitude = np.abs(np.abs(ratio) - 1)
     phase = np.abs(np.degrees(np.angle(ratio)))
@@ -70,7 +73,7 @@ def judge(name, values, frequency, measured, fitted, band):
               float(np.max(magnitude)), float(np.max(phase)), band)
     if not all(np.isfinite(value) for value in values.values()):
         raise MeasureError(f"{name}: a fitted value is not finite")
-    if fit.rms_magnitude > MAGNITUDE_LIMIT or fit.rms_phase_deg > PHASE_LIMIT_DEG:
+    if fit.rms_magnitude > magnitude_limit or fit.rms_phase_deg > phase_limit_deg:
         raise MeasureError(f"poor fit, {fit.summary()}")
     return fit
 
@@ -250,21 +253,25 @@ def fit_dummy(name, frequency, seen, through, band):
     """G and C that the conveyor does not see of what the array passes on.
 
     seen = through - (G + jwC) is linear in both, with through given at every frequency. Either may
-    take any sign, and the fit is judged on seen, which is the admittance that sets the trim.
+    take any sign. The share is 2 % of seen, so it is judged alone as well as in seen, which is the
+    admittance that sets the trim.
     """
     f, y = response_in_band(name, frequency, seen, band)
     _, through = response_in_band(f"{name} array", frequency, through, band)
     g, c = solve_linear([np.ones_like(f), 2j * np.pi * f], through - y, 1 / np.abs(y))
     values = {"c": float(c), "g": float(g)}
+    judge(f"{name} share", values, f, through - y, parallel_gc(f, **values), band,
+          SMALL_MAGNITUDE_LIMIT, SMALL_PHASE_LIMIT_DEG)
     return judge(name, values, f, y, through - parallel_gc(f, **values), band)
 
 
 def fit_excitation(name, frequency, other, main, band):
-    """G and C of a small path beside a main one, judged on their sum, which sets the residual."""
+    """G and C of a small path beside a main one, judged alone and on their sum, which sets the residual."""
     f, y = response_in_band(name, frequency, other, band)
     _, main = response_in_band(f"{name} main path", frequency, main, band)
     g, c = solve_linear([np.ones_like(f), 2j * np.pi * f], y, 1 / np.abs(main))
     values = {"c": float(c), "g": float(g)}
+    judge(f"{name} alone", values, f, y, parallel_gc(f, **values), band, SMALL_MAGNITUDE_LIMIT, SMALL_PHASE_LIMIT_DEG)
     return judge(name, values, f, main + y, main + parallel_gc(f, **values), band)
 
 

@@ -119,6 +119,16 @@ def test_dummy_with_a_resonance_left_in_is_a_poor_fit():
         fit.fit_dummy("dummy_30", FREQUENCY, through - resonant, through, (8e6, 14e6))
 
 
+def test_dummy_share_of_the_wrong_shape_is_a_poor_fit():
+    # A share with its own pole at 11 MHz moves seen by about 1 %, which the fit on seen alone
+    # would pass.
+    s = 2j * np.pi * FREQUENCY
+    through = fit.series_rc_admittance(FREQUENCY, 0.0, 4.99e-12)
+    share = s * 75e-15 / (1 + s / (2 * np.pi * 11e6))
+    with pytest.raises(MeasureError, match="poor fit, dummy_30 share"):
+        fit.fit_dummy("dummy_30", FREQUENCY, through - share, through, (8e6, 14e6))
+
+
 def test_dummy_on_another_sweep_fails():
     through = fit.series_rc_admittance(FREQUENCY, 0.0, 4.99e-12)
     with pytest.raises(MeasureError, match="differ in length"):
@@ -347,6 +357,9 @@ def test_excitation_path_that_swamps_the_main_one_is_a_poor_fit():
     resonant = 1 / (300 + s * 100e-6 + 1 / (s * 2.53e-12))
     with pytest.raises(MeasureError, match="poor fit"):
         fit.fit_excitation("excitation_p", FREQUENCY, resonant, main, (8e6, 14e6))
+    # A path of 0.2 % with its own pole would pass on the sum alone.
+    with pytest.raises(MeasureError, match="poor fit, excitation_p alone"):
+        fit.fit_excitation("excitation_p", FREQUENCY, s * 10e-15 / (1 + s / (2 * np.pi * 11e6)), main, (8e6, 14e6))
     small = fit.fit_excitation("excitation_p", FREQUENCY, 2 * (-4.9e-7 + s * 1.6e-15), main, (8e6, 14e6))
     assert small.values["g"] == pytest.approx(-9.8e-7, rel=1e-6)
 

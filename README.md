@@ -15,7 +15,7 @@ is back within 2 µs of enable.
              └──────────┘                                             │ 2 × RGC   │─────►│ Rf  │─────►
                   │ vq = 20 µA × R_rep, DC level of all four          │ + CM loop │ in_n └─────┘ OUT_N
                   └──────────────────────────────────────────────────►│           │
-                             dummy matched to A's load ─────────────► B └───────────┘
+                             dummy, a copy of A's load ─────────────► B └───────────┘
  IBIAS 10 µA ─► bias tree ─► 10 µA to each block     EN ─► enable buffers, power-down, wake-up boost
  TRIM[5:0] ─► array switch drivers                    VOCM = VDD/2 ─► CMFB and input CM loop
 ```

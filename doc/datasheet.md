@@ -15,7 +15,7 @@ readings and is back within 2 µs of enable.
              └──────────┘                                             │ 2 × RGC   │─────►│ Rf  │─────►
                   │ vq = 20 µA × R_rep, DC level of all four          │ + CM loop │ in_n └─────┘ OUT_N
                   └──────────────────────────────────────────────────►│           │
-                             dummy matched to A's load ─────────────► B └───────────┘
+                             dummy, a copy of A's load ─────────────► B └───────────┘
  IBIAS 10 µA ─► bias tree ─► each block               EN ─► enable buffers, power-down, wake-up
  TRIM[5:0] ─► array switch drivers                     VOCM = VDD/2 ─► CMFB and input CM loop
 ```
@@ -33,7 +33,7 @@ fault.
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | EN | input | 1 active, 0 power-down, CMOS levels |
-| TRIM0 to TRIM5 | input | compensation code, binary, TRIM5 the MSB |
+| TRIM0 to TRIM5 | input | compensation code, binary, TRIM5 the MSB, held static during a reading |
 | EXC_P, EXC_N | input | excitation, 50 mV peak per phase in antiphase near VDD/2, from 50 Ω |
 | IBIAS | input | 10 µA into the pin, from a source outside VDD |
 | DRIVE | output | sensor's driven terminal, the P phase of the excitation |
@@ -127,8 +127,9 @@ The code is found once in production, with the sensor in place, by the sequence 
    of the output's component in phase with the single-phase reference. A residual in phase with
    the reference means too little compensation, so the bit is kept. At 13 MHz the motional branch
    looks like a capacitance Ca = −Cm/((f/f0)² − 1), −29 fF for the specification's Cm and f0, so
-   the search adds −Ca/(C0 + Ca) of the reference to each residual, with the sensor's C0. The
-   decision is then the one that C0 alone would give.
+   the search adds −Ca/(C0 + Ca) of the reference to each residual, with the nominal C0 of 5 pF.
+   The decision is then the one that C0 alone would give, within about 0.26 LSB at the ends of
+   the C0 and f0 ranges.
 3. The code and the one above it are compared, and the smaller residual wins. The picked code must
    give a residual strictly lower than both neighbours. Codes 0 and 63 are rejected as out of
    range.
@@ -219,9 +220,9 @@ compensates about 75 fF (1.6 LSB) less than its admittance at A (code 30, tt). T
 and their wiring load drive_n with 0.9 to 1.6 pF through 300 to 450 Ω, which turns the N
 follower's output by about 0.1° against the P follower's. The excitations also reach the conveyor
 through vq, which A and B follow with unequal loads: 0.5 µA/V from EXC_P and 0.3 µA/V from EXC_N,
-about 0.2 % of the C0 current and nearly in quadrature. The driver's bias nodes carry no path of
-note. With vq, ib_drv, ib_cnv, ib_tia, vocm, en and en_b each held for AC, the in-phase residual
-moved by less than 0.01 %.
+about 0.2 % of the C0 current and nearly in quadrature. With vq, ib_drv, ib_cnv, ib_tia, vocm, en
+and en_b each held for AC, the in-phase residual moved by less than 0.01 %, because the path
+through vq is nearly in quadrature, so it does not move the picked code.
 
 The figures below are from the model bench of the CI run above, one run a corner.
 
@@ -348,6 +349,11 @@ other curves came out the same). The leaves' pictures are made by `make layout`.
   the fix.
 - The driver's output impedance misses the project's own limit of 30 Ω at the crossing at ss,
   −40 °C with the passives low (31.1 Ω, same runs). It is met at the five corners.
+- The dummy input B picks up drive_n and the set bits' bottom plates through the core's wiring,
+  43 fF at code 0 and up to about 146 fF at code 63 (model bench fits, CI run of commit d68a7a5).
+  The conveyor subtracts B's current, so the span loses 1 to 3 LSB at its top, and at the fast
+  corners it ends at 5.62 pF. A B route shielded from drive_n and the bottom plates in the core
+  is the fix.
 - The noise stretch row is missed and gates nothing: noise reads 9.62 pA/√Hz at ff_hot against
   the 5 pA/√Hz stretch. The cancellation stretch (40 dB) is met at every corner.
 - At the capacitance corners the array's span does not cover the whole C0 range (see Array span).

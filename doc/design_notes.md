@@ -571,6 +571,13 @@ bias tree are extracted; stab's cause was not looked into.
 | power | 1 | 36 | 33 | 0.6 | 0.5 |
 | all benches | | | | 236 | 161 |
 
+The assembled macro's configuration joined CI later. In the clean-clone run of commit d68a7a5 its
+report gives 29 s for the flat extraction, 30 s for LVS, 54 s for DRC, 45 s for macro_tz at the
+five corners and 62 s for the planted fault, as wall times with eight cores. A separate `signoff
+run signoff/macro.toml -j 2` with its fault used 3.6 core-minutes. That CI run used 40.7
+core-minutes in all, against 31.4 for commit 41138a2, the rest of the rise being the model
+bench's search on the transistors.
+
 ## The main job on a fresh clone
 
 On a fresh clone `make` drew no layout, so every row read "not measured" and it still exited 0.
@@ -793,12 +800,14 @@ dB.
 
 - The search now adds the nominal apparent capacitance, from the specification's Cm and f0, to
   every residual in phase with the reference, as a fraction −Ca/(C0 + Ca) of the reference's
-  amplitude with the bench's C0. The reference and the motional current take the same path from
-  DRIVE, so the gain drops out. The step over one code would need the unit's value, which moves by
-  about 15 % over the cap corners.
-- With the bench's C0 the shift is exact over C0 3.75 to 6.25 pF. A resonance at 9.7 or 10.3 MHz
-  leaves 3.9 fF too much or 4.7 fF too little, about 0.1 LSB. A tester that used 5 pF for a C0
-  25 % off would be 7 fF out (0.15 LSB, worked out, not run).
+  amplitude. The reference and the motional current take the same path from DRIVE, so the gain
+  drops out. The step over one code would need the unit's value, which moves by about 15 % over
+  the cap corners.
+- The first cut took C0 from the bench's parameters, which a production tester does not have.
+  The fraction now uses the nominal 5 pF, which leaves the shift 7 fF (0.15 LSB) off at C0 3.75
+  or 6.25 pF. A resonance at 9.7 or 10.3 MHz leaves 3.9 fF too much or 4.7 fF too little, about
+  0.1 LSB, so the worst case is near 0.26 LSB (worked out, not run). A C0 under ten times the
+  branch's capacitance stops the search with an error. At C0 5 pF the two cuts decide alike.
 - Unit tests run the search on an ideal array with a motional branch at 9.7, 10 and 10.3 MHz. The
   uncorrected decision lands one code low at C0 of 17.7 and 40.75 LSB, the corrected one picks the
   best code, and at 18.3 and 45.3 LSB both agree. The tests fail with the correction set to zero,
@@ -818,9 +827,12 @@ signoff/soarelle.toml cancel --corner NAME --samples 0`), and the checks beside 
 | ff_cold | 47, 41.24 | 48, 47.54 | 41.24, 40.23 |
 | ff_hot | 47, 40.70 | 48, 44.77 | 40.70, 39.24 |
 
-The own row on this figure (at least 42 dB at every corner) has 0.76 dB of margin at tt. There
-C0 = 5 pF sits near 31.5 LSB, so codes 31 and 32 read 42.76 and 42.04 dB, and the limit is set by
-the rounding and not by the search.
+The own row on this figure (at least 42 dB at every corner) has 0.76 dB of margin at tt, and
+the pick there sits on a near tie. Codes 31 and 32 read 42.76 and 42.04 dB, which puts C0 about
+22 fF above code 31's compensation (0.45 LSB, so 0.05 LSB from the boundary) with about 29 fF in
+quadrature. The quadrature alone limits the cancellation to about 44.6 dB. A pick of 32 would
+still meet the row, by 0.04 dB, and the model already picks 32 at f0 9.7 MHz. The row is set by
+the rounding and the quadrature at tt, not by the search.
 
 Picked and best codes at tt with the bench's default sensor (lm 12.7 mH, f0 9.99 MHz), `--at
 c0=3.75p,5p,6.25p` and `--at lm=13.4607m,11.9381m` (f0 9.7 and 10.3 MHz at C0 5 pF) on the two
@@ -912,6 +924,6 @@ all four leaves extracted and folded, with the search's motional correction):
 | ff_hot | 48, 46.29 | 48, 44.77 | 0.005 |
 
 trim_range reads 42.28 dB at tt. Two own rows now hold the codes equal and the cancellations
-within 3 dB at every corner. The model bench costs about 30 s more CPU a corner (seven more
-operating points in the block deck, and the transistors' search of 7 transients and the check,
-run beside the model's).
+within 3 dB at every corner. The model bench costs about 30 s more CPU a corner: eleven more AC
+runs in the block deck (seven with A free and four for the excitation paths), and the
+transistors' search of 7 or 8 transients and the check, run beside the model's.
