@@ -837,6 +837,8 @@ the rounding and the quadrature at tt, not by the search.
 Picked and best codes at tt with the bench's default sensor (lm 12.7 mH, f0 9.99 MHz), `--at
 c0=3.75p,5p,6.25p` and `--at lm=13.4607m,11.9381m` (f0 9.7 and 10.3 MHz at C0 5 pF) on the two
 configurations above. The best code is the deepest 10 MHz check of the pick and its neighbours.
+The table was made with the bench's C0 in the correction. With the nominal 5 pF, C0 3.75 and
+6.25 pF give the same picks and figures (`--at c0=3.75p,6.25p`, commit 5c4cbd8 and later).
 
 | Case | Before: code, dB | After: pick | Code −1, pick, code +1, dB | Best |
 |---|---|---|---|---|
@@ -927,3 +929,33 @@ trim_range reads 42.28 dB at tt. Two own rows now hold the codes equal and the c
 within 3 dB at every corner. The model bench costs about 30 s more CPU a corner: eleven more AC
 runs in the block deck (seven with A free and four for the excitation paths), and the
 transistors' search of 7 or 8 transients and the check, run beside the model's.
+
+## Filtered driver on the short boost copies, the fourth noise attempt
+
+The filtered and drawn driver of branch wt-driver (commit 530ad78) had missed wake_amp at ss_cold
+with the long boost copies. It was run again on the short boost copies (branch wt-n4, commit
+ee1c5c3, the driver's netlist, drawing and coupling fault from 530ad78 on main of ec9b1e7, all
+four leaves extracted and folded, `signoff sim signoff/soarelle.toml BENCH --corner NAME
+--samples 0`).
+
+| Corner | noise_in_300, main | noise_in_300, filtered driver | noise, main | noise, filtered driver |
+|---|---|---|---|---|
+| ff_hot | 29.58 | 25.10 | 9.62 | 9.39 |
+| ss_hot | 26.74 | 21.82 | 8.52 | 8.33 |
+| tt | 24.97 | 19.96 | 8.10 | 7.86 |
+| ff_cold | 22.34 | 17.45 | 7.66 | 7.37 |
+| ss_cold | 20.03 | 15.14 | 6.72 | 6.51 |
+
+- Every wake row met at ss_cold, ss_hot and ff_cold: wake_amp 1.17, 1.46 and 1.01 µs (main 1.16,
+  1.56 and 1.26). The short boost copies removed the late settling that had stopped it.
+- startup read 1.70 µs at ss_cold (main 1.62), stab_drv 59.3° at ff_hot (main 46.1°), and the
+  class-AB, idle-current, output-impedance and swing rows were met at ss_cold and ff_hot. The
+  driver's P/N match read 0.097 % and 0.084° over 10 samples at tt, and blocks.toml passed DRC
+  and LVS with the coupling fault caught.
+- tz, zin, pd, power, readout, pretrim, cancel and model were not run with it.
+- The row still misses at ff_hot by 3.1 pA/√Hz, because the core and the TIA are left at about
+  21 pA/√Hz there.
+- The drawn driver is 7.6 % larger, so the macro's script no longer fits it: `signoff run
+  signoff/macro.toml` on that branch failed DRC (metal3 minimum area) and LVS. It is not taken in
+  this change. It is the better driver (noise and the driver loop's margin), and the macro's
+  script is to be redrawn around it.
