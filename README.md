@@ -85,7 +85,7 @@ signoff/soarelle.toml signoff/core.toml signoff/blocks.toml signoff/macro.toml` 
 `signoff/soarelle.toml` in SIGNOFF OPEN. Every row of the specification is met at every corner,
 and the stretch rows are printed. The one open row is the project's own `noise_in_300`, the noise
 with the noiseless sensor in place at 300 Ω, which reads 29.6 pA/√Hz at ff_hot against 22; its
-three attempts are in `doc/design_notes.md`. `signoff/pending` lists it with the DC current and
+four attempts are in `doc/design_notes.md` (the fourth, not yet in the macro, reads 25.1). `signoff/pending` lists it with the DC current and
 the driver's output impedance at the crossings of the specification's ranges. The six planted
 faults are caught: the divider switch on enable in the bias tree by pd, the MSB switches on bit
 4's select by trim_range (both patch the schematic and the drawing alike), and by LVS the core's

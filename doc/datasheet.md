@@ -339,7 +339,9 @@ other curves came out the same). The leaves' pictures are made by `make layout`.
 
 - The noise with the noiseless sensor at 300 Ω at resonance misses the project's own limit of
   22 pA/√Hz at tt (25.0), ss_hot (26.7), ff_cold (22.3) and ff_hot (29.6). Three attempts, in the
-  conveyor's bias lines and in the driver's, each broke a wake-up row and none is taken (design
+  conveyor's bias lines and in the driver's, each broke a wake-up row. A fourth, the filtered
+  driver on the short boost copies, keeps the wake rows and reads 25.1 pA/√Hz at ff_hot, but it
+  is not in this macro yet, because the assembly must be redrawn around the larger driver (design
   notes).
 - The DC current in the 300 Ω stand-in misses the project's own limit of 35 µA at two crossings
   of the specification's ranges, 40.4 µA at ss, −40 °C with the passives low and 44.7 µA at ff,
