@@ -357,3 +357,18 @@ proc strap {layer width points} {
             [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
     }
 }
+
+# VIA ARRAYS
+# A contact area that Magic fills with as many cuts as fit, for straps that carry the sensor
+# current between layers.
+proc via3_block {x1 y1 x2 y2} {
+    rect via3 $x1 $y1 $x2 $y2
+    rect m3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    rect m4 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+}
+
+proc via4_block {x1 y1 x2 y2} {
+    rect via4 $x1 $y1 $x2 $y2
+    rect m4 $x1 $y1 $x2 $y2
+    rect m5 [expr {$x1 - 0.21}] [expr {$y1 - 0.21}] [expr {$x2 + 0.21}] [expr {$y2 + 0.21}]
+}
