@@ -91,23 +91,46 @@ foreach {x1 y1 x2 y2 x3 y3} {
 }
 
 # SENSOR SIDE
-# DRIVE, drive_n and SENSE are wide because they carry the sensor and array currents. drive_n
-# crosses DRIVE on metal5 and lands on the array's own drive_n trunk under its last row.
-set sensor_width 3.0
-join_pair driver {13 -133.74 13 -169 1 -169}
-leaf_strap driver {1 -169 -2.5 -169}
-strap m4 $sensor_width {-13.0 -5.0 184.0 -5.0 184.0 -340.0}
+# DRIVE, drive_n and SENSE are drawn as plates rather than wires, because any strap resistance
+# adds to the driver's output impedance or to the TIA's input, and only capacitance is
+# extracted. Each keeps under about 1 ohm from its leaf's trunks to its pin or the array.
+# DRIVE hops over the spine's other joins on metal5, drive_n crosses channel A on metal5, and
+# the driver's ap_o and an_o trunk stubs are widened on metal3 to take cut arrays. DRIVE and
+# SENSE narrow to 10 um under channel B to keep their coupling into the bias tracks small.
 
-join_pair driver {14 -136.74 14 -172 2 -172}
-leaf_strap driver {2 -172 -9.0 -172}
-via4 -7.0 -8.0
-strap m5 1.6 {-7.0 -8.0 191.1 -8.0}
-via4 191.1 -8.0
-strap m4 0.3 {191.1 -8.0 191.1 -3.29}
-via3 191.1 -3.29
+# DRIVE
+rect m3 -30.45 29.96 -28.55 36.0
+via3_block -30.35 30.06 -28.65 35.9
+rect m4 -34.0 29.0 -27.6 36.5
+via4_block -33.6 29.4 -28.0 36.1
+rect m5 -34.2 28.8 -3.7 45.0
+rect m4 -17.35 -10.45 -3.7 45.4
+via4_block -16.9 29.6 -4.3 44.6
+via3_block -17.16 -6.3 -16.84 10.4
+rect m4 -8.95 -11.5 -3.7 -10.45
+rect m4 -8.95 -50.0 166.0 -11.5
+foreach {y1 y2} {-336.79 -152.3 -132.7 -11.5} { rect m4 124.5 $y1 166.0 $y2 }
+rect m4 140.25 -152.3 150.25 -132.7
 
-via3 198.1 -3.29
-strap m4 $sensor_width {198.1 -5.0 198.1 -340.0}
+# DRIVE_N
+rect m3 -30.45 21.0 -28.55 27.56
+via3_block -30.35 21.1 -28.65 27.46
+rect m4 -34.0 -10.0 -27.6 28.0
+rect m4 -34.0 -10.0 -17.79 -1.65
+via3_block -18.16 -9.8 -17.84 7.4
+via4_block -33.6 -9.5 -18.6 -2.1
+rect m5 -34.2 -9.75 193.45 -1.85
+rect m4 189.3 -10.3 193.4 -2.9
+via4_block 189.5 -9.5 193.2 -3.1
+rect m3 190.85 -3.85 191.35 -3.5
+via3_block 189.8 -9.9 192.4 -3.9
+
+# SENSE
+rect m3 197.85 -3.85 198.35 -3.5
+via3_block 196.7 -11.9 199.5 -3.9
+rect m4 195.9 -12.0 200.0 -2.9
+foreach {y1 y2} {-336.79 -152.3 -132.7 -12.0} { rect m4 175.5 $y1 200.0 $y2 }
+rect m4 182.75 -152.3 192.75 -132.7
 
 # CHANNEL B
 # Tracks under the core on metal5, one a net, fed by metal4 columns from the leaves above and
@@ -196,14 +219,17 @@ strap m4 0.3 [concat [at driver 24 -18] {-5.0 146.0 -5.0 182.0 248.1 182.0}]
 via3 248.1 182.0
 
 # PINS
-# Every port is a metal4 pin on the south edge.
-proc pin {name x top width} {
+# Every port is a metal4 pin on the south edge. VSS and VDD rise between the sensor pins and
+# beside SENSE as shields, so no signal pin sits next to DRIVE or SENSE.
+proc pin {name x top width {direction ""} {use ""}} {
     global edge
     vwire m4 $x $edge $top $width
     box [um [expr {$x - $width / 2.0}]] [um $edge] [um [expr {$x + $width / 2.0}]] \
         [um [expr {$edge + 1.0}]]
     label $name s metal4
     port make
+    if {$direction ne ""} { port class $direction }
+    if {$use ne ""} { port use $use }
 }
 
 foreach {name x top} {
@@ -215,22 +241,22 @@ foreach {name x top} {
     TRIM5 210.1 -120.09
 } {
     via3 $x $top
-    pin $name $x $top 0.3
+    pin $name $x $top 0.3 input
 }
-foreach {name leaf column top} {
-    EXC_P driver 25 -411.58
-    EXC_N driver 26 -413.38
-    EN bias 0 -73.29
-    IBIAS bias 1 -38.19
-    OUT_N tia 0 -131.39
-    OUT_P tia 1 -131.99
+foreach {name leaf column top direction use} {
+    EXC_P driver 25 -411.58 input analog
+    EXC_N driver 26 -413.38 input analog
+    EN bias 0 -73.29 input signal
+    IBIAS bias 1 -38.19 input analog
+    OUT_N tia 0 -131.39 output analog
+    OUT_P tia 1 -131.99 output analog
 } {
     lassign [at $leaf $column $top] x y
     via3 $x $y
-    pin $name $x $y 0.3
+    pin $name $x $y 0.3 $direction $use
 }
-pin DRIVE 184.0 -340.0 $sensor_width
-pin SENSE 198.1 -340.0 $sensor_width
+pin DRIVE 145.25 $leaves_south 20.0 output analog
+pin SENSE 187.75 $leaves_south 20.0 input analog
 
 # POWER
 # VDD and VSS rings with metal5 sides east to west and metal4 sides north to south, and metal5
@@ -274,15 +300,32 @@ stack {*}[at tia 2 -25.5]
 stack {*}[at tia 3 -65.5]
 stack {*}[at tia 3 -145.5]
 
-via4 150.0 $south(vdd)
-pin VDD 150.0 $south(vdd) $ring_width
+# SUPPLY PINS
+pin VDD 202.5 -12.0 2.0
 port use power
+foreach y [list $south(vdd) -180 -260] { via4 202.5 $y }
+pin VSS 170.5 -12.0 3.0
+port use ground
 # The VSS via sits high in the outer ring, clear of the pin's label, so that the LEF keeps the
 # pin's full width.
-set vss_via [expr {$south(vss) + 0.7}]
-via4 160.0 $vss_via
-pin VSS 160.0 $vss_via $ring_width
-port use ground
+foreach y [list [expr {$south(vss) + 0.7}] -220 -300] { via4 170.5 $y }
+
+# ORIGIN
+# With the box on the cell's bounding box, moving the selection to (0, 0) takes the lower-left
+# corner there.
+select top cell
+select clear
+select area
+move to 0 0
+select clear
+
+# CELL NAMES
+# The kit's generators give the same names to different devices in other blocks, so every
+# subcell except the leaves takes the macro's prefix.
+foreach name [cellname list allcells] {
+    if {[string match soarelle* $name] || [string match (*) $name]} { continue }
+    cellname rename $name soarelle_$name
+}
 
 # OUTPUT
 select top cell
