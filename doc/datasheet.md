@@ -264,12 +264,15 @@ writes `build/layout/soarelle.gds` and its LEF, `build/layout/soarelle.lef`. The
 - The bias tree and the TIA sit under the core. The TIA's in_n and in_p columns continue the
   conveyor's, so each output reaches the TIA in one straight strap.
 - Top-level straps use metal4 over the leaves' spines and in the channels between leaves, where
-  the leaves have no metal4, and metal5 elsewhere. DRIVE, SENSE and drive_n are 3 µm wide.
+  the leaves have no metal4, and metal5 elsewhere. DRIVE, SENSE and drive_n are drawn as plates
+  up to 41 µm wide, with cut arrays wherever they change layer, because only capacitance is
+  extracted and their resistance adds to the driver's output impedance or the TIA's input.
 - VDD and VSS form two rings, and eleven metal5 stripes cross the leaves and land on each leaf's
   supply trunks.
 
 Every pin is a metal4 rectangle on the south edge. The position is the pin's centre, measured
-from the lower-left corner.
+from the lower-left corner. VSS rises between DRIVE and SENSE, and VDD between SENSE and TRIM0,
+as grounded shields, so no signal pin sits beside DRIVE or SENSE.
 
 | Pin | Edge | Layer | Position x (µm) | Width (µm) |
 |---|---|---|---|---|
@@ -277,17 +280,24 @@ from the lower-left corner.
 | EXC_P | south | met4 | 435.585 | 0.3 |
 | EN | south | met4 | 473.835 | 0.3 |
 | IBIAS | south | met4 | 474.835 | 0.3 |
-| VDD | south | met4 | 626.585 | 3.0 |
-| VSS | south | met4 | 636.585 | 3.0 |
-| DRIVE | south | met4 | 660.585 | 3.0 |
-| SENSE | south | met4 | 674.685 | 3.0 |
+| DRIVE | south | met4 | 621.835 | 20.0 |
+| VSS | south | met4 | 647.085 | 3.0 |
+| SENSE | south | met4 | 664.335 | 20.0 |
+| VDD | south | met4 | 679.085 | 2.0 |
 | TRIM0 to TRIM5 | south | met4 | 681.685 to 686.685, 1 µm apart | 0.3 |
 | OUT_N | south | met4 | 690.685 | 0.3 |
 | OUT_P | south | met4 | 691.685 | 0.3 |
 
-The LEF holds the macro's size as a block, its sixteen pins with VDD and VSS marked as power and
-ground, and one obstruction on each layer from nwell to metal5 that covers the macro except
-around the pins.
+The LEF holds the macro's size as a block with its origin at 0 0, its sixteen pins and one
+obstruction on each layer from nwell to metal5 that covers the macro except around the pins.
+EN, TRIM0 to TRIM5, EXC_P, EXC_N, IBIAS and SENSE are inputs, and DRIVE, OUT_P and OUT_N are
+outputs. EXC_P, EXC_N, IBIAS, DRIVE, SENSE, OUT_P and OUT_N are marked as analog, and VDD and VSS
+as power and ground. Every generated device cell in the GDS carries the prefix `soarelle_`, so the
+macro's cell names do not collide with those of other blocks drawn with the kit's generators.
+
+We estimate the strap resistance from each leaf's trunks to the pin or to the array at 0.94 Ω
+for DRIVE, 0.74 Ω for drive_n and 0.77 Ω for SENSE, cut arrays included. The sign-off runs
+neither antenna nor density rules on the macro.
 
 `signoff run signoff/macro.toml` extracts the whole macro flat with capacitance and its top-level
 wiring. It finds no DRC violation in the KLayout deck or in Magic's full rules, LVS matches every
