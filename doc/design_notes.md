@@ -959,3 +959,37 @@ four leaves extracted and folded, `signoff sim signoff/soarelle.toml BENCH --cor
   signoff/macro.toml` on that branch failed DRC (metal3 minimum area) and LVS. It is not taken in
   this change. It is the better driver (noise and the driver loop's margin), and the macro's
   script is to be redrawn around it.
+
+## Review of the macro, the trim correction and the model's paths
+
+A reading of the three changes, with the unit tests and one mutation run, found fourteen faults.
+Each is listed with what was done.
+
+| # | Fault | Done |
+|---|---|---|
+| 1 | The trim correction took C0 from the bench, which a tester does not know, and had no guard on a C0 near the motional branch's capacitance | Nominal 5 pF and a guard, with a test; picks at C0 3.75 and 6.25 pF re-run, unchanged |
+| 2 | The fit checks on B's share and on the excitation paths judged them inside much larger responses, so a share fitted as zero passed | Each small term is also judged alone (10 %, 6°); two tests fail without it |
+| 3 | No test had the check beside the pick name a better code | A test with the correction off, pick 17 and best 18 |
+| 4 | DRIVE and drive_n ran through 0.3 µm joins and single via3s, about 16 and 13 Ω of unextracted strap, beside a driver output impedance of 21 to 25 Ω | Wide straps and via arrays, about 0.9, 0.7 and 0.8 Ω on DRIVE, drive_n and SENSE by hand count |
+| 5 | The GDS origin was not at the macro's lower-left corner | Moved to (0, 0), LEF ORIGIN 0 0 |
+| 6 | The generated device cells kept the generators' names, which other blocks repeat | Every subcell but the leaves carries a soarelle_ prefix |
+| 7 | The LEF pins had no direction or use | Direction on every pin, USE ANALOG on the analog pins |
+| 8 | The Macro section said DRC was clean without saying that antenna and density rules are not run | Said |
+| 9 | The dummy input B's pick-up is a core layout fault, shown as a model feature, and the diagram said the dummy matched A | Diagram label and a Not met entry in the datasheet; the shielded B route is not drawn |
+| 10 | The pick at tt sits 0.05 LSB from the 31/32 boundary | Recorded under the trim one code below the best |
+| 11 | The datasheet said the bias nodes carry no path right after naming vq | Reworded |
+| 12 | The model bench's log timed the transistors' search from the model's runs, and the notes miscounted the added runs | Timed alone; counts corrected |
+| 13 | The run-time notes left out the macro's configuration | Added |
+| 14 | SENSE sat 5.35 µm from TRIM0 (4.0 fF) | VSS and VDD shield pins beside SENSE (0.002 fF); TRIM is held static during a reading |
+
+The wider straps raised the extracted capacitance of SENSE from 1234 to 1374 fF and of DRIVE from
+421 to 763 fF, mostly to the supplies, and macro_tz moved by at most 0.25 ohm.
+
+Two faults met while mending the macro:
+
+- `move by DX DY` in Magic moved only in y, with the message "Coordinate value cannot be parsed:
+  assuming 0", so the LEF's ORIGIN read 476.585 0. The script now selects the top cell, which
+  sets the box to its bounding box, and runs `move to 0 0`.
+- A via3 cut is 3.41 ohm in the kit's extraction table (via4 0.38 ohm), so a single via3 at each
+  layer change cost as much as the metal. The sensor straps change layer through contact areas
+  that Magic fills with cut arrays, and the leaves' short trunk stubs are widened on metal3 first.
