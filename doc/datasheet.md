@@ -273,7 +273,7 @@ writes `build/layout/soarelle.gds` and its LEF, `build/layout/soarelle.lef`. The
 
 Every pin is a metal4 rectangle on the south edge. The position is the pin's centre, measured
 from the lower-left corner. VSS rises between DRIVE and SENSE, and VDD between SENSE and TRIM0,
-as grounded shields, so no signal pin sits beside DRIVE or SENSE.
+as shields, so no signal pin sits beside DRIVE or SENSE.
 
 | Pin | Edge | Layer | Position x (µm) | Width (µm) |
 |---|---|---|---|---|
@@ -296,9 +296,9 @@ outputs. EXC_P, EXC_N, IBIAS, DRIVE, SENSE, OUT_P and OUT_N are marked as analog
 as power and ground. Every generated device cell in the GDS carries the prefix `soarelle_`, so the
 macro's cell names do not collide with those of other blocks drawn with the kit's generators.
 
-We estimate the strap resistance from each leaf's trunks to the pin or to the array at 0.94 Ω
-for DRIVE, 0.74 Ω for drive_n and 0.77 Ω for SENSE, cut arrays included. The sign-off runs
-neither antenna nor density rules on the macro.
+We estimate the strap resistance from each leaf's trunks to the pin or to the array, by counting
+squares and cuts in the GDS, at 0.94 Ω for DRIVE, 0.74 Ω for drive_n and 0.77 Ω for SENSE, cut
+arrays included. The sign-off runs neither antenna nor density rules on the macro.
 
 `signoff run signoff/macro.toml` extracts the whole macro flat with capacitance and its top-level
 wiring. It finds no DRC violation in the KLayout deck or in Magic's full rules, LVS matches every
