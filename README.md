@@ -22,8 +22,8 @@ is back within 2 µs of enable.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (commit d68a7a5 on 2026-12-24,
-12 minutes and 40.7 core-minutes on 8 cores), which runs `signoff run` on each configuration in
+Every figure below comes from one clean-clone run of `.ci/run` (commit 9d492b8 on 2026-12-24,
+12 minutes and 40.8 core-minutes on 8 cores), which runs `signoff run` on each configuration in
 `signoff/`. In the whole macro (`signoff/soarelle.toml`) all four leaves are simulated from their
 extracted layouts with capacitance, each device's fingers folded into one device by `make folded`
 ("extracted, folded"). The rows marked model are the model's, or the model's trim against the
@@ -79,7 +79,7 @@ signoff/soarelle.toml signoff/core.toml signoff/blocks.toml signoff/macro.toml` 
 | driver_match_phase | ≤ 0.2 deg | tt sample 10 | 0.06025 deg | 0.14 deg | extracted |
 | tia_tz | ≥ 1720 and ≤ 2580 ohm | ff_cold | 1736 ohm | 16.1 ohm | extracted |
 | bias_currents | ≤ 3 % | ss_cold | 1.159 % | 1.84 % | extracted |
-| macro_tz | ≥ 1600 and ≤ 2400 ohm | ss_hot | 2313 ohm | 86.6 ohm | extracted |
+| macro_tz | ≥ 1600 and ≤ 2400 ohm | ss_hot | 2314 ohm | 86.4 ohm | extracted |
 
 `signoff/blocks.toml`, `signoff/core.toml` and `signoff/macro.toml` end in SIGNOFF PASS and
 `signoff/soarelle.toml` in SIGNOFF OPEN. Every row of the specification is met at every corner,

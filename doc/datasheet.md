@@ -61,7 +61,8 @@ corner).
 ## Electrical characteristics
 
 The transistor figures (source "transistors") come from one run of `signoff run
-signoff/soarelle.toml` (clean-clone CI run of commit d68a7a5 on 2026-12-24). All four leaves, the driver, the core, the TIA
+signoff/soarelle.toml` (clean-clone CI run of commit 9d492b8 on 2026-12-24; the run of d68a7a5
+gave the same figures). All four leaves, the driver, the core, the TIA
 and the bias tree, are simulated from their extracted layouts with capacitance, each device's
 fingers folded into one device (`make folded`). Min and max are over the five corners, and typ
 is tt. Model figures come from the model bench of the same run or from `make sweeps`.
@@ -305,15 +306,15 @@ wiring. It finds no DRC violation in the KLayout deck or in Magic's full rules, 
 schematic in `cells/`, and the LEF check passes. The planted fault, the SENSE pin placed on the
 DRIVE strap, is caught by LVS. The transimpedance at 10 MHz of the whole extracted macro agrees
 with that of the folded leaves in `signoff/soarelle.toml` to within 1 Ω (both from the clean-clone
-CI run of commit d68a7a5).
+CI run of commit 9d492b8, with the wide sensor straps).
 
 | Corner | Macro, extracted whole | Leaves extracted and folded | Unit |
 |---|---|---|---|
-| tt | 2020.3 | 2020.1 | Ω |
-| ss_cold | 2238.8 | 2239.4 | Ω |
-| ss_hot | 2313.4 | 2313.6 | Ω |
-| ff_cold | 1712.1 | 1711.1 | Ω |
-| ff_hot | 1744.5 | 1743.7 | Ω |
+| tt | 2020.5 | 2020.1 | Ω |
+| ss_cold | 2238.9 | 2239.4 | Ω |
+| ss_hot | 2313.6 | 2313.6 | Ω |
+| ff_cold | 1712.2 | 1711.1 | Ω |
+| ff_hot | 1744.7 | 1743.7 | Ω |
 
 ![Assembled macro](macro_layout.png)
 
