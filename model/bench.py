@@ -12,12 +12,11 @@ import numpy as np
 from meas import MeasureError
 from model import characterize
 from model.run import Model
-from trim.search import TrimError
+from trim.search import MOTIONAL_C, TrimError
 from trim.tester import SENSOR_DEFAULTS, Bench, trim_and_check
 
 TRIM_C0 = np.linspace(3.75e-12, 6.25e-12, 11)
 TRIM_F0 = (9.7e6, 10.0e6, 10.3e6)
-MOTIONAL_C = 20e-15
 MOTIONAL_R = 300
 RANGE_CORNER = "tt"
 FITTED_BY_CODE = ("array_", "bottom_", "dummy_")

@@ -94,43 +94,19 @@ set wr_vecnames
 foreach side p n
   alter @vexc_{{$side}}[acmag] = 1
   ac dec 40 1e4 30e6
-  let e_re = real(v(exc_{{$side}}_source))
-  let e_im = imag(v(exc_{{$side}}_source))
-  let v_re = real(v(follower_{{$side}}))
-  let v_im = imag(v(follower_{{$side}}))
-  let i_re = real(i(vfollower_{{$side}}))
-  let i_im = imag(i(vfollower_{{$side}}))
-  set file = driver_{{$side}}_gain.txt
-  wrdata $file e_re e_im v_re v_im i_re i_im
+  {driver_gain}
   alter @vexc_{{$side}}[acmag] = 0
 
   alter @itest_{{$side}}[acmag] = 1
   ac dec 40 1e4 30e6
-  let v_re = real(v(follower_{{$side}}))
-  let v_im = imag(v(follower_{{$side}}))
-  let i_re = real(i(vfollower_{{$side}}))
-  let i_im = imag(i(vfollower_{{$side}}))
-  set file = driver_{{$side}}_zout.txt
-  wrdata $file v_re v_im i_re i_im
+  {driver_zout}
   alter @itest_{{$side}}[acmag] = 0
 end
 
 * CONVEYOR AND TIA
 alter @itest_a[acmag] = 1
 ac dec 40 1e6 30e6
-let va_re = real(v(SENSE))
-let va_im = imag(v(SENSE))
-let vn_re = real(v(drive_n))
-let vn_im = imag(v(drive_n))
-let is_re = real(i(vsensor))
-let is_im = imag(i(vsensor))
-let ip_re = real(i(vin_p))
-let ip_im = imag(i(vin_p))
-let in_re = real(i(vin_n))
-let in_im = imag(i(vin_n))
-let vo_re = real(v(OUT_P) - v(OUT_N))
-let vo_im = imag(v(OUT_P) - v(OUT_N))
-wrdata conveyor.txt va_re va_im vn_re vn_im is_re is_im ip_re ip_im in_re in_im vo_re vo_im
+{conveyor}
 alter @itest_a[acmag] = 0
 
 * ARRAY AT EVERY CODE
@@ -143,25 +119,11 @@ foreach code {codes}
 {bits}
   alter rhold = 1m
   ac dec 40 1e6 30e6
-  let vn_re = real(v(drive_n))
-  let vn_im = imag(v(drive_n))
-  let va_re = real(v(SENSE))
-  let va_im = imag(v(SENSE))
-  let ia_re = real(i(vhold) - i(vsensor))
-  let ia_im = imag(i(vhold) - i(vsensor))
-  let in_re = real(i(vfollower_n))
-  let in_im = imag(i(vfollower_n))
-  set file = array_{{$code}}.txt
-  wrdata $file vn_re vn_im va_re va_im ia_re ia_im in_re in_im
+  {array_held}
 
   alter rhold = 1e12
   ac dec 40 1e6 30e6
-  let vn_re = real(v(drive_n))
-  let vn_im = imag(v(drive_n))
-  let vo_re = real(v(OUT_P) - v(OUT_N))
-  let vo_im = imag(v(OUT_P) - v(OUT_N))
-  set file = array_free_{{$code}}.txt
-  wrdata $file vn_re vn_im vo_re vo_im
+  {array_free}
 end
 
 * EXCITATION PATHS
@@ -176,23 +138,59 @@ alter r.xsensor.rm = 1e12
 foreach source vexc_p vexc_n vfollower_p vfollower_n
   alter @{{$source}}[acmag] = 1
   ac dec 40 1e6 30e6
-  let ep_re = real(v(exc_p_source))
-  let ep_im = imag(v(exc_p_source))
-  let en_re = real(v(exc_n_source))
-  let en_im = imag(v(exc_n_source))
-  let vd_re = real(v(DRIVE))
-  let vd_im = imag(v(DRIVE))
-  let vn_re = real(v(drive_n))
-  let vn_im = imag(v(drive_n))
-  let vo_re = real(v(OUT_P) - v(OUT_N))
-  let vo_im = imag(v(OUT_P) - v(OUT_N))
-  set file = path_{{$source}}.txt
-  wrdata $file ep_re ep_im en_re en_im vd_re vd_im vn_re vn_im vo_re vo_im
+  {paths}
   alter @{{$source}}[acmag] = 0
 end
 .endc
 .end
 """
+
+# AC TABLES OF THE BLOCK DECK
+# Each run writes its complex probes as real and imaginary columns; the entry gives the file, the
+# indent of the loop it sits in and the probes.
+AC_TABLES = {
+    "driver_gain": ("driver_{$side}_gain.txt", "  ",
+        [("e", "v(exc_{$side}_source)"),
+         ("v", "v(follower_{$side})"),
+         ("i", "i(vfollower_{$side})")]),
+    "driver_zout": ("driver_{$side}_zout.txt", "  ",
+        [("v", "v(follower_{$side})"),
+         ("i", "i(vfollower_{$side})")]),
+    "conveyor": ("conveyor.txt", "",
+        [("va", "v(SENSE)"),
+         ("vn", "v(drive_n)"),
+         ("is", "i(vsensor)"),
+         ("ip", "i(vin_p)"),
+         ("in", "i(vin_n)"),
+         ("vo", "v(OUT_P) - v(OUT_N)")]),
+    "array_held": ("array_{$code}.txt", "  ",
+        [("vn", "v(drive_n)"),
+         ("va", "v(SENSE)"),
+         ("ia", "i(vhold) - i(vsensor)"),
+         ("in", "i(vfollower_n)")]),
+    "array_free": ("array_free_{$code}.txt", "  ",
+        [("vn", "v(drive_n)"),
+         ("vo", "v(OUT_P) - v(OUT_N)")]),
+    "paths": ("path_{$source}.txt", "  ",
+        [("ep", "v(exc_p_source)"),
+         ("en", "v(exc_n_source)"),
+         ("vd", "v(DRIVE)"),
+         ("vn", "v(drive_n)"),
+         ("vo", "v(OUT_P) - v(OUT_N)")]),
+}
+
+
+def ac_table(file, indent, probes):
+    """Control lines that write each complex probe of an AC run into file, the first unindented."""
+    lines = [f"let {name}_{part} = {part_of}({expression})" for name, expression in probes
+             for part, part_of in (("re", "real"), ("im", "imag"))]
+    columns = " ".join(f"{name}_{part}" for name, _ in probes for part in ("re", "im"))
+    if "$" in file:
+        lines += [f"set file = {file}", f"wrdata $file {columns}"]
+    else:
+        lines.append(f"wrdata {file} {columns}")
+    return f"\n{indent}".join(lines)
+
 
 REFERENCE_DECK = """Soarelle transistor reference at resonance for the real-number model
 .include "{header}"
@@ -269,9 +267,10 @@ class Run:
 
 
 def start_blocks(folder, header, netlist):
+    tables = {key: ac_table(*table) for key, table in AC_TABLES.items()}
     deck = BLOCK_DECK.format(header=header, netlist=netlist, root=ROOT, sensor=REFERENCE_SENSOR,
                              code=NOMINAL_CODE, codes=" ".join(str(code) for code in MEASURED_CODES),
-                             bits=trim_lines(supply_voltage(header)))
+                             bits=trim_lines(supply_voltage(header)), **tables)
     return Run(folder, "blocks", deck)
 
 

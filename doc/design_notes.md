@@ -817,7 +817,9 @@ dB.
 
 Cancel bench at C0 5 pF on all four leaves extracted and folded (`signoff sim
 signoff/soarelle.toml cancel --corner NAME --samples 0`), and the checks beside the pick from
-`signoff sim signoff/studies/trim_neighbours.toml cancel_neighbours --corner NAME --samples 0`:
+`signoff sim signoff/studies/trim_neighbours.toml cancel_neighbours --corner NAME --samples 0`.
+The before column is commit 41138a2 and the after columns branch wt-trim at ef48f4a (merged as
+50d3fa3); the CI runs of d68a7a5 and 9d492b8 read the same cancel figures:
 
 | Corner | Before: code, dB | After: code, dB | Code −1, code +1 after, dB |
 |---|---|---|---|
