@@ -6,9 +6,9 @@ Soarelle driver alone: P over N follower gain at 10 MHz under equal sensor loads
 vdd VDD 0 {vdd}
 idrv 0 ib_drv dc 10u
 ven en_source 0 pwl(0 {vdd} 1u {vdd})
-ren en_source en 100
+ren en_source enable 100
 ven_b en_b_source 0 pwl(0 0 1u 0)
-ren_b en_b_source en_b 100
+ren_b en_b_source enable_b 100
 
 * EXCITATION FROM 50 OHM, IN ANTIPHASE
 vexc_p exc_p_source 0 dc {vdd/2} ac 1
@@ -17,7 +17,7 @@ vexc_n exc_n_source 0 dc {vdd/2} ac 1 180
 rexc_n exc_n_source EXC_N 50
 
 * DRIVER WITH EVERY PORT PAIR JOINED
-xdriver VDD 0 en en_b ib_drv EXC_P EXC_N DRIVE drive_n vq fp fp fn fn fq fq sv sv
+xdriver VDD 0 enable enable_b ib_drv EXC_P EXC_N DRIVE drive_n vq fp fp fn fn fq fq sv sv
 + sp sp sn sn DRIVE drive_n soarelle_driver
 
 * EQUAL LOADS

@@ -8,9 +8,9 @@ ibias 0 ib_tia dc 10u
 * ENABLE THROUGH 100 OHM
 * The DC values hold the active levels for the operating point; the edges serve a transient.
 ven en_source 0 dc {vdd} pwl(0 0 1n {vdd})
-ren en_source en 100
+ren en_source enable 100
 ven_b en_b_source 0 dc 0 pwl(0 {vdd} 1n 0)
-ren_b en_b_source en_b 100
+ren_b en_b_source enable_b 100
 
 * VOCM FROM A DIVIDER'S IMPEDANCE
 vocm_source vocm_mid 0 {vdd/2}
@@ -18,7 +18,7 @@ rvocm vocm_mid vocm 45k
 cvocm vocm 0 2p
 
 * AMPLIFIER, LOOPS CLOSED, 1 PF A SIDE
-xdut VDD 0 en en_b ib_tia vocm in_p in_n OUT_P OUT_N dp dp dn dn cmfb cmfb soarelle_tia
+xdut VDD 0 enable enable_b ib_tia vocm in_p in_n OUT_P OUT_N dp dp dn dn cmfb cmfb soarelle_tia
 cload_p OUT_P 0 1p
 cload_n OUT_N 0 1p
 

@@ -3,8 +3,8 @@ Soarelle drawn core input impedance at A, C0 in place, motional branch open
 * SUPPLIES AND BIAS
 vdd VDD 0 {vdd}
 ibias 0 ib_cnv dc 10u
-ven en 0 {vdd}
-ven_b en_b 0 0
+ven enable 0 {vdd}
+ven_b enable_b 0 0
 vvocm vocm 0 {vdd/2}
 
 * VQ REPLICA
@@ -24,14 +24,14 @@ xrq10 q9 q10 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
 xrq11 q10 q11 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
 xrq12 q11 q12 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
 xrq13 q12 q13 0 sky130_fd_pr__res_high_po w=1.41 l=5.5
-xsq q13 en 0 0 sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
+xsq q13 enable 0 0 sky130_fd_pr__nfet_01v8 w=1.54 l=0.15 ad=0.4466 as=0.4466 pd=3.66 ps=3.66
 evq vq 0 q0 0 1
 
 * ARRAY DRIVE AND C0
 * The driver's outputs are ideal copies of vq, which leaves only the conveyor in the figure.
 edrive_n drive_n 0 q0 0 1
-edrive drive 0 q0 0 1
-c0 drive A 5p
+edrive DRIVE 0 q0 0 1
+c0 DRIVE A 5p
 
 * TRIM CODE 30
 vtrim0 TRIM0 0 0
@@ -46,7 +46,7 @@ vtrim5 TRIM5 0 0
 rin_p in_p vocm 100
 rin_n in_n vocm 100
 
-xdut VDD 0 en en_b ib_cnv vq vocm drive_n A in_p in_n TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
+xdut VDD 0 enable enable_b ib_cnv vq vocm drive_n A in_p in_n TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + ra ra rb rb cm cm soarelle_core
 itest 0 A dc 0 ac 1
 
