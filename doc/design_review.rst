@@ -364,3 +364,9 @@ the plan's design review). The figures that the design reaches are in the README
      - own rows ``model_code`` (the model's code equals the transistors' at every corner) and
        ``model_cancel`` (within 3 dB), and the tests in ``tests/test_model.py`` and
        ``tests/test_blockfit.py`` that move the pick with B's share
+   * - 49
+     - The zout bench named the followers out_p and out_n, which ngspice joins to OUT_P and OUT_N,
+       so it read about half the impedance.
+     - false figure
+     - Followers on nodes of their own.
+     - ``tests/test_bench_nodes.py``; own row ``zout``

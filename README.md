@@ -31,7 +31,9 @@ transistors'. zin_core to bias_currents are the drawn leaves alone, on Magic's e
 macro_tz is the assembled macro extracted whole. The worst corner is the one with the least
 margin; a negative margin is a missed row. The table is made by `python3 doc/results.py
 signoff/soarelle.toml signoff/core.toml signoff/blocks.toml signoff/macro.toml` from that run's
-`build/signoff/`.
+`build/signoff/`. The zout row alone comes from the zout bench at the five corners on commit
+c769b01 (`signoff sim signoff/soarelle.toml zout`), which gave the driver's followers nodes of
+their own.
 
 | Row | Limit | Worst corner | Figure | Margin | Netlist |
 |---|---|---|---|---|---|
@@ -67,7 +69,7 @@ signoff/soarelle.toml signoff/core.toml signoff/blocks.toml signoff/macro.toml` 
 | classab_gain | ≤ 1 % | ff_hot | 0.8845 % | 0.115 % | extracted, folded |
 | driver_idle_p | ≥ 250 and ≤ 280 uA | ss_hot | 272.2 uA | 7.78 uA | extracted, folded |
 | driver_idle_n | ≥ 250 and ≤ 280 uA | ss_hot | 272.2 uA | 7.78 uA | extracted, folded |
-| zout | ≤ 30 ohm | ss_cold | 25.4 ohm | 4.6 ohm | extracted, folded |
+| zout | ≤ 30 ohm | ff_hot | 32.93 ohm | -2.93 ohm | extracted, folded |
 | idc | ≤ 35 uA | ss_cold | 31.34 uA | 3.66 uA | extracted, folded |
 | idc_mismatch | ≤ 70 uA | tt sample 6 | 24.14 uA | 45.9 uA | extracted, folded |
 | out_cm | ≤ 10 mV | ff_cold | 3.838 mV | 6.16 mV | extracted, folded |
@@ -82,11 +84,14 @@ signoff/soarelle.toml signoff/core.toml signoff/blocks.toml signoff/macro.toml` 
 | macro_tz | ≥ 1600 and ≤ 2400 ohm | ss_hot | 2314 ohm | 86.4 ohm | extracted |
 
 `signoff/blocks.toml`, `signoff/core.toml` and `signoff/macro.toml` end in SIGNOFF PASS and
-`signoff/soarelle.toml` in SIGNOFF OPEN. Every row of the specification is met at every corner,
-and the stretch rows are printed. The one open row is the project's own `noise_in_300`, the noise
-with the noiseless sensor in place at 300 Ω, which reads 29.6 pA/√Hz at ff_hot against 22; its
-four attempts are in `doc/design_notes.md` (the fourth, not yet in the macro, reads 25.1). `signoff/pending` lists it with the DC current and
-the driver's output impedance at the crossings of the specification's ranges. The six planted
+`signoff/soarelle.toml` in SIGNOFF OPEN. Every row of the specification is met at every corner
+with C0 at 5 pF. At the capacitance corners part of the C0 range lies outside the array's span,
+where the trim fails (datasheet, Array span). The stretch rows are printed. Two of the project's
+own rows are open. `noise_in_300`, the noise with the noiseless sensor in place at 300 Ω, reads
+29.6 pA/√Hz at ff_hot against 22, and its four attempts are in `doc/design_notes.md` (the
+fourth, not yet in the macro, reads 25.1). `zout`, the driver's output impedance, reads 32.9 Ω at
+ff_hot against 30. `signoff/pending` lists both, the trim's failures outside the span, and the DC
+current at the crossings of the specification's ranges. The six planted
 faults are caught: the divider switch on enable in the bias tree by pd, the MSB switches on bit
 4's select by trim_range (both patch the schematic and the drawing alike), and by LVS the core's
 dummy ring on A, the bias tree's TIA mirror unit on ib_cnv, a driver coupling unit on the N gate
@@ -191,5 +196,5 @@ measurement code in `meas/`. A bench runs at the crossings of the specification'
 | `model/` | real-number model, its Verilator harness, the model bench with its block fits, the sweeps |
 | `signoff/` | sign-off configurations, locked limits and the pending list; `crossings/` and `studies/` hold configurations that stay out of `make test` |
 | `layout/` | Magic scripts of the drawn leaves and the assembled macro, their shared procedures, the picture generator and the finger folding of the extracted netlists |
-| `tests/` | unit tests of the measurement and trim code, own cases and planted faults |
+| `tests/` | unit tests of the measurement and trim code, a check of the benches' node names, own cases and planted faults |
 | `doc/` | datasheet, model sweeps, design review table, design notes and plots |

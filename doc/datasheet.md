@@ -65,7 +65,9 @@ signoff/soarelle.toml` (clean-clone CI run of commit 9d492b8 on 2026-12-24; the 
 gave the same figures). All four leaves, the driver, the core, the TIA
 and the bias tree, are simulated from their extracted layouts with capacitance, each device's
 fingers folded into one device (`make folded`). Min and max are over the five corners, and typ
-is tt. Model figures come from the model bench of the same run or from `make sweeps`.
+is tt. Model figures come from the model bench of the same run or from `make sweeps`. The driver's
+output impedance comes from the zout bench alone, run at the five corners on commit c769b01
+(`signoff sim signoff/soarelle.toml zout`), and is highest at ff_hot.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|---|
@@ -95,7 +97,7 @@ is tt. Model figures come from the model bench of the same run or from `make swe
 | Follower peak over quiescent current | own row | 1.17 | 1.28 | 1.35 | ratio | ≥ 1.1 | transistors |
 | Follower gain change at that peak | own row | 0.056 | 0.315 | 0.885 | % | ≤ 1 | transistors |
 | Follower current-source idle current | own rows, P and N | 261 | 268 | 272 | µA | 250 to 280 | transistors |
-| Driver output impedance | 10 to 13 MHz, own row | 10.3 | 11.7 | 25.4 | Ω | ≤ 30 | transistors |
+| Driver output impedance | 10 to 13 MHz, own row | 17.9 | 22.8 | 32.9 | Ω | ≤ 30, not met | transistors |
 | DC current in the 300 Ω stand-in | own row | 1.10 | 3.23 | 31.3 | µA | ≤ 35 | transistors |
 | DC current, 10 mismatch samples | tt, own row | 1.53 |  | 24.1 | µA | ≤ 70 | transistors |
 | Output common mode from VDD/2 | own row | 1.66 | 3.48 | 3.84 | mV | ≤ 10 | transistors |
@@ -360,8 +362,11 @@ other curves came out the same). The leaves' pictures are made by `make layout`.
   four leaves extracted and folded, commit 41138a2). It is met at the five corners. The
   regulation amplifier at A has a DC gain of about 10, and a higher gain or an offset servo is
   the fix.
-- The driver's output impedance misses the project's own limit of 30 Ω at the crossing at ss,
-  −40 °C with the passives low (31.1 Ω, same runs). It is met at the five corners.
+- The driver's output impedance misses the project's own limit of 30 Ω at ff_hot (32.9 Ω), at
+  ff, 85 °C and 1.62 V (34.2 Ω) and at ff, 85 °C with the passives high (31.4 Ω), with all four
+  leaves extracted and folded (zout bench, `signoff sim` at the five corners and with the
+  crossings configuration, commit c769b01). No row of the specification sets this impedance, and
+  the transimpedance, readout, wake-up and cancellation rows that it bears on are met.
 - The dummy input B picks up drive_n and the set bits' bottom plates through the core's wiring,
   43 fF at code 0 and up to about 146 fF at code 63 (model bench fits, CI run of commit d68a7a5).
   The conveyor subtracts B's current, so the span loses 1 to 3 LSB at its top, and at the fast
@@ -369,4 +374,5 @@ other curves came out the same). The leaves' pictures are made by `make layout`.
   is the fix.
 - The noise stretch row is missed and gates nothing: noise reads 9.62 pA/√Hz at ff_hot against
   the 5 pA/√Hz stretch. The cancellation stretch (40 dB) is met at every corner.
-- At the capacitance corners the array's span does not cover the whole C0 range (see Array span).
+- At the capacitance corners part of the C0 range lies outside the array's span. The trim fails
+  there, so the specification's cancellation is missed for those sensors (see Array span).

@@ -365,7 +365,7 @@ corners to the sign-off configuration and stays out of `make test`.
 | wake_cm, wake_amp | 0.49, 1.36 µs | 0.73, 0.87 µs | 0.86, 1.75 µs | ≤ 2 µs |
 | idc (own row) | 14.3 µA | 40.4 µA | 44.7 µA | ≤ 35 µA |
 | swing_b (own row) | 1.48 % | 1.18 % | 0.95 % | ≤ 2 % |
-| zout (own row) | 18.9 ohm | 31.1 ohm | 15.0 ohm | ≤ 30 ohm |
+| zout (own row) | 34.2 ohm | 18.5 ohm | 31.4 ohm | ≤ 30 ohm |
 | pd | 0.091 µA | 0.008 µA | 0.096 µA | ≤ 1 µA |
 | noise_in_300 (own row) | 29.5 pA/√Hz | 21.8 pA/√Hz | 27.7 pA/√Hz | ≤ 22 pA/√Hz |
 
@@ -373,9 +373,9 @@ corners to the sign-off configuration and stays out of `make test`.
   longer.
 - idc misses at two crossings for the cause given under the DC current in the 300 ohm above, and
   stays in the pending list.
-- zout at ss_cold with low passives read 28.2 ohm with the schematic driver and now reads 31.1 ohm
-  with the drawn driver and the short boost copies. It is in the pending list. The five sign-off
-  corners keep it within 30 ohm.
+- The zout row was run again on commit c769b01, after the bench's follower nodes were renamed
+  (see the driver's output impedance read through the TIA's outputs, below). It misses at the two
+  hot crossings and is in the pending list.
 - noise_in_300 misses at the hot crossings as it does at ff_hot.
 - The first cut read zin 127 ohm at ff, 85 °C and 1.62 V, and tz 1572 ohm at ss_cold with low
   passives, both from the spread of VQ.
@@ -995,3 +995,39 @@ Two faults met while mending the macro:
 - A via3 cut is 3.41 ohm in the kit's extraction table (via4 0.38 ohm), so a single via3 at each
   layer change cost as much as the metal. The sensor straps change layer through contact areas
   that Magic fills with cut arrays, and the leaves' short trunk stubs are widened on metal3 first.
+
+## Driver output impedance read through the TIA's outputs
+
+The zout bench named the driver's outputs out_p and out_n. ngspice reads node names without case,
+so these were the TIA's OUT_P and OUT_N, and each follower was joined through its 0 V meter to a
+TIA output. The meter read the follower's current together with the TIA output stage's, and at
+10 MHz the closed-loop TIA output is about as stiff as a follower, so the bench read roughly half
+the follower's impedance. The block deck of the model had met the same trap earlier and names its
+followers follower_p and follower_n.
+
+- `tests/test_bench_nodes.py` fails on any bench deck, or deck written by the model or the trim
+  code, with a top-level node that differs from a port of the macro only in case. Its case file
+  `tests/cases/zout_followers_on_tia.sp` keeps the old zout top level, and the test reads out_p
+  and out_n in it. The check also found en in the driver's and the TIA's block decks and en and
+  drive in the core's zin deck. Those decks hold a leaf alone, so no port of the macro was joined
+  there, and the nodes were renamed enable and DRIVE, which changes no connection.
+- The zout bench's followers now have nodes of their own (follower_p and follower_n).
+
+| Corner | Followers on the TIA's outputs (a6c9bf3) | Followers on their own nodes (c769b01) |
+|---|---|---|
+| tt | 11.65 ohm | 22.8 ohm |
+| ss_cold | 25.4 ohm | 17.9 ohm |
+| ss_hot | 21.6 ohm | 24.4 ohm |
+| ff_cold | 10.3 ohm | 24.1 ohm |
+| ff_hot | 15.5 ohm | 32.9 ohm |
+| ff, 85 °C, 1.62 V | 18.9 ohm | 34.2 ohm |
+| ss, −40 °C, low passives | 31.1 ohm | 18.5 ohm |
+| ff, 85 °C, high passives | 15.0 ohm | 31.4 ohm |
+
+Both columns are `signoff sim signoff/soarelle.toml zout --corner NAME --samples 0` at the five
+corners and the same with `signoff/crossings/soarelle_crossings.toml` at the crossings, with all
+four leaves extracted and folded, on the zout deck of each commit. The left-hand column gives the
+datasheet's old 10.3, 11.7 and 25.4 ohm and the crossings table's old figures again. The worst corner moved from
+ss_cold to ff_hot, where the own row of 30 ohm is now missed, and the P and N halves now agree
+within 0.03 ohm where they differed by up to 1.9 ohm. No row of the specification sets this
+impedance, and the circuit is left as it is.
