@@ -14,6 +14,7 @@ CASE = ROOT / "tests/cases/zout_followers_on_tia.sp"
 NODE_COUNT = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "b": 2, "d": 2, "f": 2, "h": 2, "w": 2,
               "j": 3, "z": 3, "m": 4, "s": 4, "t": 4, "o": 4, "q": 4}
 EXPRESSION_WORDS = {"value", "vol", "cur", "poly", "table", "laplace", "freq"}
+BLOCK_ENDS = {".subckt": ".ends", ".control": ".endc"}
 
 
 def macro_ports():
@@ -69,8 +70,8 @@ def top_level_nodes(text, titled=True):
             if keyword == block:
                 block = None
             continue
-        if keyword in (".subckt", ".control"):
-            block = {".subckt": ".ends", ".control": ".endc"}[keyword]
+        if keyword in BLOCK_ENDS:
+            block = BLOCK_ENDS[keyword]
         elif not keyword.startswith("."):
             found += nodes(statement)
     return found

@@ -951,7 +951,8 @@ four leaves extracted and folded, `signoff sim signoff/soarelle.toml BENCH --cor
 - Every wake row met at ss_cold, ss_hot and ff_cold: wake_amp 1.17, 1.46 and 1.01 µs (main 1.16,
   1.56 and 1.26). The short boost copies removed the late settling that had stopped it.
 - startup read 1.70 µs at ss_cold (main 1.62), stab_drv 59.3° at ff_hot (main 46.1°), and the
-  class-AB, idle-current, output-impedance and swing rows were met at ss_cold and ff_hot. The
+  class-AB, idle-current, output-impedance and swing rows were met at ss_cold and ff_hot (the
+  output impedance on the zout deck that read it through the TIA's outputs, see below). The
   driver's P/N match read 0.097 % and 0.084° over 10 samples at tt, and blocks.toml passed DRC
   and LVS with the coupling fault caught.
 - tz, zin, pd, power, readout, pretrim, cancel and model were not run with it.
@@ -1002,8 +1003,9 @@ The zout bench named the driver's outputs out_p and out_n. ngspice reads node na
 so these were the TIA's OUT_P and OUT_N, and each follower was joined through its 0 V meter to a
 TIA output. The meter read the follower's current together with the TIA output stage's, and at
 10 MHz the closed-loop TIA output is about as stiff as a follower, so the bench read roughly half
-the follower's impedance. The block deck of the model had met the same trap earlier and names its
-followers follower_p and follower_n.
+the follower's impedance. The deck was written that way in commit 90171cb, so every zout figure
+in the earlier sections of these notes was read through the TIA's outputs. The block deck of the
+model had met the same trap earlier and names its followers follower_p and follower_n.
 
 - `tests/test_bench_nodes.py` fails on any bench deck, or deck written by the model or the trim
   code, with a top-level node that differs from a port of the macro only in case. Its case file
